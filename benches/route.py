@@ -1,0 +1,77 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from doors import envelope, spice, trim, wrdata
+
+TOP = str(Path("blocks/doors_spdt.spice").resolve())
+TONE_HZ = 28e9
+SOURCE_DBM = 0.0
+RISE_NS = 2.0           # sel rises: rf1 becomes the selected port
+FALL_NS = 12.0          # sel falls: rf2 becomes the selected port
+STOP_NS = 22.0
+EDGE_PS = 100           # logic edge at the sel pin
+SEL_OHM = 1000          # output resistance of the logic that drives sel
+
+
+def deck(header, netlist, code):
+    amplitude = 2 * np.sqrt(2 * 50 * 10 ** (SOURCE_DBM / 10) * 1e-3)
+    trim1, trim0 = divmod(code, 2)
+    edge = EDGE_PS * 1e-3
+    wave = (f"pwl(0 0 {RISE_NS}n 0 {RISE_NS + edge}n {{vdd}} "
+            f"{FALL_NS}n {{vdd}} {FALL_NS + edge}n 0)")
+    return "\n".join([
+        "DOORS routing of a 28 GHz tone",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        "xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt",
+        "vvdd vdd 0 dc {vdd}",
+        "vvss vss 0 dc 0",
+        f"vsel selsrc 0 {wave}",
+        f"rsel selsrc sel {SEL_OHM}",
+        f"vtrim0 trim0 0 dc {{{trim0}*vdd}}",
+        f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
+        f"vtone tone 0 dc 0 sin(0 {amplitude:.6f} {TONE_HZ:.6e})",
+        "rsource tone rfc 50",
+        "rload1 rf1 0 50",
+        "rload2 rf2 0 50",
+        ".control",
+        "save v(rf1) v(rf2)",
+        f"tran 1p {STOP_NS}n 0 1p",
+        "wrdata route.txt v(rf1) v(rf2)",
+        ".endc",
+        ".end",
+        "",
+    ]), amplitude
+
+
+def main():
+    header, netlist = spice.corner_files()
+    folder = spice.work_dir()
+    code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
+    text, amplitude = deck(header, netlist, code)
+    spice.run(text, folder / "route", "route")
+    time, waves = wrdata.read(folder / "route" / "route.txt", ["rf1", "rf2"])
+
+    results = []
+    for port, start, edge, stop in (("rf1", 0.0, RISE_NS, FALL_NS), ("rf2", FALL_NS - 4, FALL_NS, STOP_NS)):
+        keep = (time >= start * 1e-9) & (time <= stop * 1e-9)
+        settle = envelope.settling_time(time[keep], waves[port][keep], TONE_HZ, edge * 1e-9)
+        final = envelope.tone_amplitude(time, waves[port], TONE_HZ, (stop - 3.1) * 1e-9,
+                                        (stop - 0.1) * 1e-9)
+        delivered = envelope.delivered_db(final, amplitude)
+        print(f"switch_time_{port}_ns = {settle * 1e9:.3f}")
+        print(f"delivered_{port}_db = {delivered:.3f}")
+        results.append((settle, delivered))
+    print(f"switch_time_ns = {max(settle for settle, _ in results) * 1e9:.3f}")
+    print(f"delivered_db = {min(delivered for _, delivered in results):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError) as err:
+        sys.exit(f"route: {err}")

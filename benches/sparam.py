@@ -1,0 +1,105 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from doors import figures, losses, sparam, spice, trim
+
+TOP = str(Path("blocks/doors_spdt.spice").resolve())
+
+
+def groups(shares, state):
+    """Dissipation of the top's instances gathered by the contribution they stand for."""
+    selected, other = ("xarm1", "xarm2") if state == "rf1" else ("xarm2", "xarm1")
+    gathered = {}
+    for instance, share in shares.items():
+        if instance in ("xarm1", "xarm2"):
+            continue
+        arm, _, device = instance.partition(".")
+        if arm == selected and device == "xm1":
+            key = "series_switch"
+        elif arm == selected and device in ("xm3", "xm5", "xm7"):
+            key = "off_shunts"
+        elif arm == other:
+            key = "off_arm"
+        elif arm == selected:
+            key = "gate_resistors"
+        elif instance.startswith("xl"):
+            key = "inductors"
+        elif instance.startswith(("xesd", "xw")):
+            key = "esd_strings"
+        elif instance == "xtrim":
+            key = "trim_bank"
+        elif instance.startswith("xc"):
+            key = "wire_loads"
+        elif instance.startswith("xr"):
+            key = "wire_resistance"
+        else:
+            key = "control"
+        gathered[key] = gathered.get(key, 0.0) + share
+    return gathered
+
+
+def breakdown(folder, header, netlist, state, code, network, freq_hz):
+    index = int(abs(network.f - freq_hz).argmin())
+    freq_hz = network.f[index]
+    common, selected, unselected = (0, 1, 2) if state == "rf1" else (0, 2, 1)
+    s = network.s[index]
+    through = abs(s[selected, common]) ** 2
+    reflected = abs(s[common, common]) ** 2
+    leaked = abs(s[unselected, common]) ** 2
+    sel_level = sparam.STATES[state]
+    trim1, trim0 = divmod(code, 2)
+    sources = ["vvdd vdd 0 dc {vdd}", "vvss vss 0 dc 0", f"vsel sel 0 dc {{{sel_level}*vdd}}",
+               f"vtrim0 trim0 0 dc {{{trim0}*vdd}}", f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
+               "vp1 s1 0 dc 0 ac 1", "rp1 s1 rfc 50", "rp2 rf1 0 50", "rp3 rf2 0 50"]
+    dut = "xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt"
+    shares = losses.dissipation(folder / f"loss_{state}", header, netlist, TOP, state, code,
+                                freq_hz, dut, sources)
+    gathered = groups(shares, state)
+    lost = 1 - through
+    total_db = -10 * math.log10(through)
+    parts = dict(gathered, mismatch=reflected, unselected_port=leaked)
+    accounted = sum(parts.values())
+    if abs(accounted - lost) > 0.02 * lost:
+        raise spice.SimulationError(f"dissipation adds to {accounted:.4f} of the power, "
+                                    f"the S-parameters lose {lost:.4f}")
+    for key in sorted(parts):
+        print(f"loss_{key}_db = {total_db * parts[key] / lost:.3f}")
+
+
+def main():
+    header, netlist = spice.corner_files()
+    folder = spice.work_dir()
+    process = os.environ["SIGNOFF_PROCESS"]
+    code = trim.code_for(process)
+    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
+
+    # stale table check
+    if not mismatch:
+        best, worst = trim.search(folder / "search", trim.search_header(header, folder), netlist, TOP)
+        trim.check_table(process, code, best, worst)
+
+    networks = trim.measure(folder / "trimmed", header, netlist, TOP, code)
+    trimmed = figures.band_worst(networks)
+    untrimmed = figures.band_worst(trim.measure(folder / "untrimmed", header, netlist, TOP,
+                                                trim.NOMINAL_CODE))
+    print(f"il_db = {trimmed['il_db']:.3f}")
+    print(f"iso_db = {trimmed['iso_db']:.3f}")
+    print(f"rl_db = {trimmed['rl_db']:.3f}")
+    print(f"rl_untrimmed_db = {untrimmed['rl_db']:.3f}")
+    print(f"trim_code = {code}")
+    print(f"il_at_ghz = {trimmed['il_at_ghz']:.2f}")
+    print(f"iso_at_ghz = {trimmed['iso_at_ghz']:.2f}")
+    print(f"rl_at_ghz = {trimmed['rl_at_ghz']:.2f}")
+
+    # loss by contribution, at the worst frequency and state
+    state = trimmed["il_state"]
+    breakdown(folder, header, netlist, state, code, networks[state], trimmed["il_at_ghz"] * 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError) as err:
+        sys.exit(f"sparam: {err}")

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who
+worked concrete cases through it from the requirements and the plan alone. A second
+set of cases came later from a reading of the plan and the specification. Each case
+is kept below with its fix and with the test or run that covers it. A run named here
+is a ``signoff sim`` bench of ``signoff/doors.toml``, and a test is a pytest file
+under ``tests/``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The kit's plain MOS card has no gate, junction, bulk or well resistance, so no
+       bench would see the substrate loss of a bulk switch at 28 GHz.
+     - serious
+     - Every switch, trim switch and gated diode uses the RF card (``rfmode=1``). The
+       device bench compared finger widths and an isolated p-well. The RF card puts
+       0.002 ng/w of bulk and well resistance behind each junction, so 1 um fingers
+       hide the junctions: 0.27 mS for 60 um against 1.0 mS with 5 um fingers. The
+       isolated p-well gave no gain, because its own well capacitance grounds it at
+       28 GHz.
+     - ``device`` bench; ``sparam`` prints the loss of each contribution
+   * - R2
+     - The ESD clamp voltage at 0.33 A is set by the finger count through the kit's
+       imax and by the well resistance, not by the width. One finger clamps near 7 V,
+       and the clamp is worst hot.
+     - serious
+     - Diodes are sized in fingers and parallel devices from the ``device_esd`` bench
+       at -40, 27 and 85 C. The ``esd`` bench prints a hand estimate with 100 ohm um
+       of physical resistance per diode beside the kit figure.
+     - ``device_esd`` and ``esd`` benches at every corner
+   * - R3
+     - scikit-rf reads a Touchstone file cut at a record boundary as a shorter sweep,
+       and a port swap on a symmetric pad is invisible.
+     - serious
+     - The reader refuses a file whose rank, port names, frequency count, end
+       frequencies, ordering or finiteness differ from the sweep that wrote it. The
+       swap test uses an asymmetric L-pad with typed-in answers.
+     - ``tests/test_touchstone.py``
+   * - R4
+     - The strings with their gate-to-well capacitance and well junctions load each
+       pad with 70 to 80 fF, so the trim bank would have no room to move down.
+     - minor
+     - The end inductors are chosen from the measured string capacitance. The
+       centring of the trim bank is still open, see the design notes.
+     - ``device_esd``; ``sparam`` rows return_loss and return_loss_untrimmed
+   * - R5
+     - The J plus n1 node budget left out the on switch's channel and gate
+       capacitance.
+     - minor
+     - Measured instead of budgeted. With 1 um fingers the junctions hide behind the
+       RF card's bulk resistance, and the node holds about 45 fF, dominated by the
+       off series switch's drain-source capacitance.
+     - ``device``; ``sparam`` at every corner
+   * - R6
+     - rhigh is 1.45 of nominal at slow_cold and about 0.6 at fast_hot, so a 5 kohm
+       gate resistor falls below 100 times the gate reactance at fast_hot.
+     - minor
+     - Gate resistors are 10 kohm in the arm and 60 kohm in the trim bank, sized at
+       fast_hot. Switching time is held at slow_cold.
+     - ``route`` at slow_cold; ``trim_bank`` at fast_hot
+   * - R7
+     - A trim search per mismatch sample would measure a per-die trim, which is not
+       the product's definition.
+     - minor
+     - The codes are a committed per-process table, ``trim/codes.csv`` from
+       ``make trim``. Runs without mismatch repeat the search and fail on a stale
+       table, and samples hold the table's code.
+     - ``tests/test_trim.py`` runs the bench on a copy with a stale table
+   * - R8
+     - The inner wells of the two strings are internal nets of the ESD cell, so their
+       well junctions are lost after extraction.
+     - minor
+     - ``doors_esd`` brings out ``fmid`` and ``rmid``, and the top attaches a well
+       junction to every well at its drawn size.
+     - ``esd`` and ``sparam``; LVS of the ESD cell is not built yet
+   * - R9
+     - The HBM search would report 0 V, a pass, on a netlist where it found no devices
+       or on a missing waveform.
+     - minor
+     - It fails on a device count that differs from the block files, on a missing
+       terminal waveform, and on a largest voltage below the zapped string's drop.
+     - ``tests/test_hbm.py``
+   * - R10
+     - Idle current includes gate tunnelling of the on switches.
+     - minor
+     - Target 1 uA. The kit gives about 2 nA of tunnelling for a 60 um switch.
+     - ``idle`` bench
+   * - R11
+     - A ladder model with only on-resistance and off-capacitance would miss the
+       substrate conductance.
+     - minor
+     - The model takes each element's admittance at 28 GHz from block simulations.
+     - model bench, not built yet
+   * - R12
+     - The plan assumed junction areas default to zero. The kit's wrapper computes
+       them from w and ng.
+     - minor
+     - Areas are given only on the gated diode, whose anode is its whole diffusion.
+     - ``device_esd``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Insertion loss, isolation, return loss, the 500 V discharge and model agreement
+       are held on the schematic in a configuration of kind models, so an extracted
+       core that loses 4.7 dB would pass at 3.9 dB.
+     - serious
+     - Every figure is marked schematic until the drawn core exists. The drawn core
+       gets its own configuration of kind analog for DRC, LVS and extraction, and the
+       models configuration then simulates the extracted core inside the top through
+       its layout key.
+     - not built yet; listed in ``signoff/pending``
+   * - S2
+     - Magic extracts no wire or via resistance, so the loss and discharge rows read
+       low. 2.1 ohm in a diode string's path takes the whole 0.7 V reserve.
+     - serious
+     - The top carries estimated series resistance from the kit's sheet and cut
+       values: 0.8 ohm in each series path, 0.3 ohm at each string's pad and 0.5 ohm
+       in its ground return. After layout, the same resistors are computed from the
+       drawn paths.
+     - ``sparam`` prints ``loss_wire_resistance_db``; ``esd``
+   * - S3
+     - No subcircuit matches the assembled core, so wiring between cells, its coupling,
+       and the inner-well junctions are lost in extraction.
+     - serious
+     - A ``doors_core`` subcircuit (both arms, three ESD cells and the trim bank) with
+       inductor terminals, controls, supplies and every ``fmid`` and ``rmid`` as
+       ports is drawn, matched and extracted whole.
+     - not built yet; listed in ``signoff/pending``
+   * - S4
+     - With an isolated p-well, extraction would drop the well junctions that carry
+       the loss.
+     - minor
+     - No isolated p-well is used. The device bench showed no loss gain from it, and
+       the switches sit on the substrate.
+     - ``device`` bench

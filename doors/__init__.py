@@ -1,0 +1,1 @@
+"""DOORS SPDT switch: benches, measurements and trim search."""

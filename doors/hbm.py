@@ -1,0 +1,334 @@
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+TERMINALS = ("d", "g", "s", "b")
+GROUND = ("0", "gnd")
+
+# port counts of the kit's subcircuits, read from its ngspice model files
+KIT_CELLS = {
+    "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
+    "sg13_hv_svaricap": 4, "rhigh": 3, "rppd": 3, "rsil": 3, "rparasitic": 2,
+    "cap_cmim": 2, "cap_rfcmim": 3, "cparasitic": 2, "ddnwpsub": 2, "dpwdnw": 2,
+    "isolbox": 3, "dantenna": 2, "dpantenna": 2, "ntap1": 2, "ptap1": 2,
+    "schottky_nbl1": 3, "nmoscl_2": 2, "nmoscl_4": 2, "diodevdd_2kv": 3, "diodevdd_4kv": 3,
+    "diodevss_2kv": 3, "diodevss_4kv": 3, "pnpmpa": 3, "bondpad": 1,
+    "npn13g2": 4, "npn13g2l": 4, "npn13g2v": 4,
+    "npn13g2_5t": 5, "npn13g2l_5t": 5, "npn13g2v_5t": 5,
+}
+
+# nodes of the primitive elements; None means "two or more, then a model or value"
+ELEMENT_NODES = {"x": None, "r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
+                 "e": 4, "g": 4, "m": 4, "j": 3, "z": 3, "t": 4, "o": 4, "s": 4, "w": 2,
+                 "q": 3, "k": 0, "n": None, "a": None, "p": None, "u": None, "y": None}
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+class WaveformError(ValueError):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    cell: str
+    params: dict
+    line: int
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+
+
+@dataclass
+class Netlist:
+    subcircuits: dict
+    instances: list
+    globals: set
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    nodes: dict
+    count: int
+    params: dict
+
+
+@dataclass
+class Pair:
+    volts: float
+    device: str
+    terminals: tuple
+    nodes: tuple
+    time: float
+
+
+def number(text):
+    """SPICE number with its scale suffix, e.g. 10u or 1.5meg; None if it is an expression."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        return None
+    value, unit = float(match.group(1)), match.group(2)
+    for suffix in ("meg", "mil", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if unit.startswith(suffix):
+            return value * SUFFIX[suffix]
+    return value
+
+
+# READING
+
+def logical_lines(text):
+    """Join continuations, drop comments and lower the case, as ngspice does."""
+    lines = []
+    for line_number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";", 1)[0]
+        line = re.split(r"\s\$\s|\s\$$", line, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {line_number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+            continue
+        lines.append((line_number, stripped))
+    return [(line_number, line.lower()) for line_number, line in lines]
+
+
+def tokens(line):
+    """Split on blanks, keeping {..}, (..) and '..' expressions whole and 'key = value' as one token."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    parts, current, depth, quoted = [], "", 0, False
+    for char in line:
+        if char == "'":
+            quoted = not quoted
+        elif not quoted and char in "{(":
+            depth += 1
+        elif not quoted and char in "})":
+            depth -= 1
+            if depth < 0:
+                raise NetlistError(f"unbalanced brackets in: {line}")
+        if char.isspace() and depth == 0 and not quoted:
+            if current:
+                parts.append(current)
+            current = ""
+        else:
+            current += char
+    if depth != 0 or quoted:
+        raise NetlistError(f"unbalanced brackets or quotes in: {line}")
+    if current:
+        parts.append(current)
+    return parts
+
+
+def split_params(parts):
+    """Positional tokens, then key=value pairs."""
+    positional, params = [], {}
+    for part in parts:
+        if "=" in part:
+            key, value = part.split("=", 1)
+            if not key or not value:
+                raise NetlistError(f"parameter without a name or value: {part}")
+            params[key] = value
+        elif params:
+            raise NetlistError(f"positional field {part} after parameters")
+        else:
+            positional.append(part)
+    return positional, params
+
+
+def parse(text):
+    """Read subcircuits and top-level instances from SPICE text; raise NetlistError on anything unread."""
+    subcircuits, top, global_nodes = {}, [], set()
+    current = None
+    for line_number, line in logical_lines(text):
+        parts = tokens(line)
+        keyword = parts[0]
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"line {line_number}: .subckt {parts[1:2]} inside {current.name}")
+            positional, _ = split_params(parts[1:])
+            if not positional:
+                raise NetlistError(f"line {line_number}: .subckt without a name")
+            if positional[0] in subcircuits:
+                raise NetlistError(f"line {line_number}: subcircuit {positional[0]} defined twice")
+            current = Subcircuit(positional[0], positional[1:])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"line {line_number}: .ends without .subckt")
+            if len(parts) > 1 and parts[1] != current.name:
+                raise NetlistError(f"line {line_number}: .ends {parts[1]} closes {current.name}")
+            subcircuits[current.name] = current
+            current = None
+        elif keyword in (".include", ".inc", ".lib") and current is not None:
+            raise NetlistError(f"line {line_number}: {keyword} inside {current.name} is not followed")
+        elif keyword == ".global":
+            global_nodes.update(parts[1:])
+        elif keyword == ".end":
+            break
+        elif keyword.startswith("."):
+            continue
+        else:
+            instance = element(parts, line_number)
+            (current.instances if current is not None else top).append(instance)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current.name} has no .ends")
+    return Netlist(subcircuits, top, global_nodes)
+
+
+def element(parts, line_number):
+    name = parts[0]
+    letter = name[0]
+    if not re.fullmatch(r"[a-z][\w.#\[\]:<>-]*", name) or letter not in ELEMENT_NODES:
+        raise NetlistError(f"line {line_number}: cannot read instance line '{' '.join(parts)}'")
+    positional, params = split_params(parts[1:])
+    if letter == "x":
+        if len(positional) < 2:
+            raise NetlistError(f"line {line_number}: instance {name} needs nodes and a subcircuit")
+        return Instance(name, positional[:-1], positional[-1], params, line_number)
+    count = ELEMENT_NODES[letter]
+    least = 2 if count is None else count
+    if len(positional) < least:
+        raise NetlistError(f"line {line_number}: {name} has {len(positional)} fields, needs {least} nodes")
+    nodes = positional if count is None else positional[:count]
+    return Instance(name, nodes, "", params, line_number)
+
+
+# FLATTENING
+
+def flatten(netlist, instances=None):
+    """Every sg13_lv device below the given top-level instances, with full paths and flat node names."""
+    devices = []
+    for instance in netlist.instances if instances is None else instances:
+        if instance.cell:
+            _descend(netlist, instance, "", {}, devices, depth=0)
+    return devices
+
+
+def _descend(netlist, instance, prefix, portmap, devices, depth):
+    if depth > 50:
+        raise NetlistError(f"{prefix}{instance.name}: hierarchy deeper than 50, a subcircuit calls itself")
+    path = prefix + instance.name
+    nodes = [_flat(node, prefix, portmap, netlist.globals) for node in instance.nodes]
+    cell = instance.cell
+    if cell in netlist.subcircuits:
+        sub = netlist.subcircuits[cell]
+        if len(nodes) != len(sub.ports):
+            raise NetlistError(f"{path} (line {instance.line}): {len(nodes)} nodes for {cell}, "
+                               f"which has {len(sub.ports)} ports")
+        inner = dict(zip(sub.ports, nodes))
+        for child in sub.instances:
+            if child.cell:
+                _descend(netlist, child, path + ".", inner, devices, depth + 1)
+        return
+    if cell not in KIT_CELLS:
+        raise NetlistError(f"{path} (line {instance.line}): unknown subcircuit {cell}")
+    if len(nodes) != KIT_CELLS[cell]:
+        raise NetlistError(f"{path} (line {instance.line}): {len(nodes)} nodes for {cell}, "
+                           f"which has {KIT_CELLS[cell]} ports")
+    if cell in DEVICES:
+        multiplier = number(instance.params.get("m", "1"))
+        if multiplier is None or multiplier < 1 or multiplier != int(multiplier):
+            raise NetlistError(f"{path}: m={instance.params['m']} is not a whole number")
+        devices.append(Device(path, cell, dict(zip(TERMINALS, nodes)), int(multiplier),
+                              instance.params))
+
+
+def _flat(node, prefix, portmap, global_nodes):
+    if node in GROUND or node in global_nodes:
+        return node
+    if node in portmap:
+        return portmap[node]
+    return prefix + node
+
+
+def devices(text, top_lines):
+    """Parse netlist text, then flatten from the instance lines top_lines (e.g. the bench's xdut)."""
+    netlist = parse(text)
+    tops = parse(top_lines).instances
+    if not tops:
+        raise NetlistError("no top-level instance to start from")
+    found = flatten(netlist, tops)
+    if not found:
+        raise NetlistError("no sg13_lv device in the netlist")
+    return found
+
+
+def device_count(found):
+    return sum(device.count for device in found)
+
+
+def expected_count(block_files, top_lines):
+    """Device count of the schematic block files, flattened from top_lines."""
+    paths = [Path(path) for path in block_files]
+    if not paths:
+        raise NetlistError("no block files given")
+    return device_count(devices("\n".join(path.read_text() for path in paths), top_lines))
+
+
+def check_count(found, expected):
+    count = device_count(found)
+    if count != expected:
+        raise NetlistError(f"{count} sg13_lv devices in the simulated netlist, {expected} in the block files")
+
+
+# SEARCH
+
+def terminal_nodes(found):
+    """Flat node names that need a waveform, ground left out, in a stable order."""
+    names = []
+    for device in found:
+        for node in device.nodes.values():
+            if node not in GROUND and node not in names:
+                names.append(node)
+    return names
+
+
+def largest_pair(found, time, waves):
+    """Largest |V(a) - V(b)| over the terminal pairs of every device and over time.
+
+    Ties go to the first device in netlist order, then to the first pair in d, g, s, b order.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise WaveformError("time needs at least two points")
+    worst = None
+    for device in found:
+        volts = {}
+        for terminal, node in device.nodes.items():
+            if node in GROUND:
+                volts[terminal] = np.zeros_like(time)
+            elif node not in waves:
+                raise WaveformError(f"no waveform for node {node} ({device.path}, terminal {terminal})")
+            else:
+                volts[terminal] = np.asarray(waves[node], dtype=float)
+                if volts[terminal].shape != time.shape:
+                    raise WaveformError(f"waveform of {node} has {volts[terminal].size} points, "
+                                        f"time has {time.size}")
+                if not np.all(np.isfinite(volts[terminal])):
+                    raise WaveformError(f"waveform of {node} holds a value that is not finite")
+        for first, second in itertools.combinations(TERMINALS, 2):
+            difference = np.abs(volts[first] - volts[second])
+            index = int(np.argmax(difference))
+            if worst is None or difference[index] > worst.volts:
+                worst = Pair(float(difference[index]), device.path, (first, second),
+                             (device.nodes[first], device.nodes[second]), float(time[index]))
+    if worst is None:
+        raise WaveformError("no device to search")
+    return worst

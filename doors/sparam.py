@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import numpy as np
+
+from doors import spice, wrdata
+
+PORTS = ("rfc", "rf1", "rf2")
+STATES = {"rf1": 1, "rf2": 0}      # selected port: level of sel
+Z0 = 50.0
+
+
+def sweep(start=20e9, stop=34e9, points=57):
+    return np.linspace(start, stop, points)
+
+
+def deck(header, netlist, top, freq_hz, state, code, overrides=""):
+    """AC deck that drives each port in turn through 50 ohm; one wrdata file per port."""
+    sel = STATES[state]
+    trim1, trim0 = divmod(code, 2)
+    lines = [
+        f"DOORS s-parameters, {state} selected, trim code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        f"xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt {overrides}",
+        "vvdd vdd 0 dc {vdd}",
+        "vvss vss 0 dc 0",
+        f"vsel sel 0 dc {{{sel}*vdd}}",
+        f"vtrim0 trim0 0 dc {{{trim0}*vdd}}",
+        f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
+    ]
+    for index, port in enumerate(PORTS, 1):
+        lines += [f"vp{index} s{index} 0 dc 0 ac 0", f"rp{index} s{index} {port} {Z0}"]
+    points = len(freq_hz)
+    step = (freq_hz[-1] - freq_hz[0]) / (points - 1)
+    lines.append(".control")
+    for index in range(1, len(PORTS) + 1):
+        for other in range(1, len(PORTS) + 1):
+            lines.append(f"alter vp{other} ac = {1 if other == index else 0}")
+        lines.append(f"ac lin {points} {freq_hz[0]:.6e} {freq_hz[-1]:.6e}")
+        vectors = " ".join(f"real(v({port})) imag(v({port}))" for port in PORTS)
+        lines.append(f"wrdata drive{index}.txt {vectors}")
+    lines += [".endc", ".end", ""]
+    if abs(step * (points - 1) - (freq_hz[-1] - freq_hz[0])) > 1.0:
+        raise ValueError("sweep must be linear")
+    return "\n".join(lines)
+
+
+def simulate(folder, header, netlist, top, freq_hz, state, code, overrides=""):
+    """S-matrix (N, 3, 3) of the switch with 'state' selected and the given trim code."""
+    folder = Path(folder)
+    name = f"sp_{state}_c{code}"
+    run_folder = folder / name
+    spice.run(deck(header, netlist, top, freq_hz, state, code, overrides), run_folder, name)
+    names = [f"{part}_{port}" for port in PORTS for part in ("re", "im")]
+    s = np.zeros((len(freq_hz), len(PORTS), len(PORTS)), dtype=complex)
+    for column in range(len(PORTS)):
+        scale, data = wrdata.read(run_folder / f"drive{column + 1}.txt", names)
+        if len(scale) != len(freq_hz) or not np.allclose(scale, freq_hz, rtol=1e-9):
+            raise wrdata.WaveformError(f"{name}: frequencies differ from the sweep")
+        for row, port in enumerate(PORTS):
+            voltage = data[f"re_{port}"] + 1j * data[f"im_{port}"]
+            s[:, row, column] = 2 * voltage - (1 if row == column else 0)
+    return s

@@ -1,0 +1,61 @@
+import os
+import subprocess
+from pathlib import Path
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_files():
+    """Header and cell netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run through signoff")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing {path}")
+    return header, netlist
+
+
+def work_dir():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise SimulationError(f"missing kit model {kit / name}")
+        lines.append(f"osdi {kit / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name, timeout=1200):
+    """Run one batch deck in folder; raise on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as err:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from err
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith("error") or "fatal" in line.lower()
+           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): "
+                              + "; ".join(bad[:3]) + f" (log {log})")
+    return text
