@@ -161,3 +161,126 @@ resistance per diode gives 3.8 V at 500 V. The two string sizings run so far:
 The row stays in ``signoff/pending`` with its figure. The ways out that analysis leaves
 are a diode with a well tap beside its anode (which is not an sg13_lv_pmos device) or a
 model of the gated diode's well resistance taken from a drawn cell.
+
+Insertion loss by contribution
+------------------------------
+
+The ``sparam`` bench probes every instance of the top and of both arms in one extra AC
+run at the worst frequency and state, and shares the lost power among them. The table
+is from the ``signoff run`` of this commit, schematic, at 29.5 GHz.
+
+.. list-table:: Loss by contribution (dB)
+   :header-rows: 1
+
+   * - Contribution
+     - tt
+     - slow_hot
+   * - series switch
+     - 0.91
+     - 1.25
+   * - ESD strings and their wells, three ports
+     - 0.75
+     - 0.90
+   * - inductors
+     - 0.56
+     - 0.56
+   * - wire resistance, estimated
+     - 0.14
+     - 0.18
+   * - off arm
+     - 0.12
+     - 0.14
+   * - trim bank
+     - 0.06
+     - 0.06
+   * - off shunts of the selected arm
+     - 0.05
+     - 0.04
+   * - mismatch
+     - 0.03
+     - 0.09
+   * - gate resistors, leak to the other port, control
+     - 0.03
+     - 0.04
+   * - total
+     - 2.65
+     - 3.27
+
+The ESD strings take more than the plan's 0.3 dB, because the same card resistance
+that sets their clamp voltage sits in series with their junction capacitance.
+
+Line and trim bank
+------------------
+
+The inductors were set by a Nelder-Mead search on the whole switch at tt (worst
+in-band loss, with the return loss at both ends held under -15 dB and the inner
+inductors held at 40 pH or more so that the three stages stay distinct). The result is
+lc = 200 pH, la = 46 pH, lb = 49 pH and lo = 60 pH. The end inductors come out small
+because the pad capacitance (75 fF of strings and wells) already sits near the match's
+optimum.
+
+The ``trim_bank`` bench gives 13.0, 19.0, 25.5 and 31.5 fF at codes 0 to 3 at tt, a
+step of 6.2 fF, and a bit quality factor of 13.6 and 12.1. At slow_hot the quality
+factor falls to about 7. The trim search (``make trim``) picks code 0 at every process,
+because the match gets worse with every femtofarad added at rfc. The bank's nominal
+code 2 therefore does not sit mid-range, and the bank cannot move the match both ways.
+A further search over both switch widths and all four inductors, scored on codes 1 to
+3, found the return loss getting worse from code 1 to code 3 at every point it reached.
+We estimate that the pad's fixed capacitance would have to fall by about 25 fF, which
+the strings cannot give up while the discharge row is open. This stays open in
+``signoff/pending``.
+
+Drivers and idle current
+------------------------
+
+The drivers are inverter chains on the plain card: three stages to ``ctl_b``, four to
+``ctl``, with 8/20 um output stages (about 100 ohm, small next to the 10 kohm gate
+resistors), and minimum-size buffers for the static trim pins. The ``idle`` bench steps
+through both states and all four codes and gives 0.0099 uA at tt, far below the
+specification's 2 uA. The kit's gate current for a 60 um switch is about 2 nA, not the
+0.1 to 0.5 uA the plan assumed. The driver delay is 185 ps at tt and 279 ps at
+slow_cold, so the switching time (3.9 ns at slow_cold) is set by the gate resistors.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every transient with a tone stopped with "timestep too small" at about 25 ps.
+     - The kit's ddnwpsub carries a sidewall-only corner diode. ngspice's forward-bias
+       sidewall charge then steps as soon as the pad well is forward biased by 0.3 V.
+     - ``doors_nwell`` carries the same junction law through the diode's area terms.
+       AC admittance and DC current are unchanged (29.4 fF for a 12 x 7 um well in
+       both).
+   * - The route bench timed out after 15 minutes at slow_hot and fast_hot.
+     - The same well junction, which conducts more when hot.
+     - The same fix. Each corner now runs in about 2 minutes.
+   * - The compression sweep stopped above +4 dBm.
+     - The same well junction.
+     - The same fix. The sweep now reaches +16 dBm.
+   * - The route and p1db measurements refused their last window.
+     - The window's end fell on the last time point, which rounding puts just outside
+       the record.
+     - The windows end 0.1 and 0.05 ns before the record does.
+   * - The first command benches could not import the project's Python or find the
+       top.
+     - ``python3 benches/X.py`` puts ``benches/`` on the path, and ngspice runs in the
+       bench's own folder.
+     - Benches run as ``python3 -m benches.X``, and the top is included by its
+       absolute path.
+   * - The idle figure read 10 nA in one slow_cold state instead of 0.6 nA.
+     - The trim gates were still charging through 60 kohm in a 40 ns state.
+     - 100 ns states, averaged over their last 20 ns.
+   * - The 500 V discharge row is missed (14.4 V).
+     - The RF card's well and junction resistance behind each diode finger.
+     - Open, see ESD strings above.
+   * - At slow_cold and slow_hot the rf2 positive 1 kV zap does not converge.
+     - The internal non-quasi-static states of arm 2's shunts diverge under the zap
+       (about -17 V on internal nodes by 0.37 ns).
+     - Open. Six solver settings were tried. The bench fails there, so the 500 V row
+       has no figure at those corners.

@@ -26,10 +26,11 @@ First review
      - serious
      - Every switch, trim switch and gated diode uses the RF card (``rfmode=1``). The
        device bench compared finger widths and an isolated p-well. The RF card puts
-       0.002 ng/w of bulk and well resistance behind each junction, so 1 um fingers
-       hide the junctions: 0.27 mS for 60 um against 1.0 mS with 5 um fingers. The
-       isolated p-well gave no gain, because its own well capacitance grounds it at
-       28 GHz.
+       0.002 ng/w of bulk and well resistance behind each junction, which does not
+       fall with the total width, so 1 um fingers hide the junctions. The chosen
+       100 um series switch shows 0.27 mS to ground at 28 GHz. The isolated p-well
+       cut the conductance by only 13 %, because its own well capacitance grounds it
+       at 28 GHz.
      - ``device`` bench; ``sparam`` prints the loss of each contribution
    * - R2
      - The ESD clamp voltage at 0.33 A is set by the finger count through the kit's

@@ -40,7 +40,32 @@ R. The trim code for each process is in `trim/codes.csv`, which `make trim` writ
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic. Nothing is drawn or extracted yet. They come
+from one `signoff run signoff/doors.toml` of this commit, at the four corners (tt;
+slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff, 1.32 V, 85 C),
+and the worst corner is named.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.27 dB | slow_hot | met |
+| isolation | at least 20 dB | 24.9 dB | slow_hot | met |
+| common-port return loss, after trim | at most -9 dB | -16.0 dB | slow_hot | met |
+| same, at the nominal trim code (stretch) | at most -9 dB | -14.1 dB | slow_hot | met |
+| same, 10 mismatch samples | at most -9 dB | -17.9 dB | tt | met |
+| switching time | at most 10 ns | 3.91 ns | slow_cold | met |
+| 28 GHz tone delivered, typical | at least -4.5 dB | -2.58 dB | tt | met |
+| 28 GHz tone delivered | at least -4.5 dB | -3.21 dB | slow_hot | met |
+| largest terminal voltage, 500 V HBM (estimate) | at most 4.0 V | 14.5 V | fast_hot | missed; no figure at the slow corners |
+| same, 1 kV (stretch) | at most 4.0 V | 25.5 V | fast_hot | missed |
+| static control current | at most 2 uA | 0.0099 uA | tt | met |
+| model agreement | at most 0.5 dB | | | model not built |
+| input P1dB (stretch) | at least 3 dBm | 14.1 dBm | tt | met |
+
+The discharge row is missed because the kit's RF card puts about 130 ohm behind each
+diode finger. `doc/design_notes.rst` gives the figures and the open items, which also
+stand in `signoff/pending`.
+
+![S-parameters at tt, schematic](doc/sparam_tt.png)
 
 ## Commands
 
