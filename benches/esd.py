@@ -2,10 +2,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from doors import hbm, spice, wrdata
+from doors import fixture, hbm, spice, wrdata
 
-TOP = Path("blocks/doors_spdt.spice").resolve()
-DUT = "xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt"
+TOP = fixture.TOP
+DUT = fixture.DUT
 PORTS = ("rfc", "rf1", "rf2")
 LEVELS = {"500v": 500.0, "1kv": 1000.0}
 POLARITIES = {"positive": 1, "negative": -1}

@@ -1,12 +1,10 @@
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from doors import envelope, p1db, spice, trim, wrdata
+from doors import envelope, fixture, p1db, spice, trim, wrdata
 
-TOP = str(Path("blocks/doors_spdt.spice").resolve())
 TONE_HZ = 28e9
 LEVELS_DBM = np.arange(-6.0, 16.1, 2.0)
 SETTLE_NS = 0.5
@@ -19,18 +17,9 @@ def amplitude(dbm):
 
 
 def deck(header, netlist, code):
-    trim1, trim0 = divmod(code, 2)
     lines = [
         "DOORS compression at 28 GHz, rf1 selected",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {TOP}",
-        "xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt",
-        "vvdd vdd 0 dc {vdd}",
-        "vvss vss 0 dc 0",
-        "vsel sel 0 dc {vdd}",
-        f"vtrim0 trim0 0 dc {{{trim0}*vdd}}",
-        f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
+        *fixture.powered(header, netlist, code, sel=1),
         f"vtone tone 0 dc 0 sin(0 {amplitude(LEVELS_DBM[0]):.6f} {TONE_HZ:.6e})",
         "rsource tone rfc 50",
         "rload1 rf1 0 50",

@@ -1,12 +1,10 @@
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from doors import envelope, spice, trim, wrdata
+from doors import envelope, fixture, spice, trim, wrdata
 
-TOP = str(Path("blocks/doors_spdt.spice").resolve())
 TONE_HZ = 28e9
 SOURCE_DBM = 0.0
 RISE_NS = 2.0           # sel rises: rf1 becomes the selected port
@@ -18,22 +16,14 @@ SEL_OHM = 1000          # output resistance of the logic that drives sel
 
 def deck(header, netlist, code):
     amplitude = 2 * np.sqrt(2 * 50 * 10 ** (SOURCE_DBM / 10) * 1e-3)
-    trim1, trim0 = divmod(code, 2)
     edge = EDGE_PS * 1e-3
     wave = (f"pwl(0 0 {RISE_NS}n 0 {RISE_NS + edge}n {{vdd}} "
             f"{FALL_NS}n {{vdd}} {FALL_NS + edge}n 0)")
     return "\n".join([
         "DOORS routing of a 28 GHz tone",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {TOP}",
-        "xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt",
-        "vvdd vdd 0 dc {vdd}",
-        "vvss vss 0 dc 0",
+        *fixture.powered(header, netlist, code),
         f"vsel selsrc 0 {wave}",
         f"rsel selsrc sel {SEL_OHM}",
-        f"vtrim0 trim0 0 dc {{{trim0}*vdd}}",
-        f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
         f"vtone tone 0 dc 0 sin(0 {amplitude:.6f} {TONE_HZ:.6e})",
         "rsource tone rfc 50",
         "rload1 rf1 0 50",

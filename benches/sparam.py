@@ -1,11 +1,10 @@
 import math
 import os
 import sys
-from pathlib import Path
 
-from doors import figures, losses, sparam, spice, trim
+from doors import figures, fixture, losses, spice, trim
 
-TOP = str(Path("blocks/doors_spdt.spice").resolve())
+TOP = str(fixture.TOP)
 
 
 def groups(shares, state):
@@ -48,14 +47,7 @@ def breakdown(folder, header, netlist, state, code, network, freq_hz):
     through = abs(s[selected, common]) ** 2
     reflected = abs(s[common, common]) ** 2
     leaked = abs(s[unselected, common]) ** 2
-    sel_level = sparam.STATES[state]
-    trim1, trim0 = divmod(code, 2)
-    sources = ["vvdd vdd 0 dc {vdd}", "vvss vss 0 dc 0", f"vsel sel 0 dc {{{sel_level}*vdd}}",
-               f"vtrim0 trim0 0 dc {{{trim0}*vdd}}", f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
-               "vp1 s1 0 dc 0 ac 1", "rp1 s1 rfc 50", "rp2 rf1 0 50", "rp3 rf2 0 50"]
-    dut = "xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt"
-    shares = losses.dissipation(folder / f"loss_{state}", header, netlist, TOP, state, code,
-                                freq_hz, dut, sources)
+    shares = losses.dissipation(folder / f"loss_{state}", header, netlist, state, code, freq_hz)
     gathered = groups(shares, state)
     lost = 1 - through
     total_db = -10 * math.log10(through)

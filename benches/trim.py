@@ -1,9 +1,8 @@
 import sys
-from pathlib import Path
 
-from doors import spice, trim
+from doors import fixture, spice, trim
 
-TOP = str(Path("blocks/doors_spdt.spice").resolve())
+TOP = str(fixture.TOP)
 
 
 def main():

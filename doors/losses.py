@@ -1,9 +1,8 @@
-import re
 from pathlib import Path
 
 import numpy as np
 
-from doors import spice, wrdata
+from doors import fixture, sparam, spice, wrdata
 
 PROBED = ("doors_spdt", "doors_arm")
 GROUND = ("0", "vss", "vdd")
@@ -58,7 +57,7 @@ def probe(text, names=PROBED):
     return "\n".join(out) + "\n", probes
 
 
-def dissipation(folder, header, netlist, top, state, code, freq_hz, dut_line, sources):
+def dissipation(folder, header, netlist, state, code, freq_hz, top=fixture.TOP):
     """Power taken by each instance of the top and of the two arms at one frequency,
     as a share of the available source power, with rfc driven."""
     folder = Path(folder)
@@ -81,9 +80,10 @@ def dissipation(folder, header, netlist, top, state, code, freq_hz, dut_line, so
         for instance, terminals in cell_probes["doors_arm"].items():
             add(f"xdut.{arm}", f"{arm}.{instance}", terminals)
 
-    lines = [f"DOORS dissipation, {state} selected, code {code}",
-             f".include {header}", f".include {folder / 'probed_cells.spice'}",
-             f".include {folder / 'probed_top.spice'}", dut_line] + sources
+    lines = [f"DOORS dissipation, {state} selected, code {code}"]
+    lines += fixture.powered(header, folder / "probed_cells.spice", code, sparam.STATES[state],
+                             folder / "probed_top.spice")
+    lines += ["vp1 s1 0 dc 0 ac 1", "rp1 s1 rfc 50", "rp2 rf1 0 50", "rp3 rf2 0 50"]
     lines += [".control", f"ac lin 1 {freq_hz:.6e} {freq_hz:.6e}",
               f"wrdata power.txt {' '.join(vectors)}", ".endc", ".end", ""]
     spice.run("\n".join(lines), folder, "power")

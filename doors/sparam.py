@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from doors import spice, wrdata
+from doors import fixture, spice, wrdata
 
 PORTS = ("rfc", "rf1", "rf2")
 STATES = {"rf1": 1, "rf2": 0}      # selected port: level of sel
@@ -15,20 +15,8 @@ def sweep(start=20e9, stop=34e9, points=57):
 
 def deck(header, netlist, top, freq_hz, state, code, overrides=""):
     """AC deck that drives each port in turn through 50 ohm; one wrdata file per port."""
-    sel = STATES[state]
-    trim1, trim0 = divmod(code, 2)
-    lines = [
-        f"DOORS s-parameters, {state} selected, trim code {code}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        f"xdut rfc rf1 rf2 sel trim0 trim1 vdd vss doors_spdt {overrides}",
-        "vvdd vdd 0 dc {vdd}",
-        "vvss vss 0 dc 0",
-        f"vsel sel 0 dc {{{sel}*vdd}}",
-        f"vtrim0 trim0 0 dc {{{trim0}*vdd}}",
-        f"vtrim1 trim1 0 dc {{{trim1}*vdd}}",
-    ]
+    lines = [f"DOORS s-parameters, {state} selected, trim code {code}"]
+    lines += fixture.powered(header, netlist, code, STATES[state], top, overrides)
     for index, port in enumerate(PORTS, 1):
         lines += [f"vp{index} s{index} 0 dc 0 ac 0", f"rp{index} s{index} {port} {Z0}"]
     points = len(freq_hz)

@@ -3,8 +3,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from doors import figures, sparam, touchstone
 
 TABLE = Path("trim/codes.csv")
