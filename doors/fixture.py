@@ -11,8 +11,8 @@ def powered(header, netlist, code, sel=None, top=TOP, overrides=""):
     overrides are instance parameters of the top, such as inductor values.
     """
     trim1, trim0 = divmod(code, 2)
-    lines = [f".include {header}", f".include {netlist}", f".include {top}", f"{DUT} {overrides}".strip(),
-             "vvdd vdd 0 dc {vdd}", "vvss vss 0 dc 0",
+    lines = [f".include {header}", f".include {netlist}", f".include {top}",
+             f"{DUT} {overrides}".strip(), "vvdd vdd 0 dc {vdd}", "vvss vss 0 dc 0",
              f"vtrim0 trim0 0 dc {{{trim0}*vdd}}", f"vtrim1 trim1 0 dc {{{trim1}*vdd}}"]
     if sel is not None:
         lines.append(f"vsel sel 0 dc {{{sel}*vdd}}")
