@@ -1,67 +1,85 @@
-device bench for the gated ESD diodes and the doors_esd strings
+DOORS gated ESD diodes of doors_esd, one by one and as strings
+* Every diode is taken from doors_esd itself, on the plain card with its drawn well
+* resistance, so the figures follow a resize of the cell. The n-well junctions to the
+* substrate sit in the top and are left out.
 
-* SINGLE DIODES, WELL ON GROUND
-* Drawn rfpmos diffusion: 0.35 um end pieces and 0.39 um between gates, so the eight-finger
-* device has 2 end and 3 inner stripes on the source, 4 inner stripes on the drain.
-xn1m1 n1m1 n1m1 n1m1 0 sg13_lv_pmos w=10u l=0.13u ng=1 as=3.5p ad=3.5p ps=20.7u pd=20.7u rfmode=1          ; one 10 um finger
-xn8m1 n8m1 n8m1 n8m1 0 sg13_lv_pmos w=80u l=0.13u ng=8 as=18.7p ad=15.6p ps=103.74u pd=83.12u rfmode=1      ; eight fingers, one device
-xn1m4 n1m4 n1m4 n1m4 0 sg13_lv_pmos w=10u l=0.13u ng=1 m=4 as=3.5p ad=3.5p ps=20.7u pd=20.7u rfmode=1      ; d1 of doors_esd
-xn1m16 n1m16 n1m16 n1m16 0 sg13_lv_pmos w=10u l=0.13u ng=1 m=16 as=3.5p ad=3.5p ps=20.7u pd=20.7u rfmode=1     ; d2 of doors_esd
-xn1m48 n1m48 n1m48 n1m48 0 sg13_lv_pmos w=10u l=0.13u ng=1 m=48 as=3.5p ad=3.5p ps=20.7u pd=20.7u rfmode=1     ; two in series hold under 4 V at 0.33 A
-in1m1 0 n1m1 dc 0 ac 1
-in8m1 0 n8m1 dc 0 ac 1
-in1m4 0 n1m4 dc 0 ac 1
-in1m16 0 n1m16 dc 0 ac 1
-in1m48 0 n1m48 dc 0 ac 1
+* DIODES ONE BY ONE AT 28 GHZ
+* Each diode with its gate resistor is the only element between two adjacent ports of the
+* cell, so with the anode port driven and every other port at 0 V, the current into the
+* well port is that diode's admittance.
+xa1 a1 w1 0 0 doors_esd     ; d1, pad to fmid
+xa2 0 a2 0 w2 doors_esd     ; d2, fmid to vss
+xa3 0 0 w3 a3 doors_esd     ; d3, vss to rmid
+xa4 w4 0 a4 0 doors_esd     ; d4, rmid to pad
+va1 a1 0 dc 0 ac 1
+va2 a2 0 dc 0 ac 1
+va3 a3 0 dc 0 ac 1
+va4 a4 0 dc 0 ac 1
+vw1 w1 0 dc 0
+vw2 w2 0 dc 0
+vw3 w3 0 dc 0
+vw4 w4 0 dc 0
 
-* STRING FOR ADMITTANCE AND SWING
-* Well sizes assume rfpmos cells (ng=1, w=10u) abutted on shared guard-ring rails, 11.9 um
-* by 2.94 um a cell plus 0.94 um: fmid holds d1 (4 cells), rmid d3 (10 cells in two
-* columns), the pad well d4 (2 cells). The well of d2 sits on vss, so its junction is shorted.
+* DIODES ONE BY ONE, FORWARD CURRENT
+* The other three ports sit on the well, so the other diodes are shorted or reverse biased.
+* Every forced current follows the swept source vamp, 1 A per volt. An operating point
+* taken cold at 0.67 A fails gmin and source stepping and falls back on a transient one,
+* so the current is swept up from zero in 10 mA steps (0.33 A and 0.67 A are points 33
+* and 67).
+vamp amp 0 dc 0
+xf1 f1 0 0 0 doors_esd
+xf2 0 f2 0 0 doors_esd
+xf3 0 0 0 f3 doors_esd
+xf4 0 0 f4 0 doors_esd
+gf1 0 f1 amp 0 1
+gf2 0 f2 amp 0 1
+gf3 0 f3 amp 0 1
+gf4 0 f4 amp 0 1
+
+* STRING AT THE PAD, 28 GHZ
 xsv pad_ac fmid_ac rmid_ac 0 doors_esd
-xwfv fmid_ac 0 ddnwpsub w=12.84u l=12.70u
-xwrv rmid_ac 0 ddnwpsub w=24.74u l=15.64u
-xwpv pad_ac 0 ddnwpsub w=12.84u l=6.82u
 vpv pad_ac 0 dc 0 ac 1
 
-* STRING FOR CLAMP VOLTAGE
-xsi pad_dc fmid_dc rmid_dc 0 doors_esd
-xwfi fmid_dc 0 ddnwpsub w=12.84u l=12.70u
-xwri rmid_dc 0 ddnwpsub w=24.74u l=15.64u
-xwpi pad_dc 0 ddnwpsub w=12.84u l=6.82u
-ipi 0 pad_dc dc 0
+* STRING AT THE PAD, CLAMP
+xsp pad_pos fmid_pos rmid_pos 0 doors_esd
+xsn pad_neg fmid_neg rmid_neg 0 doors_esd
+gsp 0 pad_pos amp 0 1
+gsn pad_neg 0 amp 0 1
 
-* WELL JUNCTIONS ALONE
-xwf well_fmid 0 ddnwpsub w=12.84u l=12.70u
-xwr well_rmid 0 ddnwpsub w=24.74u l=15.64u
-xwp well_pad 0 ddnwpsub w=12.84u l=6.82u
-vwf well_fmid 0 dc 0 ac 1
-vwr well_rmid 0 dc 0 ac 1
-vwp well_pad 0 dc 0 ac 1
+* DC REFERENCE
+* At zero current the forced nodes and inner wells float on junctions that pass attoamps
+* at -40 C, and the sweep's first point fails without a path to ground. 1 Gohm takes
+* 10 nA at the highest voltage, 15 ppb of 0.67 A.
+rf1 f1 0 1g
+rf2 f2 0 1g
+rf3 f3 0 1g
+rf4 f4 0 1g
+rpp pad_pos 0 1g
+rfp fmid_pos 0 1g
+rrp rmid_pos 0 1g
+rpn pad_neg 0 1g
+rfn fmid_neg 0 1g
+rrn rmid_neg 0 1g
 
 .control
 * ADMITTANCE AT 28 GHZ, 0 V
 ac lin 1 28e9 28e9
-foreach name n1m1 n8m1 n1m4 n1m16 n1m48
-  let y = 1/v($name)
+foreach index 1 2 3 4
+  let y = i(vw$index)
   let cff = imag(y)/(2*pi*28e9)*1e15
   let gms = real(y)*1e3
-  echo "{$name}_c28_ff = $&cff"
-  echo "{$name}_g28_ms = $&gms"
+  echo "d{$index}_c28_ff = $&cff"
+  echo "d{$index}_g28_ms = $&gms"
 end
 let y = -i(vpv)
 let cff = imag(y)/(2*pi*28e9)*1e15
 let gms = real(y)*1e3
 echo "string_c28_ff = $&cff"
 echo "string_g28_ms = $&gms"
-let cff = imag(-i(vwf))/(2*pi*28e9)*1e15
-echo "well_fmid_c28_ff = $&cff"
-let cff = imag(-i(vwr))/(2*pi*28e9)*1e15
-echo "well_rmid_c28_ff = $&cff"
-let cff = imag(-i(vwp))/(2*pi*28e9)*1e15
-echo "well_pad_c28_ff = $&cff"
 
-* FORWARD VOLTAGE, STRING CLAMP AND SWING CURRENT PER TEMPERATURE
+* FORWARD VOLTAGE PER TEMPERATURE
+* signoff sets the corner's temperature with .temp, and a deck can't ask it for others, so
+* the deck sets each one itself with option temp, which every following analysis takes up.
 foreach celsius -40 27 85
   option temp=$celsius
   set tag = "85c"
@@ -71,50 +89,18 @@ foreach celsius -40 27 85
   if $celsius = 27
     set tag = "27c"
   end
+  dc vamp 0 0.67 0.01
   foreach milliamp 330 670
-    let amp = $milliamp/1000
-    alter in1m1 dc=$&amp
-    alter in8m1 dc=$&amp
-    alter in1m4 dc=$&amp
-    alter in1m16 dc=$&amp
-    alter in1m48 dc=$&amp
-    alter ipi dc=$&amp
-    op
-    let va = v(n1m1)
-    let vb = v(n8m1)
-    let vc = v(n1m4)
-    let vd = v(n1m16)
-    let ve = v(n1m48)
-    let vp = v(pad_dc)
-    echo "n1m1_{$milliamp}ma_{$tag}_v = $&va"
-    echo "n8m1_{$milliamp}ma_{$tag}_v = $&vb"
-    echo "n1m4_{$milliamp}ma_{$tag}_v = $&vc"
-    echo "n1m16_{$milliamp}ma_{$tag}_v = $&vd"
-    echo "n1m48_{$milliamp}ma_{$tag}_v = $&ve"
-    echo "string_pos_{$milliamp}ma_{$tag}_v = $&vp"
-    let amp = -$milliamp/1000
-    alter ipi dc=$&amp
-    op
-    let vp = v(pad_dc)
-    echo "string_neg_{$milliamp}ma_{$tag}_v = $&vp"
+    let point = $milliamp/10
+    foreach index 1 2 3 4
+      let volt = v(f$index)[point]
+      echo "d{$index}_{$milliamp}ma_{$tag}_v = $&volt"
+    end
+    let volt = v(pad_pos)[point]
+    echo "string_pos_{$milliamp}ma_{$tag}_v = $&volt"
+    let volt = -v(pad_neg)[point]
+    echo "string_neg_{$milliamp}ma_{$tag}_v = $&volt"
   end
-  alter in1m1 dc=0
-  alter in8m1 dc=0
-  alter in1m4 dc=0
-  alter in1m16 dc=0
-  alter in1m48 dc=0
-  alter ipi dc=0
-
-  * 3 dBm swing, 0.45 V peak at the pad
-  alter vpv dc=0.45
-  op
-  let ina = -i(vpv)*1e9
-  echo "string_swing_pos_{$tag}_na = $&ina"
-  alter vpv dc=-0.45
-  op
-  let ina = -i(vpv)*1e9
-  echo "string_swing_neg_{$tag}_na = $&ina"
-  alter vpv dc=0
 end
 .endc
 .end

@@ -2,33 +2,36 @@ import math
 import os
 import sys
 
-from doors import figures, fixture, losses, spice, trim
+from doors import cards, figures, fixture, losses, spice, trim
 
 TOP = str(fixture.TOP)
 
 
 def groups(shares, state):
-    """Dissipation of the top's instances gathered by the contribution they stand for."""
-    selected, other = ("xarm1", "xarm2") if state == "rf1" else ("xarm2", "xarm1")
+    """Dissipation at the top's terminals gathered by the contribution it stands for.
+
+    The core counts by port: j and n1 of the selected arm hold the series switch with the
+    junctions at J and the first shunt, n2 and n3 the other two off shunts."""
+    arm, other = ("a1", "a2") if state == "rf1" else ("a2", "a1")
     gathered = {}
-    for instance, share in shares.items():
-        if instance in ("xarm1", "xarm2"):
-            continue
-        arm, _, device = instance.partition(".")
-        if arm == selected and device == "xm1":
-            key = "series_switch"
-        elif arm == selected and device in ("xm3", "xm5", "xm7"):
-            key = "off_shunts"
-        elif arm == other:
-            key = "off_arm"
-        elif arm == selected:
-            key = "gate_resistors"
+    for (instance, node), share in shares.items():
+        if instance == "xcore":
+            if node in ("j", f"{arm}n1"):
+                key = "series_switch"
+            elif node in (f"{arm}n2", f"{arm}n3"):
+                key = "off_shunts"
+            elif node.startswith(other):
+                key = "off_arm"
+            elif node == "rfc" or node in ("t0", "t1"):
+                key = "trim_bank"
+            elif node.startswith(("esd", "fmid", "rmid")):
+                key = "esd_strings"
+            else:
+                key = "control"
         elif instance.startswith("xl"):
             key = "inductors"
-        elif instance.startswith(("xesd", "xw")):
+        elif instance.startswith("xw"):
             key = "esd_strings"
-        elif instance == "xtrim":
-            key = "trim_bank"
         elif instance.startswith("xc"):
             key = "wire_loads"
         elif instance.startswith("xr"):
@@ -88,6 +91,9 @@ def main():
     # loss by contribution, at the worst frequency and state
     state = trimmed["il_state"]
     breakdown(folder, header, netlist, state, code, networks[state], trimmed["il_at_ghz"] * 1e9)
+    bound = cards.rfcard_string_loss(folder / "loss_rfcard", header, netlist, state, code, networks[state],
+                                     trimmed["il_at_ghz"] * 1e9, groups)
+    print(f"loss_esd_strings_rfcard_db = {bound:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,245 +1,529 @@
 Design notes
 ============
 
-These notes keep the device figures the sizes were taken from, the choices made
-from them, and each design failure met on the way with its cause and fix. Every
-figure names the bench that made it. All figures here are from the schematic.
-Nothing has been drawn or extracted yet.
+These notes keep the device figures the sizes were taken from, the choices made from
+them, and each design failure met on the way with its cause and fix. Every figure
+names the bench that made it and says whether it comes from the schematic or the
+extracted core. A bench run is ``signoff sim signoff/doors.toml BENCH --corner C``;
+``--schematic`` simulates the core's schematic in place of its extraction.
 
 Switch devices
 --------------
 
-The ``device`` bench (``signoff sim signoff/doors.toml device --corner tt``) measures
-one sg13_lv_nmos at L = 0.13 um on the kit's RF card at 28 GHz. Off-state figures are
-taken with the gate behind 20 kohm to 0 V and the body on the substrate.
+signoff simulates RF transistors finger by finger after extraction, and the kit's RF
+card sets its bulk and well resistance per device (0.002 ng/w). A single many-fingered
+device therefore hides its junctions behind one large resistance that the extracted
+fingers do not have. Every switch is written as it is extracted, 10 um fingers with
+ng = 1 and m fingers, and drawn as rfnmos PCells.
 
-.. list-table:: ``device`` bench, tt, schematic
+The ``device`` bench measures one finger per um and the three forms of the 70 um series
+switch at 28 GHz: the extracted ``doors_probe`` cell (one rfnmos PCell of 7 fingers, as
+the core draws it), the same fingers as the schematic writes them (ng = 1, m = 7), and
+one 7-finger device (ng = 7) as the first circuit wrote its switches.
+
+.. list-table:: ``device`` bench, tt and slow_hot
    :header-rows: 1
 
-   * - Geometry
-     - Ron W at 1.2 V (ohm um)
-     - Coff (fF/um)
-     - C to ground (fF/um)
-     - G to ground (mS/um)
-   * - 10 um, 5 um fingers
-     - 626
-     - 0.24
-     - 0.22
-     - 0.023
-   * - 10 um, 2 um fingers
-     - 666
-     - 0.32
-     - 0.14
-     - 0.029
-   * - 10 um, 1 um fingers
-     - 705
-     - 0.40
-     - 0.05
-     - 0.021
-   * - 10 um, 1 um fingers, isolated p-well
-     -
-     - 0.40
-     - 0.06
-     - 0.018
+   * - 70 um series switch, off, gate behind 12 kohm
+     - Extracted
+     - Schematic, ng = 1, m = 7
+     - One device, ng = 7
+   * - drain-source capacitance (fF), tt
+     - 30.8
+     - 16.1
+     - 20.4
+   * - capacitance to ground (fF), tt
+     - 22.2
+     - 28.2
+     - 6.6
+   * - conductance to ground (mS), tt
+     - 0.83
+     - 1.83
+     - 1.65
+   * - conductance to ground (mS), slow_hot
+     - 1.00
+     - 2.19
+     - 1.76
+   * - on-resistance at 28 GHz (ohm), tt / slow_hot
+     - 8.52 / 11.65
+     - 8.57 / 11.75
+     - 8.56 / 11.73
 
-At 1.08 V of gate drive the on-resistance rises to 787 ohm um (2 um fingers). The
-on-state gate capacitance is 1.72 fF/um.
+The on-resistance agrees. The extraction shares the inner diffusion strips between
+fingers (15.2 pm2 a terminal against 23.8 pm2 for seven lone fingers), so its junction
+capacitance is 0.8 of the schematic's and its junction loss about half. Magic also
+puts 20.9 fF of Metal2 stub coupling from drain to source (0.3 fF/um), which doubles the
+off-state capacitance and costs isolation. The schematic is therefore pessimistic on
+loss and optimistic on isolation. Per um at tt the finger gives 600 ohm um of
+on-resistance (823 at slow_hot), 0.23 fF/um drain to source and 0.40 fF/um and
+0.028 mS/um to ground.
 
-The RF card places its bulk and well resistances (``rbulko``, ``rwello``) at
-0.002 ng/w, which is 0.002 ohm m divided by the finger width and does not fall with
-the total width. With 1 um fingers each junction sits behind about 2 kohm, far above
-its reactance, so the junction hides and its loss conductance is small. A 100 um
-switch of 1 um fingers and a 30 um one both show about 0.26 mS to ground. We chose
-1 um fingers for every switch. Note that this rests on the card's scaling. A drawn
-device with many substrate ties may show a lower well resistance, so the extracted
-core must be checked against these figures once it is drawn.
+Sizing against the J node
+-------------------------
 
-The isolated p-well (the kit's isolbox, p-well and n-ring each behind 40 kohm of
-rhigh) cut the conductance by only 13 %, because the well's own capacitance to the
-ring is far larger than the device junction and grounds the well at 28 GHz. It was
-not used.
+A side sweep of finger width at a fixed 60 um (1 to 15 um fingers, tt and slow_hot)
+showed the off-state loss conductance falling from 35 to 17 uS/um as the fingers widen,
+with the on-resistance nearly flat, so 10 um fingers were used. With single fingers the
+loss of the series path has a broad minimum where the on-resistance loss equals the
+junction loss at J and n1, near 73 um. A Nelder-Mead search over the four inductors
+for series and shunt sizes of 60 to 80 um and 20 to 30 um, at slow_hot on the
+schematic with the estimated wire loads and resistances of that stage, gave:
 
-.. list-table:: Chosen switches, ``device`` bench, tt, schematic
+.. list-table:: Inductor search, slow_hot, schematic, trim code 2
    :header-rows: 1
 
-   * - Switch
-     - Size
-     - Ron (ohm)
-     - Coff (fF)
-     - G to ground (mS)
-   * - series (M1, M2)
-     - 100 um, 100 fingers
-     - 7.05
-     - 41.7
-     - 0.27
-   * - shunt (M3 to M8)
-     - 30 um, 30 fingers
-     - 23.5
-     - 12.5
-     - 0.26
+   * - Series / shunt (um)
+     - Insertion loss (dB)
+     - Return loss (dB)
+     - Isolation (dB)
+   * - 60 / 20
+     - 3.62
+     - -14.4
+     - 32.0
+   * - 70 / 20 (chosen)
+     - 3.59
+     - -14.5
+     - 31.0
+   * - 70 / 30
+     - 3.72
+     - -14.2
+     - 35.2
+   * - 80 / 20
+     - 3.62
+     - -13.6
+     - 30.2
 
-Compared with the plan
-----------------------
+The search drove la towards zero or below, because J, n1 and n2 together behave as one
+large node. With la held at 15 pH or more, the line settled as an end cell, the J node
+and an inner run of small nodes. The inductors were then set on the extracted core
+(lc = 240 pH, la = 35 pH, lb = 73 pH, lo = 84 pH).
 
-The plan budgeted 110 fF at the J and n1 node and set M1 near 60 um. With the
-junctions hidden behind the RF card's bulk resistance the node holds about 45 fF,
-mostly the off series switch's drain-source capacitance. The series switch was
-therefore widened to 100 um, where the insertion loss stopped falling, and the inner
-inductors of each arm came out at 46 and 49 pH instead of about 250 pH.
+The gate resistors follow the 100 times rule at fast_hot, where rhigh is 0.57 of
+nominal: 12 kohm for the series switch (about 84 fF of gate) and 41 kohm for the shunts
+(24 fF).
 
 ESD strings
 -----------
 
-Each diode is an sg13_lv_pmos on the RF card with drain, source and gate on the anode
-and its n-well as the cathode. The ``device_esd`` bench
-(``signoff sim signoff/doors.toml device_esd --corner tt``) measured single 10 um
-fingers in parallel, because the RF card puts its well resistance (0.001 ng/w) and its
-junction resistance (5000 l/w) behind each device whatever its finger count.
+Each diode is sg13_lv_pmos fingers of 10 um on the plain card, drain and source on the
+anode and the n-well as cathode, with an n+ tap beside each of its two anode strips.
+The gate is tied to the anode through 20 kohm of rhigh drawn over the diode's own
+n-well, so LVS keeps the device, and its capacitance is unchanged by the tie.
 
-.. list-table:: ``device_esd`` bench, tt, schematic, RF card
+Well resistance
+~~~~~~~~~~~~~~~
+
+The plain card has no resistance in the well, and the RF card's network describes the
+guard-ringed rfpmos cell (about 1,300 ohm um behind each diode). The resistance is
+instead scaled from the kit's own P+/n-well ESD diode:
+
+- diodevdd_2kv in the kit's ESD library has rs = 289.6 ohm over an area of 35, so
+  8.27 ohm, for an anode of 1.26 by 27.78 um inside an n+ ring about 1.0 um away on all
+  four sides (58 um of tapped edge);
+- that is 8.27 x 58 = 480 ohm um per um of tapped anode edge at 1.0 um spacing;
+- scaled linearly by the drawn spacing of 0.21 um (the deck's minimum, Act.b) it is
+  100.8 ohm um per um of edge;
+- a finger tapped on both strips has twice its width of edge, so a diode of width W
+  has 50.4 / W ohm (W in um).
+
+The resistance is a kit ntap1 element between the device's body and its well net in
+``doors_esd`` (LVS takes ntap1 as a wire), and one resistor per finger in the project's
+own extraction. The linear scaling is the plan's. It is likely optimistic at 0.21 um,
+where the path under the isolation is longer than the gap, which is why the esd bench
+prints the RF card as the other bound. The same resistor carries the strings' loss at
+28 GHz. No temperature coefficient is modelled, as in the kit's ESD diode.
+
+Attempts on the 500 V row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: ``esd`` bench, worst zap, schematic core
    :header-rows: 1
 
-   * - Diode
-     - C at 28 GHz (fF)
-     - G at 28 GHz (mS)
-     - V at 0.33 A, -40 / 27 / 85 C (V)
-     - V at 0.67 A, 85 C (V)
-   * - 1 finger
-     - 8.7
-     - 0.32
-     - 46.4 / 47.0 / 47.6
-     - 95.8
-   * - 8 fingers, one device
-     - 25.7
-     - 3.59
-     - 35.5 / 35.6 / 35.6
-     - 71.4
-   * - 4 devices in parallel
-     - 34.6
-     - 1.27
-     - 12.3 / 12.4 / 12.5
-     - 24.6
-   * - 16 devices in parallel
-     - 138.6
-     - 5.09
-     - 3.80 / 3.80 / 3.76
-     - 6.77
-   * - 48 devices in parallel
-     - 415.7
-     - 15.3
-     - 1.91 / 1.87 / 1.81
-     - 2.81
-
-The chosen strings are 4 and 16 devices (forward, pad side first) and 10 and 2 devices
-(reverse, vss side first). The pad-side diodes load the pad directly, so they are kept
-small, and the inner ones sit behind them and are widened at little cost. Both strings
-with their well junctions load the pad with 75.0 fF and 1.57 mS at 28 GHz. The wells
-are assumed to be rfpmos cells abutted on shared guard rings (12.84 x 12.70 um at fmid,
-24.74 x 15.64 um at rmid, 12.84 x 6.82 um on the pad).
-
-The specification's 500 V row is not met with this card. The ``esd`` bench gives
-14.4 V at tt and 14.5 V at fast_hot, always on the positive zap of rfc, across the
-drain and bulk of arm 1's series switch. The clamp is set by about 130 ohm of card
-resistance behind each 10 um finger, so a string would need 48 to 60 devices per diode
-(400 to 500 fF) to stay under 3.3 V at 0.33 A. On the plain card, in a side run, the
-same strings clamped the zap at 2.5 V. The hand estimate with 100 ohm um of physical
-resistance per diode gives 3.8 V at 500 V. The two string sizings run so far:
-
-.. list-table:: Attempts on the 500 V row, ``esd`` bench, schematic
-   :header-rows: 1
-
-   * - Strings (d1, d2 / d3, d4 devices)
-     - Pad capacitance (fF)
+   * - Attempt
+     - Strings, d1 d2 / d3 d4 (um), tap spacing
+     - Pad load at 29.5 GHz, slow_hot (fF)
      - Worst 500 V figure
-   * - 3, 10 / 10, 3
-     - 79.5
-     - 17.9 V, hand estimate 3.2 to 3.3 V
-   * - 4, 16 / 10, 2 (chosen)
-     - 75.0
-     - 14.4 V at tt, hand estimate 3.8 V
+   * - 1, first circuit
+     - 40 160 / 100 20 on the RF card
+     - 75
+     - 14.4 V at tt, 14.5 V at fast_hot
+   * - 2
+     - 100 200 / 80 40, 1.0 um, plain card with well resistance
+     - 131
+     - 3.47 V at slow_hot, 3.49 V at tt
+   * - 3 (chosen)
+     - 50 100 / 30 10, 0.21 um
+     - 69
+     - 3.26 V at slow_hot (estimated wiring)
 
-The row stays in ``signoff/pending`` with its figure. The ways out that analysis leaves
-are a diode with a well tap beside its anode (which is not an sg13_lv_pmos device) or a
-model of the gated diode's well resistance taken from a drawn cell.
+On the extracted core, with the drawn path resistances, attempt 3 reads 3.50 V at
+slow_hot and fast_hot, 0.50 V inside the row (rows table below).
 
-Insertion loss by contribution
-------------------------------
+Attempt 2 met the row but put 131 fF on each pad, so the line could not be matched.
+Tighter taps bought the width back. Smaller sizes of attempt 3 gave, at slow_hot:
+40 80 / 40 20 um 3.59 V and 72 fF, 40 100 / 30 10 um 3.48 V and 63 fF, 60 120 / 30 10 um
+3.05 V and 76 fF. Every worst zap is the positive one at rfc, across the drain and bulk
+of arm 1's series switch (j to vss), because lc passes the pad voltage to J. The
+negative zaps stay at 1.3 to 1.5 V, held by the pad well and the line's drain
+junctions, so the reverse string was cut to 30 and 10 um; its pad-side well still loads
+the pad with 23.5 fF.
 
-The ``sparam`` bench probes every instance of the top and of both arms in one extra AC
-run at the worst frequency and state, and shares the lost power among them. The table
-is from the ``signoff run`` of this commit, schematic, at 29.5 GHz.
+``device_esd`` gives, at tt with this model: d1 42.4 fF and 0.056 mS at 28 GHz, d2
+84.2 fF, d3 25.7 fF and d4 9.0 fF; the forward string holds 2.95, 3.03 and 3.08 V at
+0.33 A at -40, 27 and 85 C, and the cell loads its pad with 34.9 fF before its wells.
 
-.. list-table:: Loss by contribution (dB)
+Schematic against extracted core
+--------------------------------
+
+Both columns are from this commit. The extracted column is the
+``signoff run signoff/doors.toml`` of this commit (the core's own extraction inside the
+top). The schematic column is the same benches run with ``signoff sim ... --schematic
+--samples 0``, which puts ``doors_core``'s schematic in place of its extraction. Both
+carry the drawn path resistances in the top. The worst corner of each is named.
+
+.. list-table:: Rows, worst over tt, slow_cold, slow_hot and fast_hot
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - insertion loss (dB)
+     - at most 4.5
+     - 3.64, slow_hot
+     - 3.19, slow_hot
+   * - isolation (dB)
+     - at least 20
+     - 31.1, slow_hot
+     - 25.7, slow_hot
+   * - return loss after trim (dB)
+     - at most -9
+     - -20.3, slow_hot
+     - -16.8, slow_hot
+   * - return loss at the nominal code, stretch (dB)
+     - at most -9
+     - -18.6, slow_hot
+     - -15.2, slow_hot
+   * - return loss, 10 mismatch samples (dB)
+     - at most -9
+     - not run
+     - -18.9, tt
+   * - switching time (ns)
+     - at most 10
+     - 3.02, slow_cold
+     - 2.58, slow_cold
+   * - tone delivered, typical (dB)
+     - at least -4.5
+     - -2.89, tt
+     - -2.51, tt
+   * - tone delivered (dB)
+     - at least -4.5
+     - -3.56, slow_hot
+     - -3.11, slow_hot
+   * - 500 V HBM, largest pair (V, estimate)
+     - at most 4.0
+     - 3.50, fast_hot
+     - 3.50, slow_hot
+   * - 1 kV HBM, stretch (V)
+     - at most 4.0
+     - 5.34, fast_hot
+     - 5.34, fast_hot
+   * - idle control current (uA)
+     - at most 2
+     - 0.0089, tt
+     - 0.0088, tt
+   * - input P1dB, stretch (dBm)
+     - at least 3
+     - 13.3, tt
+     - 13.1, tt
+
+The extraction loses less than the schematic, because the PCell shares its inner
+diffusion strips (``device`` above), and isolates less, because of the drawn Metal2
+coupling across each off series switch. The 500 V figure at slow_cold is 3.21 V on the
+extracted core (``signoff sim signoff/doors.toml esd --corner slow_cold``, after the
+RF-card bound got its last solver setting; the full run had stopped on that bound). Its
+two bounds at slow_hot are 3.05 V on the plain card alone and 13.5 V on the RF card.
+The worst 500 V zap is the positive one at rf2 (or rfc at tt), across the drain and
+source of the last shunt (a2n3 to vss) or the series switch's drain and bulk (j to
+vss).
+
+.. list-table:: Insertion loss by contribution, 29.5 GHz (dB)
    :header-rows: 1
 
    * - Contribution
-     - tt
-     - slow_hot
-   * - series switch
-     - 0.91
-     - 1.25
-   * - ESD strings and their wells, three ports
-     - 0.75
-     - 0.90
+     - Schematic, tt
+     - Extracted, tt
+     - Schematic, slow_hot
+     - Extracted, slow_hot
+   * - series switch with the J and n1 junctions
+     - 1.85
+     - 1.42
+     - 2.36
+     - 1.86
    * - inductors
-     - 0.56
-     - 0.56
-   * - wire resistance, estimated
-     - 0.14
-     - 0.18
-   * - off arm
-     - 0.12
-     - 0.14
+     - 0.70
+     - 0.72
+     - 0.74
+     - 0.75
+   * - wire resistance of the drawn paths
+     - 0.24
+     - 0.30
+     - 0.32
+     - 0.38
    * - trim bank
-     - 0.06
-     - 0.06
+     - 0.08
+     - 0.03
+     - 0.10
+     - 0.04
    * - off shunts of the selected arm
-     - 0.05
-     - 0.04
-   * - mismatch
+     - 0.08
      - 0.03
-     - 0.09
-   * - gate resistors, leak to the other port, control
+     - 0.08
      - 0.03
-     - 0.04
+   * - ESD strings and their wells
+     - 0.03
+     - 0.02
+     - 0.03
+     - 0.03
+   * - mismatch, leak to the other port, off arm
+     - 0.01
+     - 0.06
+     - 0.01
+     - 0.10
    * - total
-     - 2.65
-     - 3.27
+     - 2.98
+     - 2.58
+     - 3.64
+     - 3.19
+   * - ESD strings on the RF card (bound)
+     - 0.59
+     - 0.51
+     - 0.71
+     - 0.61
 
-The ESD strings take more than the plan's 0.3 dB, because the same card resistance
-that sets their clamp voltage sits in series with their junction capacitance.
+The core counts by its ports, so the same split holds for the schematic and for the
+extraction, whose devices are renumbered. The strings' RF-card bound would add about
+0.6 dB, which still leaves the row met.
+
+Before this core the first circuit's loss at slow_hot (schematic, single 100-finger
+devices) was 1.25 dB for the series switch, 0.90 dB for the strings on the RF card,
+0.56 dB for the inductors and 0.18 dB for estimated wire resistance, 3.27 dB in all.
 
 Line and trim bank
 ------------------
 
-The inductors were set by a Nelder-Mead search on the whole switch at tt (worst
-in-band loss, with the return loss at both ends held under -15 dB and the inner
-inductors held at 40 pH or more so that the three stages stay distinct). The result is
-lc = 200 pH, la = 46 pH, lb = 49 pH and lo = 60 pH. The end inductors come out small
-because the pad capacitance (75 fF of strings and wells) already sits near the match's
-optimum.
+The inductors are lc = 240 pH, la = 35 pH, lb = 73 pH and lo = 84 pH. The
+``trim_bank`` bench gives 17.0, 21.8, 26.6 and 31.4 fF at codes 0 to 3 at tt, a step of
+4.8 fF, with a bit quality factor of 10.8 and 11.2.
 
-The ``trim_bank`` bench gives 13.0, 19.0, 25.5 and 31.5 fF at codes 0 to 3 at tt, a
-step of 6.2 fF, and a bit quality factor of 13.6 and 12.1. At slow_hot the quality
-factor falls to about 7. The trim search (``make trim``) picks code 0 at every process,
-because the match gets worse with every femtofarad added at rfc. The bank's nominal
-code 2 therefore does not sit mid-range, and the bank cannot move the match both ways.
-A further search over both switch widths and all four inductors, scored on codes 1 to
-3, found the return loss getting worse from code 1 to code 3 at every point it reached.
-We estimate that the pad's fixed capacitance would have to fall by about 25 fF, which
-the strings cannot give up while the discharge row is open. This stays open in
-``signoff/pending``.
+The trim search (``make trim``, run on the extracted core) still picks code 0 at every
+process, with a worst-band return loss of -18.9 dB at tt. The return loss gets worse
+with every code added. Side runs at tt on the core's first extraction (before its ESD
+paths were widened), with an ideal capacitor added at rfc, showed what centring needs:
+
+.. list-table:: Worst-band return loss at tt by code (dB), side runs
+   :header-rows: 1
+
+   * - Change at rfc
+     - lc (pH)
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+   * - none
+     - 240
+     - -19.0
+     - -18.2
+     - -17.3
+     - -16.6
+   * - -10 fF
+     - 240
+     - -20.4
+     - -19.7
+     - -18.9
+     - -18.1
+   * - -20 fF
+     - 240
+     - -20.9
+     - -20.6
+     - -20.1
+     - -19.5
+   * - -20 fF
+     - 260
+     - -21.2
+     - -22.3
+     - -22.9
+     - -22.7
+   * - pad well 6 um long, rfc only (-5 fF)
+     - 240
+     - -19.9
+     - -19.1
+     - -18.3
+     - -17.6
+   * - trim switches at half width
+     - 240
+     - -19.1
+     - -18.2
+     - -17.3
+     - -16.5
+
+About 20 fF less at rfc alone, with lc near 260 pH, would centre the bank at code 2. The
+rfc strings are where that capacitance sits, and the positive rfc zap is one of the two
+worst 500 V cases, so we have not taken it from them. A longer lc alone (260 to
+310 pH, in the same side runs) and the trim switches at half width did not move the
+optimum. This stays open in
+``signoff/pending`` as ``trim_centring``.
 
 Drivers and idle current
 ------------------------
 
 The drivers are inverter chains on the plain card: three stages to ``ctl_b``, four to
-``ctl``, with 8/20 um output stages (about 100 ohm, small next to the 10 kohm gate
-resistors), and minimum-size buffers for the static trim pins. The ``idle`` bench steps
-through both states and all four codes and gives 0.0099 uA at tt, far below the
-specification's 2 uA. The kit's gate current for a 60 um switch is about 2 nA, not the
-0.1 to 0.5 uA the plan assumed. The driver delay is 185 ps at tt and 279 ps at
-slow_cold, so the switching time (3.9 ns at slow_cold) is set by the gate resistors.
+``ctl``, with 8/20 um output stages (about 100 ohm, small next to the gate resistors),
+and minimum-size buffers for the static trim pins. The ``idle`` bench steps through
+both states and all four codes and gives 0.0088 uA at tt. The driver delay is 185 ps
+at tt, so the switching time (2.58 ns at slow_cold) is set by the gate resistors.
+
+Drawn core
+----------
+
+``layout/doors_core.py`` draws ``doors_core`` (both arms mirrored about J, the three
+ESD cells and the trim bank) with the kit's PCells: rfnmos for the switches, pmos
+fingers with drawn n+ taps for the gated diodes, cap_cmim and rhigh. ``make layout``
+writes the GDS and ``make extract`` the project's own extraction. The core is
+151 by 117 um (17,744 um2). ``signoff run signoff/doors_core.toml`` holds it to zero DRC
+errors, an LVS match and one row of its own, each ESD pad's capacitance at 28 GHz
+(wells excluded) against 56 fF, which is the 80 fF end budget less the 23.5 fF of the
+pad well that the top adds.
+
+.. image:: doors_core.png
+   :width: 600
+
+The project's own extraction (``layout/own_extraction.py``) takes Magic's netlist and
+adds one resistor per diode finger between its bulk and its well net, 5.04 ohm a
+10 um finger. It also sets each gated diode's source area and perimeter equal to its
+drain's, because Magic gives one finger of a net with drain and source on the same net
+the whole net's Metal1 area (60.8 pm2 and 565 um on one finger), which put 82 fF on
+the pad in place of 47 fF.
+
+Path resistance
+~~~~~~~~~~~~~~~
+
+Magic extracts capacitance only here, so ``layout/wire_resistance.py`` computes the
+series resistance of every drawn RF, pad and ground path from the drawing with the
+kit's sheet and cut values (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018,
+TopMetal2 0.011 ohm/sq; contact 17, Via1 to Via4 9, TopVia1 2.2, TopVia2 1.1 ohm). A
+piece that carries a share s of the path's current counts s squared times its
+resistance, which gives one third for a strip that feeds its fingers evenly. The top
+places each value as an rparasitic element.
+
+.. list-table:: Drawn paths at 27 C (``make layout`` prints them)
+   :header-rows: 1
+
+   * - Path
+     - R (ohm)
+     - In the top
+   * - j label to the series switch's drain strips
+     - 0.657
+     - between lc and j
+   * - series switch's source strips to the n1 label
+     - 0.746
+     - between n1 and la, each arm
+   * - pad label to d1's anode strips
+     - 0.247
+     - the larger pad path, 0.81
+   * - d4's well taps to the pad label
+     - 0.806
+     -
+   * - d2's well taps to the esdg label
+     - 0.248
+     - the larger ground path plus the strap, 0.65
+   * - esdg label to d3's anode strips
+     - 0.478
+     -
+   * - esdg label to the IP's ground pad (assumed TopMetal2, 10 by 100 um)
+     - 0.171
+     -
+   * - fmid, d1's taps to d2's anodes
+     - 0.774
+     - inside one port, not placed
+   * - rmid, d3's taps to d4's anodes
+     - 1.380
+     - inside one port, not placed
+
+The RF paths stay above the 0.25 ohm we aimed for, because the rfnmos PCell's own
+strips (contacts, Via1 and 0.16 um strips) come to 0.45 ohm. fmid stays at 0.77 ohm,
+because wider taps beside the pad's anode strips raised the pad row past its limit. The
+first drawing had a 31.5 ohm ground return (two single Via1 cuts and 50 um of 0.4 um
+Metal2), which broke the 500 V row; the ground now lands on a 5.7 um block carried up to
+TopMetal1 and a Metal5 and TopMetal1 plate over the cell.
+
+Crossings
+---------
+
+Each block's shortest bench (``device``, ``device_esd``, ``trim_bank``, ``idle``) and the
+row benches ``sparam``, ``route`` and ``esd`` were run once on the extracted core at the
+crossings that the specification's ranges allow beyond the four corners
+(``crossings/doors_crossings.toml``; ``make crossings`` runs them one after another and
+writes ``build/crossings/``). Slow and cold (ss, 1.08 V, -40 C, wcs) is the corner
+slow_cold already. Every row was met at every crossing, so none was added to the
+project's corners.
+
+.. list-table:: Crossings, extracted core, ``--samples 0``
+   :header-rows: 1
+
+   * - Crossing
+     - IL (dB)
+     - Iso (dB)
+     - RL (dB)
+     - Switching (ns)
+     - Tone (dB)
+     - 500 V (V)
+     - Idle (uA)
+   * - ff, 1.08 V, 85 C, bcs
+     - 2.89
+     - 26.0
+     - -17.5
+     - 1.41
+     - -2.82
+     - 3.50
+     - 0.140
+   * - ss, 1.08 V, 85 C, bcs
+     - 3.19
+     - 25.7
+     - -17.2
+     - 1.36
+     - -3.11
+     - 3.50
+     - 0.0033
+   * - ss, 1.08 V, -40 C, bcs
+     - 2.63
+     - 27.1
+     - -18.7
+     - 1.72
+     - -2.57
+     - 3.21
+     - 0.0006
+   * - ff, 1.32 V, -40 C, wcs
+     - 2.17
+     - 29.8
+     - -19.9
+     - 2.70
+     - -2.11
+     - 3.21
+     - 0.033
+   * - ff, 1.32 V, 85 C, wcs
+     - 2.68
+     - 27.8
+     - -18.2
+     - 2.31
+     - -2.59
+     - 3.50
+     - 0.213
+
+The block benches stayed in range: the series switch's on-resistance ran from 6.95 ohm
+(ff, wcs, cold) to 11.8 ohm (ss, bcs, hot), d1 from 38.2 to 47.2 fF, and the trim
+bank's bit quality factor fell to 7.6 (ss, bcs, hot). The trim search picked code 0 at
+ss and ff in every crossing, as ``trim/codes.csv`` holds.
 
 Design failures
 ---------------
@@ -259,28 +543,45 @@ Design failures
        both).
    * - The route bench timed out after 15 minutes at slow_hot and fast_hot.
      - The same well junction, which conducts more when hot.
-     - The same fix. Each corner now runs in about 2 minutes.
-   * - The compression sweep stopped above +4 dBm.
-     - The same well junction.
-     - The same fix. The sweep now reaches +16 dBm.
+     - The same fix.
    * - The route and p1db measurements refused their last window.
      - The window's end fell on the last time point, which rounding puts just outside
        the record.
      - The windows end 0.1 and 0.05 ns before the record does.
-   * - The first command benches could not import the project's Python or find the
-       top.
-     - ``python3 benches/X.py`` puts ``benches/`` on the path, and ngspice runs in the
-       bench's own folder.
-     - Benches run as ``python3 -m benches.X``, and the top is included by its
-       absolute path.
    * - The idle figure read 10 nA in one slow_cold state instead of 0.6 nA.
      - The trim gates were still charging through 60 kohm in a 40 ns state.
      - 100 ns states, averaged over their last 20 ns.
-   * - The 500 V discharge row is missed (14.4 V).
+   * - The first strings clamped the 500 V zap at 14.4 V.
      - The RF card's well and junction resistance behind each diode finger.
-     - Open, see ESD strings above.
-   * - At slow_cold and slow_hot the rf2 positive 1 kV zap does not converge.
-     - The internal non-quasi-static states of arm 2's shunts diverge under the zap
-       (about -17 V on internal nodes by 0.37 ns).
-     - Open. Six solver settings were tried. The bench fails there, so the 500 V row
-       has no figure at those corners.
+     - Drawn taps beside every anode strip and the plain card with the drawn well
+       resistance (ESD strings above).
+   * - The 500 V strings of 100 and 200 um put 131 fF on each pad.
+     - 1.0 um tap spacing needs wide diodes.
+     - Taps at the deck's 0.21 um, and 50 and 100 um diodes (69 fF).
+   * - With the first circuit's switches split into single fingers, the loss at
+       slow_hot rose from 3.27 to 3.85 dB.
+     - The 100 um series switch's junctions, hidden behind one bulk resistance in the
+       schematic, appear finger by finger.
+     - A 70 um series switch of 10 um fingers, 20 um shunts, and the inductors searched
+       again.
+   * - The inductor search drove la below zero.
+     - J, n1 and n2 behave as one large node.
+     - la held at 15 pH or more in the search.
+   * - The esd bench stopped on a subcircuit defined twice.
+     - With ``doors_core`` and its parts listed as cells, the netlist defines
+       ``doors_arm``, ``doors_esd`` and ``doors_trim`` twice.
+     - Equal copies are accepted, unequal ones refused.
+   * - The first drawn ESD ground return was 31.5 ohm.
+     - Two single Via1 cuts and 50 um of 0.4 um Metal2.
+     - A wide landing stacked to TopMetal1 and a plate over the cell (Drawn core).
+   * - Magic put a net's whole Metal1 area on one diode finger (as = 60.8 pm2).
+     - Drain and source of a gated diode share one net.
+     - The own extraction sets the source area equal to the drain's.
+   * - ``signoff extract`` overwrote Magic's netlist with the project's own.
+     - The cell's ``extracted`` key names the file that extract writes.
+     - The path is a ``[vars]`` entry that ``make extract`` clears, and the script
+       refuses its own output.
+   * - The RF-card bound of the rf2 positive zap stopped near 130 ns at slow_hot.
+     - The pad well's junction on a floating inner well of the unpowered chip.
+     - One more bound setting, gear with a looser charge tolerance and 1 Mohm from
+       every node to ground.

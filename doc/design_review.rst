@@ -128,20 +128,20 @@ Second review
        are held on the schematic in a configuration of kind models, so an extracted
        core that loses 4.7 dB would pass at 3.9 dB.
      - serious
-     - Every figure is marked schematic until the drawn core exists. The drawn core
-       gets its own configuration of kind analog for DRC, LVS and extraction, and the
-       models configuration then simulates the extracted core inside the top through
-       its layout key.
-     - not built yet; listed in ``signoff/pending``
+     - The drawn core has its own configuration of kind analog
+       (``signoff/doors_core.toml``) for DRC, LVS and extraction, and
+       ``signoff/doors.toml`` simulates the extracted core inside the top through its
+       layout key.
+     - every row of ``signoff run signoff/doors.toml``
    * - S2
      - Magic extracts no wire or via resistance, so the loss and discharge rows read
        low. 2.1 ohm in a diode string's path takes the whole 0.7 V reserve.
      - serious
-     - The top carries estimated series resistance from the kit's sheet and cut
-       values: 0.8 ohm in each series path, 0.3 ohm at each string's pad and 0.5 ohm
-       in its ground return. After layout, the same resistors are computed from the
-       drawn paths.
-     - ``sparam`` prints ``loss_wire_resistance_db``; ``esd``
+     - The top carries the series resistance of every drawn RF, pad and ground path,
+       computed by ``layout/wire_resistance.py`` from the drawing with the kit's sheet
+       and cut values, each ESD ground on its own path to vss.
+     - ``sparam`` prints ``loss_wire_resistance_db``; ``esd``;
+       ``tests/test_wire_resistance.py``
    * - S3
      - No subcircuit matches the assembled core, so wiring between cells, its coupling,
        and the inner-well junctions are lost in extraction.
@@ -149,7 +149,7 @@ Second review
      - A ``doors_core`` subcircuit (both arms, three ESD cells and the trim bank) with
        inductor terminals, controls, supplies and every ``fmid`` and ``rmid`` as
        ports is drawn, matched and extracted whole.
-     - not built yet; listed in ``signoff/pending``
+     - ``signoff run signoff/doors_core.toml`` (lvs, pex)
    * - S4
      - With an isolated p-well, extraction would drop the well junctions that carry
        the loss.
@@ -157,3 +157,77 @@ Second review
      - No isolated p-well is used. The device bench showed no loss gain from it, and
        the switches sit on the substrate.
      - ``device`` bench
+
+Third review
+------------
+
+The first circuit was read as a netlist with its CI waveforms, and the revised plan
+for the diode model and the drawn core was then reviewed once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - On the RF card a 10 um gated-diode finger has about 140 ohm above its knee, so
+       the first strings (75 fF) clamped the 500 V zap at 14.4 V.
+     - serious
+     - Diodes are drawn with an n+ tap beside every anode strip and simulated on the
+       plain card plus a well resistance scaled from the kit's diodevdd_2kv. ``esd``
+       prints the plain-card and RF-card figures as bounds, ``sparam`` the strings'
+       RF-card loss.
+     - ``device_esd``; ``esd`` at every corner
+   * - R14
+     - signoff simulates RF transistors finger by finger, so a 100-finger schematic
+       device hides junctions that its extraction shows.
+     - serious
+     - Every switch is written as it is extracted (ng = 1, m fingers) and drawn as
+       rfnmos PCells. One extracted rfnmos is compared with its schematic.
+     - ``device`` (doors_probe); ``sparam`` at slow_hot
+   * - R15
+     - One 1 kV zap that did not converge took the 500 V figure with it.
+     - serious
+     - 500 V and 1 kV are separate benches, ``esd`` and ``esd_1kv``.
+     - ``esd`` at every corner
+   * - R16
+     - The trim search picked code 0 at every process, so the bank could not move
+       the match both ways.
+     - moderate
+     - Open. The strings were cut to 50 and 100 um with 0.21 um taps, which took
+       the pad from 130 to 69 fF, but the extracted core still picks code 0. A side
+       run showed that about 30 fF less at rfc centres the bank.
+     - ``make trim``; ``trim_centring`` in ``signoff/pending``
+   * - R17
+     - Magic extracts no resistance, so a diode's well resistance inside the core
+       would be lost and the 500 V row would run on the plain card alone.
+     - serious
+     - The core is signed off on the project's own extraction
+       (``layout/own_extraction.py``), which adds one resistor per diode finger
+       between its bulk and its well net. The esd bench refuses a diode whose bulk
+       sits on a well net.
+     - ``tests/test_own_extraction.py``; ``tests/test_hbm.py``
+   * - R18
+     - signoff's LVS drops a MOS whose drain, gate and source share one net, so a
+       collapsed string would pass.
+     - moderate
+     - Each diode's gate is tied to its anode through 20 kohm of rhigh drawn over the
+       diode's own n-well.
+     - LVS of ``doors_core``; the layout fault
+   * - R19
+     - The esd bench counted devices by m and found the strings through a
+       ``doors_esd`` subcircuit, which a flat extraction lacks.
+     - moderate
+     - Devices are counted as m times ng, strings are found by their well nets, and
+       each ESD cell has its own ground port, joined to vss in the top through its
+       drawn path.
+     - ``esd`` on the extracted core; ``tests/test_hbm.py``
+   * - R20
+     - ``doors_arm`` kept a stale sizing comment.
+     - minor
+     - Comments follow the sizes.
+     - reading

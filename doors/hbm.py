@@ -45,6 +45,7 @@ class Instance:
     cell: str
     params: dict
     line: int
+    values: list = field(default_factory=list)      # fields after the nodes of a primitive
 
 
 @dataclass
@@ -71,6 +72,33 @@ class Device:
 
 
 @dataclass
+class Leaf:
+    path: str
+    cell: str           # kit cell, or the letter of a primitive element
+    nodes: list
+    params: dict
+    values: list
+
+
+@dataclass
+class Diode:
+    path: str
+    anode: str
+    body: str
+    well: str
+    fingers: int
+    width_um: float
+    resistors: dict     # ohm of each well resistance between body and well, by path
+
+
+@dataclass
+class Group:
+    fingers: int
+    width_um: float
+    well_ohm: float
+
+
+@dataclass
 class Pair:
     volts: float
     device: str
@@ -93,22 +121,39 @@ def number(text):
 
 # READING
 
+def code(raw):
+    """One physical line without its comment; empty for a comment line."""
+    line = raw.split(";", 1)[0]
+    line = re.split(r"\s\$\s|\s\$$", line, maxsplit=1)[0].strip()
+    return "" if line.startswith("*") else line
+
+
+def statements(text):
+    """Physical line indices (from 0) of each statement, continuations joined, comments left out."""
+    groups = []
+    for index, raw in enumerate(text.splitlines()):
+        line = code(raw)
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not groups:
+                raise NetlistError(f"line {index + 1}: continuation with nothing to continue")
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+def joined(lines, group):
+    """Text of one statement from its physical lines, in the case written."""
+    parts = [code(lines[group[0]])] + [code(lines[index])[1:].strip() for index in group[1:]]
+    return " ".join(part for part in parts if part)
+
+
 def logical_lines(text):
     """Join continuations, drop comments and lower the case, as ngspice does."""
-    lines = []
-    for line_number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";", 1)[0]
-        line = re.split(r"\s\$\s|\s\$$", line, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {line_number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-            continue
-        lines.append((line_number, stripped))
-    return [(line_number, line.lower()) for line_number, line in lines]
+    lines = text.splitlines()
+    return [(group[0] + 1, joined(lines, group).lower()) for group in statements(text)]
 
 
 def tokens(line):
@@ -166,15 +211,19 @@ def parse(text):
             positional, _ = split_params(parts[1:])
             if not positional:
                 raise NetlistError(f"line {line_number}: .subckt without a name")
-            if positional[0] in subcircuits:
-                raise NetlistError(f"line {line_number}: subcircuit {positional[0]} defined twice")
             current = Subcircuit(positional[0], positional[1:])
+            start = line_number
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(f"line {line_number}: .ends without .subckt")
             if len(parts) > 1 and parts[1] != current.name:
                 raise NetlistError(f"line {line_number}: .ends {parts[1]} closes {current.name}")
-            subcircuits[current.name] = current
+            # ngspice keeps the first of two definitions and ignores the next with a warning. A
+            # cell list that holds a parent and its children defines the children twice, which
+            # is harmless while both copies agree.
+            first = subcircuits.setdefault(current.name, current)
+            if _content(first) != _content(current):
+                raise NetlistError(f"line {start}: subcircuit {current.name} defined twice, differently")
             current = None
         elif keyword in (".include", ".inc", ".lib") and current is not None:
             raise NetlistError(f"line {line_number}: {keyword} inside {current.name} is not followed")
@@ -192,6 +241,11 @@ def parse(text):
     return Netlist(subcircuits, top, global_nodes)
 
 
+def _content(subcircuit):
+    return subcircuit.ports, [(instance.name, instance.nodes, instance.cell, instance.params, instance.values)
+                              for instance in subcircuit.instances]
+
+
 def element(parts, line_number):
     name = parts[0]
     letter = name[0]
@@ -206,27 +260,38 @@ def element(parts, line_number):
     least = 2 if count is None else count
     if len(positional) < least:
         raise NetlistError(f"line {line_number}: {name} has {len(positional)} fields, needs {least} nodes")
-    nodes = positional if count is None else positional[:count]
-    return Instance(name, nodes, "", params, line_number)
+    if count is None:
+        return Instance(name, positional, "", params, line_number)
+    return Instance(name, positional[:count], "", params, line_number, positional[count:])
 
 
 # FLATTENING
 
-def flatten(netlist, instances=None):
-    """Every sg13_lv device below the given top-level instances, with full paths and flat node names."""
-    devices = []
+def leaves(netlist, instances=None):
+    """Every kit cell and primitive element below the given top-level instances, with full
+    paths and flat node names."""
+    found = []
     for instance in netlist.instances if instances is None else instances:
         if instance.cell:
-            _descend(netlist, instance, "", {}, devices, depth=0)
-    return devices
+            _descend(netlist, instance, "", {}, found, depth=0)
+    return found
 
 
-def _descend(netlist, instance, prefix, portmap, devices, depth):
+def flatten(netlist, instances=None):
+    """Every sg13_lv device below the given top-level instances."""
+    return [Device(leaf.path, leaf.cell, dict(zip(TERMINALS, leaf.nodes)), fingers(leaf), leaf.params)
+            for leaf in leaves(netlist, instances) if leaf.cell in DEVICES]
+
+
+def _descend(netlist, instance, prefix, portmap, found, depth):
     if depth > 50:
         raise NetlistError(f"{prefix}{instance.name}: hierarchy deeper than 50, a subcircuit calls itself")
     path = prefix + instance.name
     nodes = [_flat(node, prefix, portmap, netlist.globals) for node in instance.nodes]
     cell = instance.cell
+    if not cell:
+        found.append(Leaf(path, instance.name[0], nodes, instance.params, instance.values))
+        return
     if cell in netlist.subcircuits:
         sub = netlist.subcircuits[cell]
         if len(nodes) != len(sub.ports):
@@ -234,20 +299,14 @@ def _descend(netlist, instance, prefix, portmap, devices, depth):
                                f"which has {len(sub.ports)} ports")
         inner = dict(zip(sub.ports, nodes))
         for child in sub.instances:
-            if child.cell:
-                _descend(netlist, child, path + ".", inner, devices, depth + 1)
+            _descend(netlist, child, path + ".", inner, found, depth + 1)
         return
     if cell not in KIT_CELLS:
         raise NetlistError(f"{path} (line {instance.line}): unknown subcircuit {cell}")
     if len(nodes) != KIT_CELLS[cell]:
         raise NetlistError(f"{path} (line {instance.line}): {len(nodes)} nodes for {cell}, "
                            f"which has {KIT_CELLS[cell]} ports")
-    if cell in DEVICES:
-        multiplier = number(instance.params.get("m", "1"))
-        if multiplier is None or multiplier < 1 or multiplier != int(multiplier):
-            raise NetlistError(f"{path}: m={instance.params['m']} is not a whole number")
-        devices.append(Device(path, cell, dict(zip(TERMINALS, nodes)), int(multiplier),
-                              instance.params))
+    found.append(Leaf(path, cell, nodes, instance.params, []))
 
 
 def _flat(node, prefix, portmap, global_nodes):
@@ -258,13 +317,27 @@ def _flat(node, prefix, portmap, global_nodes):
     return prefix + node
 
 
-def devices(text, top_lines):
-    """Parse netlist text, then flatten from the instance lines top_lines (e.g. the bench's xdut)."""
-    netlist = parse(text)
+def fingers(leaf):
+    """m times ng: a schematic writes m fingers of ng = 1, an extraction one device a finger."""
+    count = 1
+    for key in ("m", "ng"):
+        value = number(leaf.params.get(key, "1"))
+        if value is None or value < 1 or value != int(value):
+            raise NetlistError(f"{leaf.path}: {key}={leaf.params[key]} is not a whole number")
+        count *= int(value)
+    return count
+
+
+def _tops(top_lines):
     tops = parse(top_lines).instances
     if not tops:
         raise NetlistError("no top-level instance to start from")
-    found = flatten(netlist, tops)
+    return tops
+
+
+def devices(text, top_lines):
+    """Parse netlist text, then flatten from the instance lines top_lines (e.g. the bench's xdut)."""
+    found = flatten(parse(text), _tops(top_lines))
     if not found:
         raise NetlistError("no sg13_lv device in the netlist")
     return found
@@ -274,18 +347,123 @@ def device_count(found):
     return sum(device.count for device in found)
 
 
-def expected_count(block_files, top_lines):
-    """Device count of the schematic block files, flattened from top_lines."""
+def block_text(block_files):
     paths = [Path(path) for path in block_files]
     if not paths:
         raise NetlistError("no block files given")
-    return device_count(devices("\n".join(path.read_text() for path in paths), top_lines))
+    return "\n".join(path.read_text() for path in paths)
+
+
+def expected_count(block_files, top_lines):
+    """Device count of the schematic block files, flattened from top_lines."""
+    return device_count(devices(block_text(block_files), top_lines))
 
 
 def check_count(found, expected):
     count = device_count(found)
     if count != expected:
         raise NetlistError(f"{count} sg13_lv devices in the simulated netlist, {expected} in the block files")
+
+
+# GATED DIODES
+
+WELL_RESISTORS = ("ntap1", "r")
+PARASITICS = ("c",)
+NTAP1_OHM = 262.8                   # r of the kit's ntap1 when none is given
+
+
+def gated(leaf):
+    """An sg13_lv_pmos with its drain on its source: the anode, with the n-well as cathode."""
+    return leaf.cell == "sg13_lv_pmos" and leaf.nodes[0] == leaf.nodes[2]
+
+
+def resistance(leaf):
+    if leaf.cell == "ntap1":
+        text = leaf.params.get("r")
+        value = NTAP1_OHM if text is None else number(text)
+    else:
+        text = leaf.values[0] if leaf.values else leaf.params.get("r", "")
+        value = number(text)
+    count = number(leaf.params.get("m", "1"))
+    if value is None or value <= 0 or not count:
+        raise NetlistError(f"{leaf.path}: well resistance {text} is not a positive number")
+    return value / count
+
+
+def diodes(text, top_lines):
+    """Every gated diode below top_lines, with the well net that its well resistance leads to.
+
+    The bulk of each diode must be a net that holds only diode bulks, parasitic capacitors, the
+    substrate of an rhigh drawn over the well, and well resistances (a kit ntap1 or a resistor),
+    all of which end on one well net. A bulk on any other net sits on its well directly, which
+    is how an extraction without its well resistors reads."""
+    netlist = parse(text)
+    found = leaves(netlist, _tops(top_lines))
+    wiring = {}
+    for leaf in found:
+        for index, node in enumerate(leaf.nodes):
+            wiring.setdefault(node, []).append((leaf, index))
+    gated_diodes = [leaf for leaf in found if gated(leaf)]
+    if not gated_diodes:
+        raise NetlistError("no gated diode (sg13_lv_pmos with its drain on its source) in the netlist")
+    bodies = {leaf.nodes[3] for leaf in gated_diodes}
+
+    result = []
+    for leaf in gated_diodes:
+        anode, body = leaf.nodes[0], leaf.nodes[3]
+        if body in GROUND or body in netlist.globals:
+            raise NetlistError(f"{leaf.path}: bulk sits directly on {body}, with no well resistance")
+        others = [(other, index) for other, index in wiring[body] if not (gated(other) and index == 3)]
+        strays = [other for other, index in others
+                  if other.cell not in WELL_RESISTORS + PARASITICS and (other.cell, index) != ("rhigh", 2)]
+        if strays:
+            raise NetlistError(f"{leaf.path}: bulk sits directly on well net {body}, with no well "
+                               f"resistance between them ({body} also holds {strays[0].path})")
+        resistors = [(other, index) for other, index in others if other.cell in WELL_RESISTORS]
+        if not resistors:
+            raise NetlistError(f"{leaf.path}: bulk net {body} reaches no well net, no well resistance leads from it")
+        wells = sorted({other.nodes[1 - index] for other, index in resistors})
+        if len(wells) != 1:
+            raise NetlistError(f"{leaf.path}: the well resistances of bulk net {body} lead to "
+                               f"{len(wells)} nets ({', '.join(wells)})")
+        if wells[0] in bodies:
+            raise NetlistError(f"{leaf.path}: the well resistance of bulk net {body} ends on {wells[0]}, "
+                               f"another diode bulk")
+        width = number(leaf.params.get("w", ""))
+        multiplier = number(leaf.params.get("m", "1"))
+        if width is None or multiplier is None:
+            raise NetlistError(f"{leaf.path}: w or m is not a number")
+        result.append(Diode(leaf.path, anode, body, wells[0], fingers(leaf), width * 1e6 * multiplier,
+                            {other.path: resistance(other) for other, _ in resistors}))
+    return result
+
+
+def groups(found):
+    """Gated diodes gathered by anode and well net, the well resistances taken in parallel."""
+    gathered, resistors = {}, {}
+    for diode in found:
+        key = (diode.anode, diode.well)
+        group = gathered.setdefault(key, Group(0, 0.0, 0.0))
+        group.fingers += diode.fingers
+        group.width_um += diode.width_um
+        resistors.setdefault(key, {}).update(diode.resistors)
+    for key, group in gathered.items():
+        group.well_ohm = 1 / sum(1 / ohm for ohm in resistors[key].values())
+    return gathered
+
+
+def expected_groups(block_files, top_lines):
+    return groups(diodes(block_text(block_files), top_lines))
+
+
+def check_groups(found, expected):
+    """Same fingers from each anode to each well net as in the block files."""
+    for key in sorted(set(found) | set(expected)):
+        have = found[key].fingers if key in found else 0
+        want = expected[key].fingers if key in expected else 0
+        if have != want:
+            raise NetlistError(f"gated diodes from {key[0]} to well {key[1]}: {have} fingers in the "
+                               f"simulated netlist, {want} in the block files")
 
 
 # SEARCH

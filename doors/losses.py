@@ -24,65 +24,57 @@ def _nodes(tokens):
     return plain[:-1]
 
 
-def probe(text, names=PROBED):
-    """Copy of a netlist with a 0 V source in each signal terminal of every instance
-    inside the named subcircuits. Returns the text and {subckt: {instance: [(node, probe)]}}."""
-    out, probes, current = [], {}, None
+def probe(text, name="doors_spdt"):
+    """Copy of a netlist with a 0 V source in each signal terminal of every instance inside
+    the named subcircuit. Returns the text and {instance: [(node, tap, source)]}."""
+    out, probes, inside = [], None, False
     for line in joined(text):
         tokens = line.split()
         head = tokens[0].lower() if tokens else ""
         if head == ".subckt":
-            current = tokens[1] if tokens[1] in names else None
-            if current:
-                probes[current] = {}
+            inside = tokens[1] == name
+            if inside:
+                probes = {}
         elif head == ".ends":
-            current = None
-        elif current and head.startswith("x"):
-            nodes = _nodes(tokens)
+            inside = False
+        elif inside and head.startswith("x"):
             terminals = []
-            for position, node in enumerate(nodes, 1):
+            for position, node in enumerate(_nodes(tokens), 1):
                 if node.lower() in GROUND:
                     continue
                 tap = f"{node}_pk_{tokens[0]}_{position}"
                 source = f"vpk_{tokens[0]}_{position}"
                 out.append(f"{source} {node} {tap} 0")
                 tokens[tokens.index(node, 1)] = tap
-                terminals.append((tap, source))
-            probes[current][tokens[0]] = terminals
+                terminals.append((node, tap, source))
+            probes[tokens[0]] = terminals
             line = " ".join(tokens)
         out.append(line)
-    for name in names:
-        if name not in probes:
-            raise ValueError(f"subcircuit {name} not found in the netlist to probe")
+    if probes is None:
+        raise ValueError(f"subcircuit {name} not found in the netlist to probe")
     return "\n".join(out) + "\n", probes
 
 
 def dissipation(folder, header, netlist, state, code, freq_hz, top=fixture.TOP):
-    """Power taken by each instance of the top and of the two arms at one frequency,
-    as a share of the available source power, with rfc driven."""
+    """Power taken at each terminal of every instance of the top at one frequency, as a
+    share of the available source power, with rfc driven. Keys are (instance, node).
+
+    The core is taken by its ports, so the same split holds for its schematic and for
+    its extraction, whose devices are renumbered."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells, cell_probes = probe(Path(netlist).read_text(), ("doors_arm",))
-    upper, top_probes = probe(Path(top).read_text(), ("doors_spdt",))
-    (folder / "probed_cells.spice").write_text(cells)
+    upper, probes = probe(Path(top).read_text())
     (folder / "probed_top.spice").write_text(upper)
 
     vectors, terms = [], []
-    def add(path, instance, terminals):
-        for tap, source in terminals:
-            volt = f"v({path}.{tap})"
-            amp = f"i(v.{path}.{source})"
-            terms.append((instance, len(vectors)))
-            vectors.extend([f"real({volt})", f"imag({volt})", f"real({amp})", f"imag({amp})"])
-    for instance, terminals in top_probes["doors_spdt"].items():
-        add("xdut", instance, terminals)
-    for arm in ("xarm1", "xarm2"):
-        for instance, terminals in cell_probes["doors_arm"].items():
-            add(f"xdut.{arm}", f"{arm}.{instance}", terminals)
+    for instance, terminals in probes.items():
+        for node, tap, source in terminals:
+            terms.append(((instance, node), len(vectors)))
+            vectors.extend([f"real(v(xdut.{tap}))", f"imag(v(xdut.{tap}))",
+                            f"real(i(v.xdut.{source}))", f"imag(i(v.xdut.{source}))"])
 
     lines = [f"DOORS dissipation, {state} selected, code {code}"]
-    lines += fixture.powered(header, folder / "probed_cells.spice", code, sparam.STATES[state],
-                             folder / "probed_top.spice")
+    lines += fixture.powered(header, netlist, code, sparam.STATES[state], folder / "probed_top.spice")
     lines += ["vp1 s1 0 dc 0 ac 1", "rp1 s1 rfc 50", "rp2 rf1 0 50", "rp3 rf2 0 50"]
     lines += [".control", f"ac lin 1 {freq_hz:.6e} {freq_hz:.6e}",
               f"wrdata power.txt {' '.join(vectors)}", ".endc", ".end", ""]
@@ -91,9 +83,9 @@ def dissipation(folder, header, netlist, state, code, freq_hz, top=fixture.TOP):
     _, data = wrdata.read(folder / "power.txt", names, least=1)
     columns = np.array([data[name][0] for name in names])
     power = {}
-    for instance, start in terms:
+    for key, start in terms:
         volt = columns[start] + 1j * columns[start + 1]
         amp = columns[start + 2] + 1j * columns[start + 3]
-        power[instance] = power.get(instance, 0.0) + 0.5 * np.real(volt * np.conj(amp))
+        power[key] = power.get(key, 0.0) + 0.5 * np.real(volt * np.conj(amp))
     available = 1.0 / (8 * 50.0)
-    return {instance: value / available for instance, value in power.items()}
+    return {key: value / available for key, value in power.items()}

@@ -47,8 +47,8 @@ def plot(networks, out):
         axis.grid(True, alpha=0.4)
         axis.legend(fontsize=7)
     axes[0].set_ylabel("dB")
-    axes[0].set_title("transmission, schematic, tt")
-    axes[1].set_title("common-port match, schematic, tt")
+    axes[0].set_title("transmission, extracted core, tt")
+    axes[1].set_title("common-port match, extracted core, tt")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from doors import hbm
+from doors import cards, hbm
 
 CASES = Path(__file__).parent / "cases"
 TOP = "xdut in out sel vdd vss chip"
@@ -26,7 +26,7 @@ def test_devices_are_flattened_with_paths_and_nodes():
         "xdut.xinv.xmn", "xdut.xinv.xmp", "xdut.xsw", "xdut.xesd.xd1", "xdut.xesd.xd2"]
     assert found[2].nodes == {"d": "xdut.mid", "g": "sel", "s": "out", "b": "vss"}
     assert found[3].nodes == {"d": "in", "g": "in", "s": "in", "b": "xdut.xesd.mid"}
-    assert hbm.device_count(found) == 8
+    assert hbm.device_count(found) == 9          # xsw counts its two gate fingers
     assert hbm.terminal_nodes(found) == ["xdut.mid", "in", "vss", "vdd", "sel", "out", "xdut.xesd.mid"]
 
 
@@ -65,7 +65,7 @@ def test_count_matches_the_block_files():
 
 def test_dropped_device_fails_the_count():
     found = hbm.devices(netlist("hbm_dropped_device.spice"), TOP)
-    with pytest.raises(hbm.NetlistError, match="5 sg13_lv devices in the simulated netlist, 8 in the block"):
+    with pytest.raises(hbm.NetlistError, match="6 sg13_lv devices in the simulated netlist, 9 in the block"):
         hbm.check_count(found, hbm.expected_count([CASES / "hbm_netlist.spice"], TOP))
 
 
@@ -106,28 +106,114 @@ def test_numbers():
     assert hbm.number("{wser/1u}") is None
 
 
-ESD_CELL = """\
-.subckt doors_esd pad fmid rmid vss
-xd1 pad pad pad fmid sg13_lv_pmos w=10u l=0.13u ng=1 m=4
-xd2 fmid fmid fmid vss sg13_lv_pmos w=10u l=0.13u ng=1 m=16
-xd3 vss vss vss rmid sg13_lv_pmos w=10u l=0.13u ng=1 m=10
-xd4 rmid rmid rmid pad sg13_lv_pmos w=5u l=0.13u ng=1 m=2
-.ends doors_esd
-"""
+# GATED DIODES AND THEIR WELLS
+
+CORE = "xdut in out ctl pad fmid rmid esdg vss core"
+SCHEMATIC = CASES / "hbm_esd.spice"
+
+# (fingers, width in um, well resistance in ohm) from each anode to each well net
+STRINGS = {("pad", "fmid"): (2, 20, 12), ("fmid", "esdg"): (3, 30, 8),
+           ("esdg", "rmid"): (2, 20, 12), ("rmid", "pad"): (1, 10, 24)}
 
 
-def test_string_widths_follow_each_polarity_from_the_pad():
-    from benches import esd
-    netlist = hbm.parse(ESD_CELL)
-    assert esd.string_widths(netlist, +1) == pytest.approx([40, 160])
-    assert esd.string_widths(netlist, -1) == pytest.approx([10, 100])
+def strings(text):
+    return {key: (group.fingers, round(group.width_um, 9), round(group.well_ohm, 9))
+            for key, group in hbm.groups(hbm.diodes(text, CORE)).items()}
 
 
-def test_broken_string_fails():
-    from benches import esd
-    looped = hbm.parse(ESD_CELL.replace("xd2 fmid fmid fmid vss", "xd2 fmid fmid fmid rmid"))
-    with pytest.raises(hbm.NetlistError, match="loops back to pad"):
-        esd.string_widths(looped, +1)
-    cut = hbm.parse(ESD_CELL.replace("xd3 vss vss vss rmid", "xd3 vss vss vss fmid"))
-    with pytest.raises(hbm.NetlistError, match="0 gated diodes lead on from rmid"):
-        esd.string_widths(cut, -1)
+def test_schematic_diodes_reach_their_wells_through_ntap1():
+    found = hbm.diodes(netlist("hbm_esd.spice"), CORE)
+    assert [diode.path for diode in found] == ["xdut.xesd.xd1", "xdut.xesd.xd2", "xdut.xesd.xd3", "xdut.xesd.xd4"]
+    assert (found[0].anode, found[0].body, found[0].well) == ("pad", "xdut.xesd.wd1", "fmid")
+    assert found[0].resistors == {"xdut.xesd.xt1": 12}
+    assert found[2].fingers == 2                    # one device of two gate fingers
+    assert strings(netlist("hbm_esd.spice")) == STRINGS
+
+
+def test_extraction_matches_the_schematic():
+    text = netlist("hbm_flat.spice")
+    assert strings(text) == STRINGS
+    hbm.check_groups(hbm.groups(hbm.diodes(text, CORE)), hbm.expected_groups([SCHEMATIC], CORE))
+    found = hbm.devices(text, CORE)
+    assert hbm.device_count(found) == 10
+    hbm.check_count(found, hbm.expected_count([SCHEMATIC], CORE))
+
+
+def test_extraction_without_well_resistors_is_refused():
+    with pytest.raises(hbm.NetlistError, match="xdut.x3: bulk sits directly on well net fmid, "
+                                               "with no well resistance between them"):
+        hbm.diodes(netlist("hbm_flat_no_well.spice"), CORE)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Rw12 b12 pad 24\n", "", "xdut.x12: bulk net xdut.b12 reaches no well net"),
+    ("Rw4 b4 fmid 24", "Rw4 b4 fmid 24\nRw5 b4 rmid 24", r"lead to 2 nets \(fmid, rmid\)"),
+    ("Rw3 b3 fmid 24", "Rw3 b3 fmid 0", "well resistance 0 is not a positive number"),
+    ("X12 rmid xesd_gd4 rmid b12", "X12 rmid xesd_gd4 rmid 0", "xdut.x12: bulk sits directly on 0"),
+    ("Rw10 b10 rmid 12", "Rw10 b10 b12 12", "ends on xdut.b12, another diode bulk"),
+])
+def test_bad_well_resistance_fails(old, new, message):
+    text = netlist("hbm_flat.spice")
+    assert text.count(old) == 1
+    with pytest.raises(hbm.NetlistError, match=message):
+        hbm.diodes(text.replace(old, new), CORE)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xt2 wd2 vss ntap1", "xt2 wd2 rmid ntap1",
+     "from fmid to well esdg: 0 fingers in the simulated netlist, 3 in the block files"),
+    ("xt3 wd3 rmid ntap1", "xt3 wd3 fmid ntap1",
+     "from esdg to well fmid: 2 fingers in the simulated netlist, 0 in the block files"),
+])
+def test_broken_string_fails(old, new, message):
+    text = netlist("hbm_esd.spice")
+    assert text.count(old) == 1
+    with pytest.raises(hbm.NetlistError, match=message):
+        hbm.check_groups(hbm.groups(hbm.diodes(text.replace(old, new), CORE)),
+                         hbm.expected_groups([SCHEMATIC], CORE))
+
+
+def test_lost_finger_fails():
+    text = "".join(line for line in netlist("hbm_flat.spice").splitlines(keepends=True)
+                   if not line.startswith(("X8 ", "Rw8 ")))
+    with pytest.raises(hbm.NetlistError, match="from fmid to well esdg: 2 fingers in the simulated netlist, 3"):
+        hbm.check_groups(hbm.groups(hbm.diodes(text, CORE)), hbm.expected_groups([SCHEMATIC], CORE))
+
+
+# CARDS
+
+def test_plain_card_removes_the_well_resistance_only():
+    text = netlist("hbm_flat.spice")
+    plain = cards.variant(text, "plain")
+    changed = [(old, new) for old, new in zip(text.splitlines(), plain.splitlines()) if old != new]
+    assert len(changed) == 7 and all(old.startswith("Rw") for old, _ in changed)
+    assert changed[0][1] == "Rw3 b3 fmid 1m"
+    assert strings(plain)[("pad", "fmid")] == (2, 20, 0.5e-3)
+
+
+def test_rf_card_sets_rfmode_on_the_diodes():
+    text = netlist("hbm_esd.spice").replace("xd1 pad gd1 pad wd1 sg13_lv_pmos w=10u l=0.13u ng=1 m=2\n",
+                                            "xd1 pad gd1 pad wd1 sg13_lv_pmos w=10u\n+ l=0.13u ng=1 m=2 ; d1\n")
+    rfcard = cards.variant(text, "rfcard")
+    lines = rfcard.splitlines()
+    assert "xd1 pad gd1 pad wd1 sg13_lv_pmos w=10u l=0.13u ng=1 m=2 rfmode=1" in lines
+    assert "xd3 vss gd3 vss wd3 sg13_lv_pmos w=20u l=0.13u ng=2 rfmode=1" in lines
+    assert "xt4 wd4 pad ntap1 r=1m" in lines
+    assert "xsw in g out vss sg13_lv_nmos w=5u l=0.13u ng=1 m=2 rfmode=1" in lines
+    assert "xg1 pad gd1 fmid rhigh w=0.5u l=6.1u b=0" in lines
+    assert {diode.path: diode.resistors for diode in hbm.diodes(rfcard, CORE)} == {
+        f"xdut.xesd.xd{index}": {f"xdut.xesd.xt{index}": 1e-3} for index in range(1, 5)}
+
+
+def test_card_needs_the_well_resistance():
+    with pytest.raises(hbm.NetlistError, match="core.X3: no well resistance beside the diode's bulk fmid"):
+        cards.variant(netlist("hbm_flat_no_well.spice"), "rfcard")
+
+
+def test_a_second_equal_definition_is_read_as_ngspice_reads_it():
+    text = netlist()
+    clamp = text[text.index(".subckt clamp"):text.index(".subckt chip")]
+    assert hbm.device_count(hbm.devices(clamp + text, TOP)) == 9
+    changed = clamp.replace("m=3", "m=4")
+    with pytest.raises(hbm.NetlistError, match="subcircuit clamp defined twice, differently"):
+        hbm.devices(text + changed, TOP)

@@ -52,7 +52,7 @@ def test_parse_run_takes_the_printed_code():
 
 def test_stale_table_fails_the_sparam_bench(tmp_path):
     """The bench itself, on a copy of the project whose table holds a wrong code for tt."""
-    for folder in ("blocks", "benches", "doors", "signoff", "trim"):
+    for folder in ("blocks", "benches", "doors", "layout", "signoff", "trim", "build/gds", "build/extracted"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     good = trim.read_table(ROOT / "trim/codes.csv")
     stale = dict(good, tt=(good["tt"] + 2) % 4)

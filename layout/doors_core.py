@@ -1,0 +1,674 @@
+import os
+import sys
+
+# klayout -r runs this file on its own, without the repository on the module path
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from layout.wire_resistance import CUT, SHEET, Path, edge_shares  # noqa: E402
+
+# SIZES
+# One line per device group of the arm, ESD and trim blocks (um).
+LENGTH = 0.13
+SERIES = (10.0, 7)                      # finger width, fingers
+SHUNT = (10.0, 2)
+RESISTOR_WIDTH = 0.5                    # every rhigh
+GATE_RESISTORS = (3.6, 12.3)            # rhigh length, series and shunts
+DIODE_WIDTH = 10.0
+DIODES = {"d3": 3, "d4": 1, "d1": 5, "d2": 10}   # fingers, drawn bottom to top in this order
+DIODE_RESISTOR = 6.1
+TRIM_WIDTH = 2.0
+TRIM_FINGERS = (8, 16)                  # LSB, MSB
+TRIM_PLATES = ((2.6, 2.6), (2.6, 5.2))
+TRIM_RESISTOR = 18.5
+RETURN_RESISTOR = 6.1
+
+# WELL TAPS
+# The tap spacing is the deck's minimum. Activ keeps 0.21 um apart (Act.b), and pSD encloses
+# P+ Activ by 0.18 um (pSD.c) and keeps 0.03 um from N+ Activ in the well (pSD.d1).
+TAP_SPACING = 0.21
+TAP_WIDTH = 0.30
+TAPPED_STRIPS = 2                       # both anode strips of every finger face a tap
+WELL_RESISTANCE = 480.0                 # ohm um per um of tapped edge
+REFERENCE_SPACING = 1.0                 # um, the spacing WELL_RESISTANCE holds at
+
+# STRAPS
+# Metal1 and Metal2 widths of the anode and tap strips of each diode on their 0.51 um pitch, 0
+# for no Metal2 (0.30 keeps the 0.21 um space, and Via1 needs 0.21 um of Metal1), and the lead
+# from the taps to the bus above. The fmid and rmid strips beside the pad's own get no Metal2,
+# d2's anodes stay as the kit draws them and d1's fmid bus keeps 0.6 um from the pad's strips,
+# because coupling from the pad to fmid or rmid, or from those wells to esdg, adds to the pad's
+# load. The strings' ground is a plate of Metal5 and TopMetal1 over the cell between a landing
+# below d3 and a block above d2.
+STRIPS = {"d3": {"anode": (0.30, 0.30), "tap": (0.30, 0.30), "lead": 0.2},
+          "d4": {"anode": (0.30, 0), "tap": (0.21, 0.30), "lead": 0.2},
+          "d1": {"anode": (0.21, 0.30), "tap": (0.16, 0), "lead": 0.6},
+          "d2": {"anode": (0.16, 0), "tap": (0.30, 0.30), "lead": 0.2}}
+BLOCK = 5.7                             # height of the ground landing and of the top block
+PLATE = ("Metal5", "TopMetal1")
+GAP_BELOW_GATE = 0.65                   # bus edge above a diode beyond its taps, clear of the gate lead
+STRIP_BOTTOM, STRIP_TOP = 0.05, DIODE_WIDTH - 0.05   # Via1 along a strip, from the diode's bottom
+
+LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
+          "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
+          "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {"Metal2": ("Via1", 0.19, 0.22, 0.05, 0.05), "Metal3": ("Via2", 0.19, 0.22, 0.05, 0.05),
+        "Metal4": ("Via3", 0.19, 0.22, 0.05, 0.05), "Metal5": ("Via4", 0.19, 0.22, 0.05, 0.05),
+        "TopMetal1": ("TopVia1", 0.42, 0.42, 0.1, 0.42),
+        "TopMetal2": ("TopVia2", 0.9, 1.06, 0.5, 0.5)}       # cut, size, space, enclosures below, above
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}   # arrays over 3 x 3 (V1.b1)
+PAD = {"Metal1": 0.3, "Metal2": 0.38, "Metal3": 0.38, "Metal4": 0.38, "Metal5": 0.38, "TopMetal1": 1.64}
+MAX_FINGERS = 40                        # the kit's rfnmos
+GAP = 1.0                               # between switch cells
+BUSES = ("esdg", "rmid", "pad", "fmid", "esdg")   # below, between and above the diodes
+HEAD = RESISTOR_WIDTH / 2 - 0.02        # half width of an rhigh head's Metal1
+OUT = "build/gds"
+
+
+def well_resistance(tapped_um):
+    """Well resistance behind a diode finger with this much tapped anode edge."""
+    return WELL_RESISTANCE * (TAP_SPACING / REFERENCE_SPACING) / tapped_um
+
+
+def layer(cell, name, purpose=0):
+    return cell.layout().layer(LAYERS[name], purpose)
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(cell, name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, name, points, width):
+    half = width / 2
+    path = db.DPath([db.DPoint(x, y) for x, y in points], width, half, half)
+    cell.shapes(layer(cell, name)).insert(path.polygon())
+
+
+def label(cell, name, x, y, text):
+    cell.shapes(layer(cell, name, 25)).insert(db.DText(text, x, y))
+
+
+def via(cell, x, y, lower, upper, columns=1, rows=1):
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        below, above = METALS[level], METALS[level + 1]
+        cut, size, space, enclose_below, enclose_above = CUTS[above]
+        pitch = size + space
+        width, height = columns * pitch - space, rows * pitch - space
+        for column in range(columns):
+            for row in range(rows):
+                left, bottom = x - width / 2 + column * pitch, y - height / 2 + row * pitch
+                box(cell, cut, left, bottom, left + size, bottom + size)
+        for metal, enclose in ((below, enclose_below), (above, enclose_above)):
+            half_x = max(width / 2 + enclose, PAD[metal] / 2)
+            half_y = max(height / 2 + enclose, PAD[metal] / 2)
+            box(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def cut_positions(low, high, size, space, enclose):
+    """Lower edges of the cuts that fit between low and high with enclose to spare, centred."""
+    count = int((high - low - 2 * enclose + space) / (size + space) + 1e-9)
+    start = (low + high) / 2 - (count * (size + space) - space) / 2
+    return [start + index * (size + space) for index in range(count)]
+
+
+def fill(cell, x1, y1, x2, y2, lower, upper):
+    """Every metal from lower to upper over the box and as many cuts between them as fit;
+    returns the cut count of each level."""
+    counts = {}
+    for level in range(METALS.index(lower), METALS.index(upper) + 1):
+        box(cell, METALS[level], x1, y1, x2, y2)
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        cut, size, space, below, above = CUTS[METALS[level + 1]]
+        space = max(space, ARRAY_SPACE.get(cut, 0.0))
+        columns = cut_positions(x1, x2, size, space, max(below, above))
+        rows = cut_positions(y1, y2, size, space, max(below, above))
+        for left in columns:
+            for bottom in rows:
+                box(cell, cut, left, bottom, left + size, bottom + size)
+        counts[cut] = len(columns) * len(rows)
+    return counts
+
+
+def contacts(cell, x, y1, y2):
+    """A column of contacts centred on x between y1 and y2."""
+    count = int((y2 - y1 + 0.18) / 0.34 + 1e-9)
+    start = (y1 + y2) / 2 - (count * 0.34 - 0.18) / 2
+    for index in range(count):
+        bottom = start + index * 0.34
+        box(cell, "Cont", x - 0.08, bottom, x + 0.08, bottom + 0.16)
+    return count
+
+
+def variant(layout, name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+def device(cell, name, x, y, **params):
+    """Place one IHP PCell with its origin at x, y."""
+    pcell = variant(cell.layout(), name, **params)
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(x, y)))
+    return pcell
+
+
+def resistor(cell, x, y, length):
+    """Vertical rhigh with its body from x, y; returns the centres of its lower and upper heads."""
+    device(cell, "rhigh", x, y, w=f"{RESISTOR_WIDTH:g}u", l=f"{length:g}u", b="0")
+    middle = x + RESISTOR_WIDTH / 2
+    return (middle, y - 0.28), (middle, y + length + 0.28)
+
+
+# SWITCH
+def switch(cell, x, y, width, fingers, left, grounded=()):
+    """rfnmos at x, y. Strips of parity left are strapped on Metal2 to a bar over the left
+    guard-ring side, the others to the right; a grounded side gets Via1 onto the ring."""
+    if fingers > MAX_FINGERS:
+        raise ValueError(f"{fingers} fingers in one rfnmos, the kit draws at most {MAX_FINGERS}")
+    pcell = device(cell, "rfnmos", x, y, w=f"{width * fingers:g}u", ng=fingers, l=f"{LENGTH}u")
+    size = pcell.dbbox()
+    strips = sorted((shape.dbbox().moved(x, y) for shape in pcell.shapes(layer(cell, "Metal2")).each()),
+                    key=lambda strip: strip.bottom)
+    bottom, top = strips[0].bottom, strips[-1].top
+    sides = {"left": (x + 0.03, x + 0.35), "right": (x + size.width() - 0.35, x + size.width() - 0.03)}
+    for index, strip in enumerate(strips):
+        if index % 2 == left:
+            box(cell, "Metal2", sides["left"][0], strip.bottom, strip.left, strip.top)
+        else:
+            box(cell, "Metal2", strip.right, strip.bottom, sides["right"][1], strip.top)
+    for side, (x1, x2) in sides.items():
+        box(cell, "Metal2", x1, bottom, x2, top)
+        if side in grounded:
+            for index in range(int((top - bottom - 0.29) / 0.41) + 1):
+                low = bottom + 0.05 + index * 0.41
+                box(cell, "Via1", x1 + 0.065, low, x2 - 0.065, low + 0.19)
+    gate = (x + size.width() / 2, y + size.height() - 0.86)
+    return {"sides": sides, "bottom": bottom, "top": top, "gate": gate, "right": x + size.width(),
+            "height": size.height(), "centre": x + size.width() / 2, "left": left,
+            "strips": [strip_record(pcell, strip.moved(-x, -y), x, y) for strip in strips]}
+
+
+def strip_record(pcell, strip, x, y):
+    """A source or drain strip of an rfnmos: its Metal2, the Metal1 under it and their cuts."""
+    under = next(shape.dbbox() for shape in pcell.shapes(layer(pcell, "Metal1")).each()
+                 if shape.is_box() and shape.dbbox().contains(strip.center())
+                 and shape.dbbox().height() < 2 * strip.height())
+    count = {name: sum(1 for shape in pcell.shapes(layer(pcell, name)).each()
+                       if shape.dbbox().inside(under)) for name in ("Via1", "Cont")}
+    return {"left": strip.left + x, "right": strip.right + x, "y": strip.center().y + y,
+            "widths": {"Metal1": round(under.height(), 3), "Metal2": round(strip.height(), 3)}, "cuts": count}
+
+
+# ARM
+def arm(layout):
+    """One arm with J at x = 0, drawn to the right; the switch bottoms are at y = 0."""
+    cell = layout.create_cell("core_arm")
+    series = switch(cell, 0.6, 0, *SERIES, left=1)
+    shunts = []
+    x = series["right"] + GAP
+    for left, grounded, extra in ((1, ("right",), GAP), (0, ("left",), 2 * GAP), (1, ("right",), 0)):
+        shunts.append(switch(cell, x, 0, *SHUNT, left=left, grounded=grounded))
+        x = shunts[-1]["right"] + extra
+    m3, m5, m7 = shunts
+
+    # straps between neighbours
+    box(cell, "Metal2", 0, series["bottom"], series["sides"]["left"][1], series["top"])
+    for one, two in ((series, m3), (m3, m5)):            # n1, then the ground shared by m3 and m5
+        box(cell, "Metal2", one["sides"]["right"][0], two["bottom"], two["sides"]["left"][1], two["top"])
+    box(cell, "Metal2", m5["sides"]["right"][0], m5["bottom"], m5["right"] + 0.3, m5["top"])
+    box(cell, "Metal2", m7["sides"]["left"][0] - 0.3, m7["bottom"], m7["sides"]["left"][1], m7["top"])
+    box(cell, "Metal1", 0, -0.8, m7["right"], 0.35)
+
+    # gate resistors and control buses
+    base = series["height"] + 1.5
+    on, off = base + max(GATE_RESISTORS) + 1.4, base + max(GATE_RESISTORS) + 2.6
+    box(cell, "Metal3", 0.6, on - 0.25, series["centre"] + 0.5, on + 0.25)
+    box(cell, "Metal3", 0.6, off - 0.25, m7["centre"] + 0.5, off + 0.25)
+    gates = [(series, on, GATE_RESISTORS[0])] + [(shunt, off, GATE_RESISTORS[1]) for shunt in shunts]
+    for sw, bus, length in gates:
+        low, high = resistor(cell, sw["centre"] - RESISTOR_WIDTH / 2, base, length)
+        via(cell, *sw["gate"], "Metal1", "Metal2")
+        via(cell, *low, "Metal1", "Metal2")
+        wire(cell, "Metal2", [sw["gate"], low], 0.3)
+        via(cell, *high, "Metal1", "Metal2")
+        via(cell, high[0], bus, "Metal2", "Metal3")
+        wire(cell, "Metal2", [high, (high[0], bus)], 0.3)
+    nodes = {"j": (0.3, series["bottom"] + 0.2),
+             "n1": ((series["right"] + m3["sides"]["left"][0]) / 2, m3["bottom"] + 0.2),
+             "n2": (m5["right"], m5["bottom"] + 0.2), "n3": (m7["sides"]["left"][0] - 0.1, m7["bottom"] + 0.2)}
+    paths = series_paths(series, m3, nodes["j"][1], nodes["n1"])
+    return cell, {"on": on, "off": off, "nodes": nodes, "end": m7["right"], "paths": paths}
+
+
+# GATED DIODE
+def stacked_strip(cell, centre, y, low, high, top_end, widths):
+    """Metal1 from low to high with any Metal2 over it, clipped at top_end above and joined by
+    a column of Via1 along the diode's 10 um; returns the cut count."""
+    box(cell, "Metal1", centre - widths[0] / 2, low, centre + widths[0] / 2, high)
+    if not widths[1]:
+        return 0
+    box(cell, "Metal2", centre - widths[1] / 2, low, centre + widths[1] / 2, top_end)
+    return len([box(cell, "Via1", centre - 0.095, bottom, centre + 0.095, bottom + 0.19)
+                for bottom in cut_positions(y + STRIP_BOTTOM, y + STRIP_TOP, 0.19, 0.22, 0.05)])
+
+
+def diode(cell, x, y, fingers, widths):
+    """Gated diode of pmos fingers with an n+ tap beside every anode strip, in its own n-well,
+    its gate tied to the anode through rhigh over the same well. The anode strips reach down to
+    the bus below and the taps up to the bus above, which esd draws."""
+    w, lead = DIODE_WIDTH, widths["lead"]
+    finger = variant(cell.layout(), "pmos", w=f"{w:g}u", l=f"{LENGTH}u", ng=1)
+    anode = finger.dbbox(layer(cell, "Activ"))
+    pitch = TAP_WIDTH + 2 * TAP_SPACING + anode.width()
+    strips = sorted({(strip.left, strip.right) for strip in (shape.dbbox() for shape in
+                     finger.shapes(layer(cell, "Metal1")).each())})
+    strip = next(shape.dbbox() for shape in finger.shapes(layer(cell, "Metal1")).each())
+    taps, anodes = db.Region(), db.Region()
+    for index in range(fingers + 1):
+        left = x + index * pitch
+        box(cell, "Activ", left, y, left + TAP_WIDTH, y + w)
+        taps.insert(db.DBox(left, y, left + TAP_WIDTH, y + w).to_itype(cell.layout().dbu))
+        tap_contacts = contacts(cell, left + TAP_WIDTH / 2, y + 0.07, y + w - 0.07)
+        tap_cuts = stacked_strip(cell, left + TAP_WIDTH / 2, y, y, y + w + lead, y + w + lead, widths["tap"])
+    for index in range(fingers):
+        left = x + index * pitch + TAP_WIDTH + TAP_SPACING
+        cell.insert(db.DCellInstArray(finger.cell_index(), db.DTrans(left - anode.left, y - anode.bottom)))
+        anodes.insert(db.DBox(left, y, left + anode.width(), y + w).to_itype(cell.layout().dbu))
+        for strip_left, strip_right in strips:
+            centre = left - anode.left + (strip_left + strip_right) / 2
+            anode_cuts = stacked_strip(cell, centre, y, y - 0.3, y + w, y + w - 0.05, widths["anode"])
+    gate_x = x + fingers * pitch + TAP_WIDTH + 0.45
+    first_gate = x + TAP_WIDTH + TAP_SPACING + anode.width() / 2
+    box(cell, "GatPoly", first_gate - 0.1, y + w + 0.1, gate_x + 0.15, y + w + 0.4)
+    box(cell, "Cont", gate_x - 0.08, y + w + 0.17, gate_x + 0.08, y + w + 0.33)
+    body = gate_x + 0.8
+    low, high = resistor(cell, body, y + w + 0.25 - DIODE_RESISTOR - 0.28, DIODE_RESISTOR)
+    box(cell, "Metal1", gate_x - 0.13, y + w + 0.12, high[0] + HEAD, y + w + 0.38)
+    box(cell, "Metal1", low[0] - HEAD, y - 0.7, low[0] + HEAD, low[1])
+    well = db.DBox(x - 0.31, y - 0.31, body + 1.0, y + w + 0.7)
+    box(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    reach = int(round((TAP_SPACING + 0.005) / cell.layout().dbu))
+    facing = anodes.edges().with_angle(90, False).inside_part(taps.sized(reach, 0))
+    tapped = facing.length() * cell.layout().dbu
+    return {"well": well, "tapped": tapped / fingers, "span": x + fingers * pitch + TAP_WIDTH,
+            "anode_end": low[0] + HEAD, "fingers": fingers, "y": y,
+            "anodes": [x + index * pitch + TAP_WIDTH + TAP_SPACING - anode.left + (left + right) / 2
+                       for index in range(fingers) for left, right in strips],
+            "taps": [x + index * pitch + TAP_WIDTH / 2 for index in range(fingers + 1)],
+            "strip": (w, 0.3), "strip_contacts": sum(1 for shape in finger.shapes(layer(cell, "Cont")).each()
+                                                     if shape.dbbox().inside(strip)),
+            "anode_cuts": anode_cuts, "tap": (w, lead), "tap_contacts": tap_contacts, "tap_cuts": tap_cuts,
+            "layers": {kind: {name: width for name, width in zip(("Metal1", "Metal2"), pair) if width}
+                       for kind, pair in widths.items() if kind != "lead"}}
+
+
+def esd(layout):
+    """Forward and reverse strings stacked so that every bus between two diodes is the well
+    of the lower one and the anode of the upper one. The ground landing below d3 and the block
+    above d2 hold every metal up to TopMetal1 and are joined by the ground plate."""
+    cell = layout.create_cell("core_esd")
+    pitch = DIODE_WIDTH + 2.95             # wells of different nets 1.8 um apart (NW.b1)
+    wells = {}
+    for index, (name, fingers) in enumerate(DIODES.items()):
+        wells[name] = diode(cell, 0, index * pitch, fingers, STRIPS[name])
+        wells[name]["net"] = BUSES[index + 1]
+    right = max(drawn["well"].right for drawn in wells.values())
+
+    # buses between the diodes, clear of the lower diode's gate lead beyond its taps
+    stack = list(wells.values())
+    for low, up in zip(stack, stack[1:]):
+        base, top = low["y"] + DIODE_WIDTH + low["tap"][1], up["y"] - 0.3
+        bottom = low["y"] + DIODE_WIDTH + GAP_BELOW_GATE
+        box(cell, "Metal1", 0, base, low["span"], top)
+        box(cell, "Metal2", 0, base, low["span"], top)
+        width = max(low["span"], up["span"])
+        cuts = fill(cell, 0, bottom, width, top, "Metal1", "Metal2")
+        box(cell, "Metal1", 0, top - 0.4, up["anode_end"], top)        # to the gate resistor
+        up["bus"] = {"height": top - bottom, "reach": top - base,
+                     "width": width, "Via1": cuts["Via1"]}
+
+    # ground landing below d3 and block above d2
+    d3, d2 = wells["d3"], wells["d2"]
+    landing = (-0.3 - BLOCK, -0.3)
+    under = fill(cell, 0, landing[0], d3["anode_end"], landing[1], "Metal1", "TopMetal1")
+    beside = fill(cell, d3["anode_end"] + 0.3, landing[0], right, landing[1], "Metal1", "TopMetal1")
+    base = d2["y"] + DIODE_WIDTH + d2["tap"][1]
+    box(cell, "Metal1", 0, base, d2["span"], base + GAP_BELOW_GATE)
+    box(cell, "Metal2", 0, base, d2["span"], base + GAP_BELOW_GATE)
+    block = (d2["y"] + DIODE_WIDTH + GAP_BELOW_GATE, d2["y"] + DIODE_WIDTH + GAP_BELOW_GATE + BLOCK)
+    above = fill(cell, 0, block[0], right, block[1], "Metal1", "TopMetal1")
+    # The plate's lower layers leave out the pad's strips and bus of d4 and d1, to keep the
+    # pad's load down.
+    d4, d1 = wells["d4"], wells["d1"]
+    window = db.DBox(0, d4["y"], d1["span"] + 0.5, d1["y"] + DIODE_WIDTH)
+    for name in PLATE:
+        plate = db.Region(db.DBox(0, landing[0], right, block[1]).to_itype(layout.dbu))
+        if name != PLATE[-1]:
+            plate -= db.Region(window.to_itype(layout.dbu))
+        cell.shapes(layer(cell, name)).insert(plate)
+    d3["bus"] = {"under": under, "beside": beside, "width": right, "landing": landing,
+                 "window": window}
+    d2["block"] = {"cuts": above, "centre": sum(block) / 2}
+
+    labels = {name: ("Metal1", 0.2, index * pitch - 0.5) for index, name in enumerate(BUSES[:-1])}
+    labels["esdg"] = ("TopMetal1", right / 2, sum(landing) / 2)
+    return cell, {"buses": labels, "wells": wells, "paths": string_paths(wells, labels)}
+
+
+# TRIM BANK
+def trim(layout):
+    """Both branches with their switches at y = 0 and the ground bus below them."""
+    cell = layout.create_cell("core_trim")
+    lsb = switch(cell, 0, 0, TRIM_WIDTH, TRIM_FINGERS[0], left=1, grounded=("right",))
+    msb = switch(cell, lsb["right"] + GAP, 0, TRIM_WIDTH, TRIM_FINGERS[1], left=0, grounded=("left",))
+    box(cell, "Metal2", lsb["sides"]["right"][0], msb["bottom"], msb["sides"]["left"][1], msb["top"])
+    right = msb["right"]
+    columns = {"rg0": -3.5, "rd0": -2.0, "rd1": right + 1.5, "rg1": right + 3.0, "rdc": right + 4.5}
+    heads = {name: resistor(cell, x, 1.0, RETURN_RESISTOR if name == "rdc" else TRIM_RESISTOR)
+             for name, x in columns.items()}
+    box(cell, "Metal1", -4.0, -0.8, columns["rdc"] + 1.0, 0.35)
+    for name in ("rd0", "rd1", "rdc"):
+        low = heads[name][0]
+        box(cell, "Metal1", low[0] - HEAD, 0, low[0] + HEAD, low[1])
+
+    # branch nodes, gates and plates
+    top = heads["rd0"][1][1]
+    plate_y = msb["height"] + 1.0
+    rf_y = plate_y + max(length for _, length in TRIM_PLATES) + 1.5
+    ports = {}
+    for sw, side, drain, gate, (plate_w, plate_l), turn, port in (
+            (lsb, "left", "rd0", "rg0", TRIM_PLATES[0], top + 1.2, "t0"),
+            (msb, "right", "rd1", "rg1", TRIM_PLATES[1], top + 1.7, "t1")):
+        bar = sum(sw["sides"][side]) / 2
+        wire(cell, "Metal2", [(bar, sw["bottom"]), (bar, top), (heads[drain][1][0], top)], 0.32)
+        via(cell, *heads[drain][1], "Metal1", "Metal2")
+        via(cell, *sw["gate"], "Metal1", "Metal3")
+        far = heads[gate][1]
+        wire(cell, "Metal3", [sw["gate"], (sw["gate"][0], turn), (far[0], turn), far], 0.3)
+        via(cell, *far, "Metal1", "Metal3")
+        near = heads[gate][0]
+        end = -5.0 if side == "left" else columns["rdc"] + 1.5
+        via(cell, *near, "Metal1", "Metal2")
+        wire(cell, "Metal2", [near, (end, near[1])], 0.3)
+        ports[port] = (end - 0.1 if side == "left" else end + 0.1, near[1])
+        plate_x = sw["centre"] - plate_w / 2
+        device(cell, "cmim", plate_x, plate_y, w=f"{plate_w:g}u", l=f"{plate_l:g}u")
+        via(cell, bar, plate_y + 0.5, "Metal2", "Metal5")
+        box(cell, "Metal5", bar, plate_y - 0.6, plate_x, plate_y + 1.0)
+        box(cell, "TopMetal1", plate_x + 0.04, plate_y + 1.0, plate_x + plate_w - 0.04, rf_y + 1.64)
+    dc = heads["rdc"][1]
+    via(cell, *dc, "Metal1", "TopMetal1")
+    box(cell, "TopMetal1", lsb["centre"] - 0.82, rf_y, dc[0] + 0.82, rf_y + 1.64)
+    box(cell, "TopMetal1", dc[0] - 0.82, dc[1], dc[0] + 0.82, rf_y)
+    ports["rf"] = (lsb["centre"], rf_y + 0.82)
+    ports["vss"] = (-3.8, -0.2)
+    return cell, ports
+
+
+# CORE
+def core(layout):
+    top = layout.create_cell("doors_core")
+    arm_cell, arm_ports = arm(layout)
+    esd_cell, esd_ports = esd(layout)
+    trim_cell, trim_ports = trim(layout)
+    mirror = db.DTrans(db.DTrans.M90)
+    top.insert(db.DCellInstArray(arm_cell.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(arm_cell.cell_index(), mirror))
+
+    # controls cross between the arms
+    on, off = arm_ports["on"], arm_ports["off"]
+    high = off + 1.2
+    via(top, 1.0, on, "Metal3", "Metal4")
+    via(top, -1.0, off, "Metal3", "Metal4")
+    wire(top, "Metal4", [(1.0, on), (1.0, high), (-1.0, high), (-1.0, off)], 0.3)
+    via(top, -2.0, on, "Metal3", "Metal5")
+    via(top, 2.0, off, "Metal3", "Metal5")
+    wire(top, "Metal5", [(-2.0, on), (-2.0, high + 1.0), (2.0, high + 1.0), (2.0, off)], 0.3)
+    label(top, "Metal4", 0, high, "ctl")
+    label(top, "Metal5", 0, high + 1.0, "ctl_b")
+    for name, (x, y) in arm_ports["nodes"].items():
+        if name == "j":
+            label(top, "Metal2", 0, y, "j")
+            continue
+        label(top, "Metal2", x, y, f"a1{name}")
+        label(top, "Metal2", -x, y, f"a2{name}")
+
+    # trim bank below, flipped so that its ground bus meets the arms' bus
+    trim_at = db.DTrans(db.DTrans.M0, -6.0, -1.2)
+    top.insert(db.DCellInstArray(trim_cell.cell_index(), trim_at))
+    for name, point in trim_ports.items():
+        point = trim_at * db.DPoint(*point)
+        layer_name = {"rf": "TopMetal1", "vss": "Metal1"}.get(name, "Metal2")
+        label(top, layer_name, point.x, point.y, "rfc" if name == "rf" else name)
+
+    # ESD strings: one at each arm end, one below the arms beside the trim bank
+    end = arm_ports["end"] + 4.0
+    size = esd_cell.dbbox()
+    common = -3.0 - size.top
+    if 16.0 + size.right + 2.0 > end + size.left:
+        common = -2.0 + size.bottom - 2.0 - size.top
+    placements = {"1": db.DTrans(end, -2.0), "2": db.DTrans(db.DTrans.M90, -end, -2.0),
+                  "c": db.DTrans(16.0, common)}
+    for suffix, place in placements.items():
+        top.insert(db.DCellInstArray(esd_cell.cell_index(), place))
+        for bus, (layer_name, *point) in esd_ports["buses"].items():
+            point = place * db.DPoint(*point)
+            label(top, layer_name, point.x, point.y, ("esd" if bus == "pad" else bus) + suffix)
+    return top, esd_ports["wells"], {**arm_ports["paths"], **esd_ports["paths"]}
+
+
+# WIRE RESISTANCE
+# Outside the core each ESD ground is taken to the IP's ground pad on a TopMetal2 strap 10 um
+# wide and 100 um long, which lands on the TopMetal1 of the esdg landing with every TopVia2 that
+# fits there.
+GROUND_STRAP = ("TopMetal2", 100.0, 10.0)
+BUS = ("Metal1", "Metal2")              # every bus of the ESD cell but the ground landing and block
+
+
+def switch_strips(path, side, kind):
+    strip, shares = side[0][0], [share for _, share in side]
+    if any((other["cuts"], other["widths"]) != (strip["cuts"], strip["widths"]) for other, _ in side):
+        raise ValueError(f"the {kind} strips differ in their cuts or widths")
+    path.stack(f"{kind} strips", strip["right"] - strip["left"], strip["widths"], shares, even=True)
+    path.cuts(f"Via1 on each {kind} strip", "Via1", strip["cuts"]["Via1"], shares)
+    path.cuts(f"contacts on each {kind} strip", "Cont", strip["cuts"]["Cont"], shares)
+    return strip, shares
+
+
+def series_paths(series, shunt, j_y, n1):
+    """The selected arm's series switch: from the j label to its drains and from its sources to
+    the n1 label. The mirrored half of the J bar is left out."""
+    shares, strips = edge_shares(SERIES[1]), list(enumerate(series["strips"]))
+    drains = [(strip, 2 * shares[index]) for index, strip in strips if index % 2 == series["left"]]
+    sources = [(strip, 2 * shares[index]) for index, strip in strips if index % 2 != series["left"]]
+
+    j_path = Path("rf_j", "j label", "drain strips of the series switch")
+    bar = series["sides"]["left"][1]
+    j_path.feed("J bar", "Metal2", bar, [(abs(strip["y"] - j_y), share) for strip, share in drains])
+    strip, shares = switch_strips(j_path, drains, "drain")
+    j_path.strap("drain straps", "Metal2", strip["left"] - bar, strip["widths"]["Metal2"], shares)
+
+    n1_path = Path("rf_n1", "source strips of the series switch", "a1n1 label")
+    strip, shares = switch_strips(n1_path, sources, "source")
+    low, high = series["sides"]["right"]
+    n1_path.strap("source straps", "Metal2", low - strip["right"], strip["widths"]["Metal2"], shares)
+    strap = shunt["sides"]["left"][1] - low            # the n1 strap beside the first shunt
+    taps = [(abs(strip["y"] - n1[1]), share) for strip, share in sources] + [(shunt["top"] - n1[1], 0.0)]
+
+    def width(distance):
+        return strap if n1[1] + distance < shunt["top"] else high - low
+
+    n1_path.feed("source bar", "Metal2", width, taps)
+    n1_path.strap("n1 strap to the label", "Metal2", n1[0] - (low + high) / 2,
+                  shunt["top"] - shunt["bottom"])
+    return {"rf_j": j_path, "rf_n1": n1_path}
+
+
+def above(layers, lowest):
+    """Share of the current in the layers of a stack from lowest up, in proportion to their
+    conductance; layers names them, or gives each one's width."""
+    widths = layers if isinstance(layers, dict) else dict.fromkeys(layers, 1.0)
+    conductance = {name: width / SHEET[name] for name, width in widths.items()}
+    return sum(value for name, value in conductance.items()
+               if METALS.index(name) >= METALS.index(lowest)) / sum(conductance.values())
+
+
+def strips(path, kind, layers, shares, length, cuts, contacts, even=True):
+    """Strips with any Metal2 over them and its Via1 column. Every strip takes its current on
+    Metal1 through its contacts, so the column carries the Metal2 share."""
+    path.stack(f"{kind} strips", length, layers, shares, even=even)
+    if cuts:
+        path.cuts(f"Via1 along each {kind} strip", "Via1", cuts, [above(layers, "Metal2") * share
+                                                                   for share in shares])
+    if contacts:
+        path.cuts(f"contacts on each {kind} strip", "Cont", contacts, shares)
+
+
+def anode_side(path, diode, distance):
+    """Anode bus of a diode with distance(x) from where it is fed, its straps and strips."""
+    shares = [1 / len(diode["anodes"])] * len(diode["anodes"])
+    bus = diode["bus"]
+    path.feed("anode bus", BUS, bus["height"],
+              [(distance(x), share) for x, share in zip(diode["anodes"], shares)])
+    length, strap = diode["strip"]
+    layers = diode["layers"]["anode"]
+    strips(path, "anode strap", layers, shares, strap, 0, 0, even=False)
+    strips(path, "anode", layers, shares, length, diode["anode_cuts"], diode["strip_contacts"])
+
+
+def tap_side(path, diode):
+    """Well taps of a diode up to the bus above it."""
+    shares = edge_shares(diode["fingers"])
+    length, lead = diode["tap"]
+    layers = diode["layers"]["tap"]
+    strips(path, "tap", layers, shares, length, diode["tap_cuts"], diode["tap_contacts"])
+    strips(path, "tap lead", layers, shares, lead, 0, 0, even=False)
+
+
+def ladder(path, where, cuts, shares):
+    """Cut arrays of a stacked block, each level carrying its share of the current."""
+    for cut, share in shares.items():
+        if share > 0:
+            path.cuts(f"{cut} {where}", cut, cuts[cut], [share])
+
+
+def string_paths(wells, labels):
+    """Forward string d1 d2 from pad to esdg, reverse string d3 d4 from esdg to pad."""
+    d1, d2, d3, d4 = (wells[name] for name in ("d1", "d2", "d3", "d4"))
+    pad, esdg = labels["pad"][1:], labels["esdg"][1:]
+    metal2 = above(BUS, "Metal2")
+    paths = {}
+
+    path = paths["pad_forward"] = Path("pad_forward", "pad label", "anode strips of d1")
+    path.cuts("Via1 in the pad bus", "Via1", d1["bus"]["Via1"], [metal2])
+    anode_side(path, d1, lambda x: abs(x - pad[0]))
+
+    path = paths["pad_reverse"] = Path("pad_reverse", "well taps of d4", "pad label")
+    tap_side(path, d4)
+    path.strap("pad bus up to the label", BUS, pad[1] - (d4["y"] + DIODE_WIDTH + d4["tap"][1]), d4["span"])
+    path.cuts("Via1 in the pad bus", "Via1", d1["bus"]["Via1"], [metal2])
+
+    for name, lower, upper in (("fmid", d1, d2), ("rmid", d3, d4)):
+        path = paths[name] = Path(name, "well taps of the lower diode", "anode strips of the upper one")
+        shared = min(lower["span"], upper["span"])
+        tap_side(path, lower)
+        path.strap("bus up to the upper diode", BUS, upper["bus"]["reach"], shared)
+        anode_side(path, upper, lambda x: max(0.0, x - shared))
+
+    # ground plate between the block above d2 and the landing below d3
+    rising = {"Via1": 1 - metal2, "Via2": 1.0, "Via3": 1.0, "Via4": above(PLATE, "Metal5"),
+              "TopVia1": above(PLATE, "TopMetal1")}
+    landing = d3["bus"]["landing"]
+    cuts = {cut: d3["bus"]["under"][cut] + d3["bus"]["beside"][cut] for cut in d3["bus"]["under"]}
+
+    path = paths["ground_forward"] = Path("ground_forward", "well taps of d2", "esdg label")
+    tap_side(path, d2)
+    ladder(path, "up the block above d2", d2["block"]["cuts"], rising)
+    window = d3["bus"]["window"]
+    path.stack("ground plate", d2["block"]["centre"] - esdg[1] - window.height(),
+               {name: d3["bus"]["width"] for name in PLATE})
+    path.stack("ground plate beside the pad", window.height(),
+               {name: d3["bus"]["width"] - (window.right if name != PLATE[-1] else 0) for name in PLATE})
+    ladder(path, "up the ground landing", cuts, {"TopVia1": 1 - above(PLATE, "TopMetal1")})
+
+    path = paths["ground_reverse"] = Path("ground_reverse", "esdg label", "anode strips of d3")
+    path.strap("landing to the cuts under d3", "TopMetal1", esdg[0] - d3["anode_end"] / 2,
+               landing[1] - landing[0])
+    ladder(path, "down the landing under d3", d3["bus"]["under"],
+           {"TopVia1": 1.0, "Via4": 1.0, "Via3": 1.0, "Via2": 1.0, "Via1": 1 - metal2})
+    path.strap("landing up to the anode straps", BUS, (landing[1] - landing[0]) / 2,
+               d3["anode_end"])
+    length, strap = d3["strip"]
+    shares = [1 / len(d3["anodes"])] * len(d3["anodes"])
+    layers = d3["layers"]["anode"]
+    strips(path, "anode strap", layers, shares, strap, 0, 0, even=False)
+    strips(path, "anode", layers, shares, length, d3["anode_cuts"], d3["strip_contacts"])
+    return paths
+
+
+def ground_strap(bus):
+    """From the esdg landing's TopMetal1 through every TopVia2 that fits on it."""
+    cut, size, space, below, upper = CUTS["TopMetal2"]
+    count = (len(cut_positions(0, bus["width"], size, space, max(below, upper)))
+             * len(cut_positions(*bus["landing"], size, space, max(below, upper))))
+    path = Path("ground_strap", "esdg label", "the IP's ground pad, outside the core (assumed)")
+    path.cuts("onto the strap", cut, count)
+    path.strap("strap", *GROUND_STRAP)
+    return path
+
+
+# PROBE
+def probe(layout):
+    cell = layout.create_cell("doors_probe")
+    sw = switch(cell, 0, 0, *SERIES, left=1)
+    via(cell, *sw["gate"], "Metal1", "Metal2")
+    wire(cell, "Metal2", [sw["gate"], (sw["gate"][0], sw["height"] + 0.6)], 0.3)
+    middle = (sw["bottom"] + sw["top"]) / 2
+    label(cell, "Metal2", sum(sw["sides"]["left"]) / 2, middle, "d")
+    label(cell, "Metal2", sum(sw["sides"]["right"]) / 2, middle, "s")
+    label(cell, "Metal2", sw["gate"][0], sw["height"] + 0.5, "g")
+    label(cell, "Metal1", sw["centre"], 0.19, "b")
+    return cell
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = new_layout()
+    top, wells, paths = core(layout)
+    layout.write(f"{OUT}/doors_core.gds")
+    size = top.dbbox()
+    layout = new_layout()
+    probe(layout)
+    layout.write(f"{OUT}/doors_probe.gds")
+
+    print(f"doors_core {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
+    print(f"taps {TAP_SPACING:g} um from the anode strips")
+    for name, drawn in wells.items():
+        well, ohms = drawn["well"], well_resistance(drawn["tapped"])
+        print(f"{name} n-well on {drawn['net']}: w={well.width():.2f}u l={well.height():.2f}u, "
+              f"tapped edge {drawn['tapped']:.2f} um per finger, {ohms:.3g} ohm per finger, "
+              f"{ohms / drawn['fingers']:.3g} ohm for {drawn['fingers']} fingers")
+
+    # path table and the values for the top
+    strap = ground_strap(wells["d3"]["bus"])
+    placed = {"xrj": paths["rf_j"].ohm, "xrn1 xrn2": paths["rf_n1"].ohm,
+              "xrpc xrp1 xrp2": max(paths["pad_forward"].ohm, paths["pad_reverse"].ohm),
+              "xrgc xrg1 xrg2": max(paths["ground_forward"].ohm, paths["ground_reverse"].ohm) + strap.ohm}
+    figures = ", ".join(f"{name} {value:g}" for name, value in {**SHEET, **CUT}.items())
+    lines = ["generated by layout/doors_core.py: series resistance of the drawn paths at 27 C, "
+             f"in ohm per square or per cut {figures}"]
+    for path in [*paths.values(), strap]:
+        lines += path.table()
+    lines += [f"top {names}: r={ohm:.2f}" for names, ohm in placed.items()]
+    with open(f"{OUT}/doors_core_wires.txt", "w") as table:
+        table.write("\n".join(lines) + "\n")
+    print("\n".join(lines[1:]))
+
+
+if __name__ == "__main__":
+    import klayout.db as db
+    main()

@@ -1,0 +1,5 @@
+* cut, extracted by Magic
+.subckt cut pad well g vss
+X0 pad g pad well sg13_lv_pmos ad=1.36p pd=8.68u as=22.5p ps=0.31m w=4u l=0.13u pre_layout=0
+Cw0 pad well 2.1e-1x5
+.ends cut

@@ -1,0 +1,5 @@
+* cut, extracted by Magic
+.subckt cut pad g vss
+X0 pad g pad vss sg13_lv_pmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=0.13u pre_layout=0
+X1 pad g vss vss sg13_lv_nmos ad=0.975p pd=5.39u as=0.975p ps=5.39u w=5u l=0.13u pre_layout=0 rfmode=1
+.ends cut

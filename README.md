@@ -32,40 +32,53 @@ while arm 2's series switch is off and its shunts are on. The RF line sits at 0 
 | inductor, Q = 15 at 28 GHz | `blocks/doors_ind.spice` | p n |
 | control drivers | `blocks/doors_driver.spice` | sel trim0 trim1 ctl ctl_b t0 t1 vdd vss |
 | trim bank | `blocks/doors_trim.spice` | rf t0 t1 vss |
+| drawn core: both arms, three ESD cells, trim bank | `blocks/doors_core.spice` | j a1n1 a1n2 a1n3 a2n1 a2n2 a2n3 rfc esdc esd1 esd2 fmidc rmidc fmid1 rmid1 fmid2 rmid2 esdgc esdg1 esdg2 ctl ctl_b t0 t1 vss |
 | n-well junction | `blocks/doors_nwell.spice` | nwell sub |
 | top | `blocks/doors_spdt.spice` | rfc rf1 rf2 sel trim0 trim1 vdd vss |
 
 The kit has no inductor model, so the inductor is the one lumped model, a series L and
 R. The trim code for each process is in `trim/codes.csv`, which `make trim` writes.
 
+The core is drawn by `layout/doors_core.py` with the kit's PCells and signed off on the
+project's own extraction, which adds each gated diode's well resistance to Magic's
+netlist (`layout/own_extraction.py`). The top holds the core, the inductors, the
+n-well junctions of the diode strings at their drawn size and the series resistance of
+the drawn RF, pad and ground paths (`layout/wire_resistance.py`), because the
+extraction carries capacitance only.
+
+![doors_core, 151 x 117 um](doc/doors_core.png)
+
 ## Results
 
-All figures below are from the schematic. Nothing is drawn or extracted yet. They come
-from one `signoff run signoff/doors.toml` of this commit, at the four corners (tt;
-slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff, 1.32 V, 85 C),
-and the worst corner is named.
+Every row runs on the extracted core inside the top. The extracted column is the
+`signoff run signoff/doors.toml` of this commit, at the four corners (tt; slow_cold: ss,
+1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff, 1.32 V, 85 C). The schematic
+column is the same benches with `signoff sim ... --schematic --samples 0`, which puts
+the core's schematic in its place. The worst corner is named.
 
-| Row | Limit | Worst | Corner | Status |
+| Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.27 dB | slow_hot | met |
-| isolation | at least 20 dB | 24.9 dB | slow_hot | met |
-| common-port return loss, after trim | at most -9 dB | -16.0 dB | slow_hot | met |
-| same, at the nominal trim code (stretch) | at most -9 dB | -14.1 dB | slow_hot | met |
-| same, 10 mismatch samples | at most -9 dB | -17.9 dB | tt | met |
-| switching time | at most 10 ns | 3.91 ns | slow_cold | met |
-| 28 GHz tone delivered, typical | at least -4.5 dB | -2.58 dB | tt | met |
-| 28 GHz tone delivered | at least -4.5 dB | -3.21 dB | slow_hot | met |
-| largest terminal voltage, 500 V HBM (estimate) | at most 4.0 V | 14.5 V | fast_hot | missed; no figure at the slow corners |
-| same, 1 kV (stretch) | at most 4.0 V | 25.5 V | fast_hot | missed |
-| static control current | at most 2 uA | 0.0099 uA | tt | met |
+| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.64 dB, slow_hot | 3.19 dB, slow_hot | met |
+| isolation | at least 20 dB | 31.1 dB, slow_hot | 25.7 dB, slow_hot | met |
+| common-port return loss, after trim | at most -9 dB | -20.3 dB, slow_hot | -16.8 dB, slow_hot | met |
+| same, at the nominal trim code (stretch) | at most -9 dB | -18.6 dB, slow_hot | -15.2 dB, slow_hot | met |
+| same, 10 mismatch samples | at most -9 dB | not run | -18.9 dB, tt | met |
+| switching time | at most 10 ns | 3.02 ns, slow_cold | 2.58 ns, slow_cold | met |
+| 28 GHz tone delivered, typical | at least -4.5 dB | -2.89 dB, tt | -2.51 dB, tt | met |
+| 28 GHz tone delivered | at least -4.5 dB | -3.56 dB, slow_hot | -3.11 dB, slow_hot | met |
+| largest terminal voltage, 500 V HBM (estimate) | at most 4.0 V | 3.50 V, fast_hot | 3.50 V, slow_hot | met |
+| same, 1 kV (stretch) | at most 4.0 V | 5.34 V, fast_hot | 5.34 V, fast_hot | missed |
+| static control current | at most 2 uA | 0.0089 uA, tt | 0.0088 uA, tt | met |
 | model agreement | at most 0.5 dB | | | model not built |
-| input P1dB (stretch) | at least 3 dBm | 14.1 dBm | tt | met |
+| input P1dB (stretch) | at least 3 dBm | 13.3 dBm, tt | 13.1 dBm, tt | met |
 
-The discharge row is missed because the kit's RF card puts about 130 ohm behind each
-diode finger. `doc/design_notes.rst` gives the figures and the open items, which also
-stand in `signoff/pending`.
+The discharge figure is an estimate. It rests on the kit's junction models at high
+current and on a well resistance scaled from the kit's ESD diode, and its two bounds
+(plain card alone, 3.05 V; RF card, 13.5 V, at slow_hot) are printed beside it.
+`doc/design_notes.rst` gives the figures behind each choice and the open items, which
+also stand in `signoff/pending`.
 
-![S-parameters at tt, schematic](doc/sparam_tt.png)
+![S-parameters at tt, extracted core](doc/sparam_tt.png)
 
 ## Commands
 
@@ -85,8 +98,11 @@ for its sign-off and does not contain. Only a `SIGNOFF PASS` verdict is signed o
 `SIGNOFF OPEN` verdict means that every failing item is listed in `signoff/pending` with
 its reason.
 
-Other targets: `make trim` repeats the trim search at 27 C and 1.2 V for each process and
-rewrites `trim/codes.csv`.
+The tests first build the core's GDS and its extraction (`make layout`, `make extract`),
+which need KLayout, Magic and Netgen. Other targets: `make trim` repeats the trim search
+at 27 C and 1.2 V for each process and rewrites `trim/codes.csv`; `make crossings` runs
+each block's shortest bench at the crossings beyond the signed-off corners
+(`crossings/doors_crossings.toml`), outside CI.
 
 ## Documents
 
