@@ -239,10 +239,9 @@ carry the drawn path resistances in the top. The worst corner of each is named.
 
 The extraction loses less than the schematic, because the PCell shares its inner
 diffusion strips (``device`` above), and isolates less, because of the drawn Metal2
-coupling across each off series switch. The 500 V figure at slow_cold is 3.21 V on the
-extracted core (``signoff sim signoff/doors.toml esd --corner slow_cold``, after the
-RF-card bound got its last solver setting; the full run had stopped on that bound). Its
-two bounds at slow_hot are 3.05 V on the plain card alone and 13.5 V on the RF card.
+coupling across each off series switch. The 500 V figure is 3.38 V at tt, 3.21 V at
+slow_cold and 3.50 V at slow_hot and fast_hot on the extracted core. Its two bounds at
+slow_hot are 3.05 V on the plain card alone and 13.5 V on the RF card.
 The worst 500 V zap is the positive one at rf2 (or rfc at tt), across the drain and
 source of the last shunt (a2n3 to vss) or the series switch's drain and bulk (j to
 vss).
