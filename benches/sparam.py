@@ -32,8 +32,6 @@ def groups(shares, state):
             key = "inductors"
         elif instance.startswith("xw"):
             key = "esd_strings"
-        elif instance.startswith("xc"):
-            key = "wire_loads"
         elif instance.startswith("xr"):
             key = "wire_resistance"
         else:
