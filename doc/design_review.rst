@@ -199,8 +199,8 @@ for the diode model and the drawn core was then reviewed once more.
        the match both ways.
      - moderate
      - Open. The strings were cut to 50 and 100 um with 0.21 um taps, which took
-       the pad from 130 to 69 fF, but the extracted core still picks code 0. A side
-       run showed that about 30 fF less at rfc centres the bank.
+       the pad from 130 to 69 fF, but the extracted core still picks code 0. Side
+       runs showed that about 20 fF less at rfc, with lc near 260 pH, centres the bank.
      - ``make trim``; ``trim_centring`` in ``signoff/pending``
    * - R17
      - Magic extracts no resistance, so a diode's well resistance inside the core

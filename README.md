@@ -5,7 +5,7 @@ antenna port of a phased-array radio chip on IHP SG13G2. The common port (rfc) i
 to rf1 or rf2 through a three-stage travelling-wave arm of sg13_lv NMOS switches. Each
 port carries two strings of gated diodes for ESD, and each string joins the line through
 an L-shaped series inductor, so its capacitance becomes the end cell of the artificial
-line instead of a load on it. A 2-bit MIM trim bank at rfc centres the match for each
+line instead of a load on it. A 2-bit MIM trim bank at rfc trims the match for each
 process corner.
 
 ```
