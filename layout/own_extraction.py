@@ -1,8 +1,8 @@
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from doors import hbm
 from layout.doors_core import REFERENCE_SPACING, TAP_SPACING, TAPPED_STRIPS, WELL_RESISTANCE, well_resistance
 
 DIODE = "sg13_lv_pmos"
@@ -10,9 +10,6 @@ SUBSTRATE_DEVICE = "sg13_lv_nmos"
 GROUND = ("0", "gnd")
 SOURCE = "build/extracted/doors_core.spice"
 TARGET = "build/extracted/doors_core_own.spice"
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|t|g|k|m|u|n|p|f|a)?[a-z]*$")
-SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class ExtractionError(ValueError):
@@ -29,10 +26,10 @@ class Element:
 
 
 def number(text, where):
-    match = NUMBER.match(text.lower())
-    if not match:
+    value = hbm.number(text)
+    if value is None:
         raise ExtractionError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    return value
 
 
 def read(text, source):
