@@ -68,7 +68,8 @@ crossings: extract
 clean:
 	rm -rf build
 
-# drawn core and probe; the core's extraction with a well resistor per diode finger
+# drawn core and probes; the core's and the ESD probe's extractions with a well resistor per
+# diode finger
 .PHONY: layout extract
 # The kit's PCell library writes its preprocessed modules to the temp folder and deletes them,
 # so each KLayout run gets its own: fault builds run side by side.
@@ -77,5 +78,6 @@ layout:
 	    klayout -zz -r layout/doors_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 extract: layout
-	$(SIGNOFF) extract signoff/doors_core.toml doors_core -D own=
+	$(SIGNOFF) extract signoff/doors_core.toml doors_core doors_probe_esd -D own= -D own_esd=
 	$(PYTHON) -m layout.own_extraction
+	$(PYTHON) -m layout.own_extraction build/extracted/doors_probe_esd.spice build/extracted/doors_probe_esd_own.spice

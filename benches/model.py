@@ -1,14 +1,13 @@
 import os
 import sys
-
-import numpy as np
+from pathlib import Path
 
 from doors import fixture, ladder, spice, trim
 
 
 def printed(name, value):
     """Figure name with its unit and the value scaled to it."""
-    if name.startswith("ron"):
+    if name.startswith("r"):
         return f"{name}_ohm", value
     if name.startswith("c"):
         return f"{name}_ff", value * 1e15
@@ -23,24 +22,39 @@ def main():
     if len(osdi) != 1:
         raise spice.SimulationError("[spice] osdi does not list the compiled doors_spdt model")
 
-    at = int(np.argmin(abs(ladder.BAND_HZ - ladder.FREQ_HZ)))
-    errors, band = {}, {}
-    for state in ("rf1", "rf2"):
-        y, keys, inductors = ladder.admittance(folder / "blocks", header, netlist, fixture.TOP, state, code)
-        values = ladder.parameters(y, keys, state)
-        model = ladder.model_loss(folder / "model", values, inductors, osdi[0], state)
-        transistors = ladder.transistor_loss(folder / "transistors", header, netlist, fixture.TOP, state, code)
-        errors[state] = abs(model[at] - transistors[at])
-        band[state] = max(abs(model - transistors))
-        print(f"il_model_{state}_db = {model[at]:.3f}")
-        print(f"il_transistors_{state}_db = {transistors[at]:.3f}")
-        for name, value in values.items():
-            if name != "sel":
-                label, scaled = printed(name, value)
-                print(f"{label}_{state} = {scaled:.4g}")
+    # ELEMENTS FROM THE PROBES, THE CORE'S WIRING AND THE TOP
+    top_text = fixture.TOP.read_text()
+    netlist_text = Path(netlist).read_text()
+    ports = ladder.capacitances(netlist_text, ladder.CORE)[0]
+    if ladder.core_nets(top_text) != ports:
+        raise ladder.LadderError("the top's core instance does not name its nets as the core's ports")
+    admittances = ladder.probe_admittances(folder / "probes", header, netlist, top_text, code)
+    values = {**ladder.inductor_values(top_text), **ladder.path_resistances(top_text),
+              **ladder.elements(admittances), **ladder.node_wiring(netlist_text)}
+
+    # MODEL AGAINST TRANSISTORS
+    model, transistors = {}, {}
+    for state, sel in (("rf1", 1), ("rf2", 2)):
+        model[state] = ladder.model_loss(folder / "model", {"sel": sel, **values}, osdi[0], state)
+        transistors[state] = ladder.transistor_loss(folder / "transistors", header, netlist, fixture.TOP,
+                                                    state, code)
+    at_freq, band = ladder.agreement(model, transistors)
+
+    for name, value in values.items():
+        if not name.startswith("l") and name != "ron":
+            label, scaled = printed(name, value)
+            print(f"{label} = {scaled:.4g}")
+    at = int(abs(ladder.BAND_HZ - ladder.FREQ_HZ).argmin())
+    for state in model:
+        print(f"il_model_{state}_db = {model[state][at]:.3f}")
+        print(f"il_transistors_{state}_db = {transistors[state][at]:.3f}")
+        print(f"il_error_band_{state}_db = {abs(model[state] - transistors[state]).max():.3f}")
     print(f"trim_code = {code}")
-    print(f"il_error_band_db = {max(band.values()):.3f}")
-    print(f"il_error_db = {max(errors.values()):.3f}")
+    print(f"ron_switch_ohm = {values['ron']:.3f}")
+    # the series path that the ladder carries from lc to la: the probe's switch, xrj and xrn
+    print(f"ron_ohm = {values['ron'] + values['rj'] + max(values['rn1'], values['rn2']):.3f}")
+    print(f"il_error_band_db = {band:.3f}")
+    print(f"il_error_db = {at_freq:.3f}")
 
 
 if __name__ == "__main__":

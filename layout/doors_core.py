@@ -730,7 +730,7 @@ def ground_strap(bus):
     return path
 
 
-# PROBE
+# PROBES
 def probe(layout):
     cell = layout.create_cell("doors_probe")
     sw = switch(cell, 0, 0, *SERIES, left=1)
@@ -741,6 +741,38 @@ def probe(layout):
     label(cell, "Metal2", sum(sw["sides"]["right"]) / 2, middle, "s")
     label(cell, "Metal2", sw["gate"][0], sw["height"] + 0.5, "g")
     label(cell, "Metal1", sw["centre"], 0.19, "b")
+    return cell
+
+
+def shunt_probe(layout):
+    """One shunt switch as the arm draws it, its source strips on the ring."""
+    cell = layout.create_cell("doors_probe_shunt")
+    sw = switch(cell, 0, 0, *SHUNT, left=1, grounded=("right",))
+    via(cell, *sw["gate"], "Metal1", "Metal2")
+    wire(cell, "Metal2", [sw["gate"], (sw["gate"][0], sw["height"] + 0.6)], 0.3)
+    label(cell, "Metal2", sum(sw["sides"]["left"]) / 2, (sw["bottom"] + sw["top"]) / 2, "d")
+    label(cell, "Metal2", sw["gate"][0], sw["height"] + 0.5, "g")
+    label(cell, "Metal1", sw["centre"], 0.19, "b")
+    return cell
+
+
+def esd_probe(layout):
+    """One ESD cell with its buses labelled as the core labels them at a pad."""
+    cell = layout.create_cell("doors_probe_esd")
+    esd_cell, ports = esd(layout)
+    cell.insert(db.DCellInstArray(esd_cell.cell_index(), db.DTrans()))
+    for bus, (layer_name, x, y) in ports["buses"].items():
+        label(cell, layer_name, x, y, bus)
+    return cell
+
+
+def trim_probe(layout):
+    """The trim bank with its ports labelled as in the core."""
+    cell = layout.create_cell("doors_probe_trim")
+    trim_cell, ports = trim(layout)
+    cell.insert(db.DCellInstArray(trim_cell.cell_index(), db.DTrans()))
+    for name, (x, y) in ports.items():
+        label(cell, {"rf": "TopMetal1", "vss": "Metal1"}.get(name, "Metal2"), x, y, name)
     return cell
 
 
@@ -757,9 +789,11 @@ def main():
     top, wells, paths = core(layout)
     layout.write(f"{OUT}/doors_core.gds")
     size = top.dbbox()
-    layout = new_layout()
-    probe(layout)
-    layout.write(f"{OUT}/doors_probe.gds")
+    for draw, name in ((probe, "doors_probe"), (shunt_probe, "doors_probe_shunt"),
+                       (esd_probe, "doors_probe_esd"), (trim_probe, "doors_probe_trim")):
+        layout = new_layout()
+        draw(layout)
+        layout.write(f"{OUT}/{name}.gds")
 
     print(f"doors_core {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
     print(f"taps {TAP_SPACING:g} um from the anode strips")

@@ -5,7 +5,7 @@
 module doors_spdt(rfc, rf1, rf2, gnd);
     inout rfc, rf1, rf2, gnd;
     electrical rfc, rf1, rf2, gnd;
-    electrical j, a1n1, a1n2, a1n3, a2n1, a2n2, a2n3;
+    electrical jl, j, a1n1, a1n1l, a1n2, a1n3, a2n1, a2n1l, a2n2, a2n3;
     branch (rfc, gnd) shunt;                       // beside the pad's own admittance
     branch (rf1, gnd) shunt1;
     branch (rf2, gnd) shunt2;
@@ -23,86 +23,87 @@ module doors_spdt(rfc, rf1, rf2, gnd);
     parameter real q = 15 from (0:inf);
     parameter real fq = 28e9 from (0:inf);         // frequency of q
 
-    // SERIES SWITCHES
-    parameter real ron = 3 from (0:inf);
-    parameter real coff = 30e-15;
-    parameter real goff = 0;                       // a network reduction, so either sign
+    // PATH RESISTANCE
+    parameter real rj = 0.66 from (0:inf);         // lc to J
+    parameter real rn1 = 0.75 from (0:inf);        // n1 to la, each arm
+    parameter real rn2 = 0.75 from (0:inf);
 
-    // SHUNT NODES, SELECTED ARM (shunts off)
-    parameter real c1 = 50e-15, g1 = 0;
-    parameter real c2 = 50e-15, g2 = 0;
-    parameter real c3 = 50e-15, g3 = 0;
+    // SERIES SWITCH ON: resistance, then drain (J) and source (n1) to ground
+    parameter real ron = 8.5 from (0:inf);
+    parameter real cdon = 40e-15 from [0:inf), gdon = 1e-3 from [0:inf);
+    parameter real cson = 40e-15 from [0:inf), gson = 1e-3 from [0:inf);
 
-    // SHUNT NODES, OTHER ARM (shunts on)
-    parameter real ron1 = 30 from (0:inf);
-    parameter real ron2 = 30 from (0:inf);
-    parameter real ron3 = 30 from (0:inf);
-    parameter real con1 = 50e-15, con2 = 50e-15, con3 = 50e-15;
+    // SERIES SWITCH OFF: capacitance, its junction loss on the terminals
+    parameter real coff = 28e-15 from [0:inf);
+    parameter real cdoff = 10e-15 from [0:inf), gdoff = 1e-3 from [0:inf);
+    parameter real csoff = 10e-15 from [0:inf), gsoff = 1e-3 from [0:inf);
 
-    // COMMON NODE
-    parameter real cj = 30e-15, gj = 0;
+    // SHUNT SWITCHES, OFF AND ON
+    parameter real coffsh = 15e-15 from [0:inf), goffsh = 0.1e-3 from [0:inf);
+    parameter real ronsh = 30 from (0:inf);
+    parameter real consh = 17e-15 from [0:inf);
 
-    // PADS: diode strings and trim bank
-    parameter real cesdc = 70e-15, gesdc = 0;
-    parameter real cesd1 = 70e-15, gesd1 = 0;
-    parameter real cesd2 = 70e-15, gesd2 = 0;
-    parameter real ctrim = 20e-15, gtrim = 0;      // at the chosen code
+    // WIRING BETWEEN THE BLOCKS
+    parameter real cwj = 0 from [0:inf);
+    parameter real cwa1n1 = 0 from [0:inf), cwa1n2 = 0 from [0:inf), cwa1n3 = 0 from [0:inf);
+    parameter real cwa2n1 = 0 from [0:inf), cwa2n2 = 0 from [0:inf), cwa2n3 = 0 from [0:inf);
+    parameter real cwrfc = 0 from [0:inf);
+    parameter real cwesdc = 0 from [0:inf), cwesd1 = 0 from [0:inf), cwesd2 = 0 from [0:inf);
 
-    real w, gs1, gs2, cs1, cs2;
+    // PADS: ESD cells with their paths and wells, trim bank at the chosen code
+    parameter real cesdc = 70e-15 from [0:inf), gesdc = 0.2e-3 from [0:inf);
+    parameter real cesd1 = 70e-15 from [0:inf), gesd1 = 0.2e-3 from [0:inf);
+    parameter real cesd2 = 70e-15 from [0:inf), gesd2 = 0.2e-3 from [0:inf);
+    parameter real ctrim = 20e-15 from [0:inf), gtrim = 0.2e-3 from [0:inf);
+
+    real w, on1, on2;
 
     analog begin
         w = 2 * `M_PI * fq;
+        on1 = (sel == 1) ? 1 : 0;
+        on2 = 1 - on1;
 
         // inductors, series loss for q at fq
-        V(rfc, j) <+ w * lc / q * I(rfc, j) + lc * ddt(I(rfc, j));
-        V(a1n1, a1n2) <+ w * la / q * I(a1n1, a1n2) + la * ddt(I(a1n1, a1n2));
+        V(rfc, jl) <+ w * lc / q * I(rfc, jl) + lc * ddt(I(rfc, jl));
+        V(a1n1l, a1n2) <+ w * la / q * I(a1n1l, a1n2) + la * ddt(I(a1n1l, a1n2));
         V(a1n2, a1n3) <+ w * lb / q * I(a1n2, a1n3) + lb * ddt(I(a1n2, a1n3));
         V(a1n3, rf1) <+ w * lo / q * I(a1n3, rf1) + lo * ddt(I(a1n3, rf1));
-        V(a2n1, a2n2) <+ w * la / q * I(a2n1, a2n2) + la * ddt(I(a2n1, a2n2));
+        V(a2n1l, a2n2) <+ w * la / q * I(a2n1l, a2n2) + la * ddt(I(a2n1l, a2n2));
         V(a2n2, a2n3) <+ w * lb / q * I(a2n2, a2n3) + lb * ddt(I(a2n2, a2n3));
         V(a2n3, rf2) <+ w * lo / q * I(a2n3, rf2) + lo * ddt(I(a2n3, rf2));
         V(shunt) <+ w * lsh / q * I(shunt) + lsh * ddt(I(shunt));
         V(shunt1) <+ w * lp / q * I(shunt1) + lp * ddt(I(shunt1));
         V(shunt2) <+ w * lp / q * I(shunt2) + lp * ddt(I(shunt2));
 
+        // path resistance
+        I(jl, j) <+ V(jl, j) / rj;
+        I(a1n1, a1n1l) <+ V(a1n1, a1n1l) / rn1;
+        I(a2n1, a2n1l) <+ V(a2n1, a2n1l) / rn2;
+
         // series switches
-        if (sel == 1) begin
-            gs1 = 1 / ron;
-            cs1 = 0;
-            gs2 = goff;
-            cs2 = coff;
-        end else begin
-            gs1 = goff;
-            cs1 = coff;
-            gs2 = 1 / ron;
-            cs2 = 0;
-        end
-        I(j, a1n1) <+ gs1 * V(j, a1n1) + cs1 * ddt(V(j, a1n1));
-        I(j, a2n1) <+ gs2 * V(j, a2n1) + cs2 * ddt(V(j, a2n1));
+        I(j, a1n1) <+ on1 * V(j, a1n1) / ron + on2 * coff * ddt(V(j, a1n1));
+        I(j, a2n1) <+ on2 * V(j, a2n1) / ron + on1 * coff * ddt(V(j, a2n1));
 
-        // shunt nodes
-        if (sel == 1) begin
-            I(a1n1, gnd) <+ g1 * V(a1n1, gnd) + c1 * ddt(V(a1n1, gnd));
-            I(a1n2, gnd) <+ g2 * V(a1n2, gnd) + c2 * ddt(V(a1n2, gnd));
-            I(a1n3, gnd) <+ g3 * V(a1n3, gnd) + c3 * ddt(V(a1n3, gnd));
-            I(a2n1, gnd) <+ V(a2n1, gnd) / ron1 + con1 * ddt(V(a2n1, gnd));
-            I(a2n2, gnd) <+ V(a2n2, gnd) / ron2 + con2 * ddt(V(a2n2, gnd));
-            I(a2n3, gnd) <+ V(a2n3, gnd) / ron3 + con3 * ddt(V(a2n3, gnd));
-        end else begin
-            I(a2n1, gnd) <+ g1 * V(a2n1, gnd) + c1 * ddt(V(a2n1, gnd));
-            I(a2n2, gnd) <+ g2 * V(a2n2, gnd) + c2 * ddt(V(a2n2, gnd));
-            I(a2n3, gnd) <+ g3 * V(a2n3, gnd) + c3 * ddt(V(a2n3, gnd));
-            I(a1n1, gnd) <+ V(a1n1, gnd) / ron1 + con1 * ddt(V(a1n1, gnd));
-            I(a1n2, gnd) <+ V(a1n2, gnd) / ron2 + con2 * ddt(V(a1n2, gnd));
-            I(a1n3, gnd) <+ V(a1n3, gnd) / ron3 + con3 * ddt(V(a1n3, gnd));
-        end
+        // common node: one drain on, one off
+        I(j, gnd) <+ (gdon + gdoff) * V(j, gnd) + (cdon + cdoff + cwj) * ddt(V(j, gnd));
 
-        // common node
-        I(j, gnd) <+ gj * V(j, gnd) + cj * ddt(V(j, gnd));
+        // arm nodes: the selected arm's shunts are off, the other's on
+        I(a1n1, gnd) <+ (on1 * (gson + goffsh) + on2 * (gsoff + 1 / ronsh)) * V(a1n1, gnd)
+            + (on1 * (cson + coffsh) + on2 * (csoff + consh) + cwa1n1) * ddt(V(a1n1, gnd));
+        I(a1n2, gnd) <+ (on1 * goffsh + on2 / ronsh) * V(a1n2, gnd)
+            + (on1 * coffsh + on2 * consh + cwa1n2) * ddt(V(a1n2, gnd));
+        I(a1n3, gnd) <+ (on1 * goffsh + on2 / ronsh) * V(a1n3, gnd)
+            + (on1 * coffsh + on2 * consh + cwa1n3) * ddt(V(a1n3, gnd));
+        I(a2n1, gnd) <+ (on2 * (gson + goffsh) + on1 * (gsoff + 1 / ronsh)) * V(a2n1, gnd)
+            + (on2 * (cson + coffsh) + on1 * (csoff + consh) + cwa2n1) * ddt(V(a2n1, gnd));
+        I(a2n2, gnd) <+ (on2 * goffsh + on1 / ronsh) * V(a2n2, gnd)
+            + (on2 * coffsh + on1 * consh + cwa2n2) * ddt(V(a2n2, gnd));
+        I(a2n3, gnd) <+ (on2 * goffsh + on1 / ronsh) * V(a2n3, gnd)
+            + (on2 * coffsh + on1 * consh + cwa2n3) * ddt(V(a2n3, gnd));
 
         // pads
-        I(rfc, gnd) <+ (gesdc + gtrim) * V(rfc, gnd) + (cesdc + ctrim) * ddt(V(rfc, gnd));
-        I(rf1, gnd) <+ gesd1 * V(rf1, gnd) + cesd1 * ddt(V(rf1, gnd));
-        I(rf2, gnd) <+ gesd2 * V(rf2, gnd) + cesd2 * ddt(V(rf2, gnd));
+        I(rfc, gnd) <+ (gesdc + gtrim) * V(rfc, gnd) + (cesdc + ctrim + cwrfc + cwesdc) * ddt(V(rfc, gnd));
+        I(rf1, gnd) <+ gesd1 * V(rf1, gnd) + (cesd1 + cwesd1) * ddt(V(rf1, gnd));
+        I(rf2, gnd) <+ gesd2 * V(rf2, gnd) + (cesd2 + cwesd2) * ddt(V(rf2, gnd));
     end
 endmodule
