@@ -250,9 +250,8 @@ def shunt_on(y, omega=OMEGA):
 def elements(y, omega=OMEGA):
     """Model card values of every block from the probes' admittances."""
     values = {**series_on(y["series_on"], omega), **series_off(y["series_off"], omega),
-              **shunt_on(y["shunt_on"], omega), **one_port(y["trim"], "trim", omega)}
-    offsh = one_port(y["shunt_off"], "offsh", omega)
-    values.update({"coffsh": offsh["coffsh"], "goffsh": offsh["goffsh"]})
+              **shunt_on(y["shunt_on"], omega), **one_port(y["shunt_off"], "offsh", omega),
+              **one_port(y["trim"], "trim", omega)}
     for suffix in PADS:
         values.update(one_port(y[f"esd{suffix}"], f"esd{suffix}", omega))
     return values
