@@ -46,9 +46,9 @@ xwp2 esd2 vss doors_nwell w=13.93u l=5.12u
 * of the path's current that it carries, so a strap feeding many equal fingers counts a third.
 * The series switch's path is split at its strips, from the j label to its drains and from its
 * sources to the n1 label, so the second resistor sits between a1n1 and the inductor la.
-xrj jl j rparasitic r=0.66
-xrn1 a1n1 a1n1l rparasitic r=0.75
-xrn2 a2n1 a2n1l rparasitic r=0.75
+xrj jl j rparasitic r=0.71
+xrn1 a1n1 a1n1l rparasitic r=0.80
+xrn2 a2n1 a2n1l rparasitic r=0.80
 
 * The two strings of an ESD cell share its pad and ground ports, so each resistor holds the
 * larger of its two paths. At the pad that is d4's taps (0.21 ohm, against 0.18 to d1's anodes).

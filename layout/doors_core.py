@@ -189,22 +189,60 @@ def resistor(cell, x, y, length):
 
 
 # SWITCH
-def switch(cell, x, y, width, fingers, left, grounded=()):
+# The kit's rfnmos puts a Metal2 stub over every strip along its whole length, so drain and
+# source stubs face each other over every finger, about 0.14 fF per um of gate. A switch drawn
+# with a reach instead takes the kit's device without Metal2 and covers each strip with its own
+# Metal2 only over that fraction of its length next to its own bar, so that the drain and source
+# Metal2 never run side by side.
+SERIES_REACH = 0.5                      # of each series strip, from its own bar
+STUB_VIA = (0.19, 0.22, 0.05)           # Via1 size, space in one row, end enclosure (V1.c1)
+
+
+def switch(cell, x, y, width, fingers, left, grounded=(), reach=None):
     """rfnmos at x, y. Strips of parity left are strapped on Metal2 to a bar over the left
-    guard-ring side, the others to the right; a grounded side gets Via1 onto the ring."""
+    guard-ring side, the others to the right; a grounded side gets Via1 onto the ring. Without
+    reach the strips keep the kit's Metal2 stubs."""
     if fingers > MAX_FINGERS:
         raise ValueError(f"{fingers} fingers in one rfnmos, the kit draws at most {MAX_FINGERS}")
-    pcell = device(cell, "rfnmos", x, y, w=f"{width * fingers:g}u", ng=fingers, l=f"{LENGTH}u")
+    if reach is not None and not 0 < reach <= 1:
+        raise ValueError(f"a strip's Metal2 reach of {reach} is not a fraction of its length")
+    params = {"w": f"{width * fingers:g}u", "ng": fingers, "l": f"{LENGTH}u"}
+    if reach is not None:
+        params["Met2Cont"] = "No"
+    pcell = device(cell, "rfnmos", x, y, **params)
     size = pcell.dbbox()
-    strips = sorted((shape.dbbox().moved(x, y) for shape in pcell.shapes(layer(cell, "Metal2")).each()),
-                    key=lambda strip: strip.bottom)
-    bottom, top = strips[0].bottom, strips[-1].top
     sides = {"left": (x + 0.03, x + 0.35), "right": (x + size.width() - 0.35, x + size.width() - 0.03)}
-    for index, strip in enumerate(strips):
-        if index % 2 == left:
-            box(cell, "Metal2", sides["left"][0], strip.bottom, strip.left, strip.top)
+    strips = []
+    for index, under in enumerate(device_strips(pcell)):
+        to_left = index % 2 == left
+        if reach is None:
+            stub = next(shape.dbbox() for shape in pcell.shapes(layer(cell, "Metal2")).each()
+                        if under.contains(shape.dbbox().center()))
+            vias = sum(1 for shape in pcell.shapes(layer(cell, "Via1")).each() if shape.dbbox().inside(under))
+            extent = (stub.left, stub.right)
         else:
-            box(cell, "Metal2", strip.right, strip.bottom, sides["right"][1], strip.top)
+            stub = db.DBox(under.left, under.bottom, under.right, under.top)
+            extent = (under.left, under.left + reach * under.width()) if to_left else \
+                     (under.right - reach * under.width(), under.right)
+            size_via, space, enclose = STUB_VIA
+            columns = cut_positions(*extent, size_via, space, enclose)
+            middle = under.center().y + y
+            for column in columns:
+                box(cell, "Via1", x + column, middle - size_via / 2, x + column + size_via, middle + size_via / 2)
+            vias = len(columns)
+        low, high = stub.bottom + y, stub.top + y
+        if to_left:
+            box(cell, "Metal2", sides["left"][0], low, x + under.left, high)
+        else:
+            box(cell, "Metal2", x + under.right, low, sides["right"][1], high)
+        if reach is not None:
+            box(cell, "Metal2", x + extent[0], low, x + extent[1], high)
+        contacts = sum(1 for shape in pcell.shapes(layer(cell, "Cont")).each() if shape.dbbox().inside(under))
+        strips.append({"left": under.left + x, "right": under.right + x, "y": under.center().y + y,
+                       "bottom": low, "top": high, "reach": (extent[1] - extent[0]) / under.width(),
+                       "widths": {"Metal1": round(under.height(), 3), "Metal2": round(high - low, 3)},
+                       "cuts": {"Via1": vias, "Cont": contacts}})
+    bottom, top = strips[0]["bottom"], strips[-1]["top"]
     for side, (x1, x2) in sides.items():
         box(cell, "Metal2", x1, bottom, x2, top)
         if side in grounded:
@@ -213,26 +251,22 @@ def switch(cell, x, y, width, fingers, left, grounded=()):
                 box(cell, "Via1", x1 + 0.065, low, x2 - 0.065, low + 0.19)
     gate = (x + size.width() / 2, y + size.height() - 0.86)
     return {"sides": sides, "bottom": bottom, "top": top, "gate": gate, "right": x + size.width(),
-            "height": size.height(), "centre": x + size.width() / 2, "left": left,
-            "strips": [strip_record(pcell, strip.moved(-x, -y), x, y) for strip in strips]}
+            "height": size.height(), "centre": x + size.width() / 2, "left": left, "strips": strips}
 
 
-def strip_record(pcell, strip, x, y):
-    """A source or drain strip of an rfnmos: its Metal2, the Metal1 under it and their cuts."""
-    under = next(shape.dbbox() for shape in pcell.shapes(layer(pcell, "Metal1")).each()
-                 if shape.is_box() and shape.dbbox().contains(strip.center())
-                 and shape.dbbox().height() < 2 * strip.height())
-    count = {name: sum(1 for shape in pcell.shapes(layer(pcell, name)).each()
-                       if shape.dbbox().inside(under)) for name in ("Via1", "Cont")}
-    return {"left": strip.left + x, "right": strip.right + x, "y": strip.center().y + y,
-            "widths": {"Metal1": round(under.height(), 3), "Metal2": round(strip.height(), 3)}, "cuts": count}
+def device_strips(pcell):
+    """Metal1 of the source and drain strips of an rfnmos PCell, bottom to top: the boxes over its
+    channel Activ, which leaves out the gate and guard rings."""
+    channel = next(shape.dbbox() for shape in pcell.shapes(layer(pcell, "Activ")).each() if shape.is_box())
+    return sorted((shape.dbbox() for shape in pcell.shapes(layer(pcell, "Metal1")).each()
+                   if shape.is_box() and shape.dbbox().inside(channel)), key=lambda strip: strip.bottom)
 
 
 # ARM
 def arm(layout):
     """One arm with J at x = 0, drawn to the right; the switch bottoms are at y = 0."""
     cell = layout.create_cell("core_arm")
-    series = switch(cell, 0.6, 0, *SERIES, left=1)
+    series = switch(cell, 0.6, 0, *SERIES, left=1, reach=SERIES_REACH)
     shunts = []
     x = series["right"] + GAP
     for left, grounded, extra in ((1, ("right",), GAP), (0, ("left",), 2 * GAP), (1, ("right",), 0)):
@@ -567,9 +601,13 @@ BUS = ("Metal1", "Metal2")              # every bus of the ESD cell but the grou
 
 def switch_strips(path, side, kind):
     strip, shares = side[0][0], [share for _, share in side]
-    if any((other["cuts"], other["widths"]) != (strip["cuts"], strip["widths"]) for other, _ in side):
-        raise ValueError(f"the {kind} strips differ in their cuts or widths")
-    path.stack(f"{kind} strips", strip["right"] - strip["left"], strip["widths"], shares, even=True)
+    if any((other["cuts"], other["widths"], other["reach"]) != (strip["cuts"], strip["widths"], strip["reach"])
+           for other, _ in side):
+        raise ValueError(f"the {kind} strips differ in their cuts, widths or Metal2 reach")
+    segments = [(0.0, strip["reach"], strip["widths"])]
+    if strip["reach"] < 1:
+        segments.append((strip["reach"], 1.0, {"Metal1": strip["widths"]["Metal1"]}))
+    path.drained(f"{kind} strips", strip["right"] - strip["left"], segments, shares)
     path.cuts(f"Via1 on each {kind} strip", "Via1", strip["cuts"]["Via1"], shares)
     path.cuts(f"contacts on each {kind} strip", "Cont", strip["cuts"]["Cont"], shares)
     return strip, shares
@@ -733,7 +771,7 @@ def ground_strap(bus):
 # PROBE
 def probe(layout):
     cell = layout.create_cell("doors_probe")
-    sw = switch(cell, 0, 0, *SERIES, left=1)
+    sw = switch(cell, 0, 0, *SERIES, left=1, reach=SERIES_REACH)
     via(cell, *sw["gate"], "Metal1", "Metal2")
     wire(cell, "Metal2", [sw["gate"], (sw["gate"][0], sw["height"] + 0.6)], 0.3)
     middle = (sw["bottom"] + sw["top"]) / 2
