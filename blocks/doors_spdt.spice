@@ -1,5 +1,5 @@
 .subckt doors_spdt rfc rf1 rf2 sel trim0 trim1 vdd vss
-+ lc=270p la=35p lb=73p lo=84p lsh=0.8n lp=1.2n
++ lc=250p la=35p lb=73p lo=84p lsh=0.7n lp=1.2n
 * lc and lo are the L-shaped end inductors; la and lb join the arm's inner nodes
 
 * CONTROL
@@ -18,7 +18,7 @@ xla2 a2n1l a2n2 doors_ind l={la}
 xlb2 a2n2 a2n3 doors_ind l={lb}
 xlo2 a2n3 rf2 doors_ind l={lo}
 
-* The shunt inductor cancels about 40 fF of the rfc strings at 28 GHz, which centres the
+* The shunt inductor cancels about 46 fF of the rfc strings at 28 GHz, which centres the
 * trim bank. It is also a DC path from rfc to vss, which takes part of a zap on rfc.
 xlsh rfc vss doors_ind l={lsh}
 

@@ -29,7 +29,7 @@ def test_body_drops_the_inductors_and_splits_the_common_pad():
     assert list(ports) == KEYS
     assert ports["j"] == "jl" and ports["a1n1"] == "a1n1l"
     assert "xrpc rfc_esd esdc" in text and "xcore j" in text
-    assert inductors == pytest.approx(dict(INDUCTORS, lc=270e-12, lsh=0.8e-9))
+    assert inductors == pytest.approx(dict(INDUCTORS, lc=250e-12, lsh=0.7e-9))
 
 
 def test_top_without_an_inductor_fails():

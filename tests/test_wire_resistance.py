@@ -1,6 +1,6 @@
 import pytest
 
-from layout.doors_core import above, anode_side
+from layout.doors_core import above, anode_side, switch_strips
 from layout.wire_resistance import Path, WireError, edge_shares
 
 # A reverse-string diode as drawn: five 4.5 um fingers at a 2.51 um pitch, each finger's two
@@ -27,6 +27,47 @@ def test_ground_path_to_the_reverse_string_by_hand():
     contacts = 17.0 / 13 * 10 * 0.1 ** 2
     assert path.ohm == pytest.approx(bus + straps + bars + column + contacts, rel=1e-9)
     assert path.ohm == pytest.approx(0.305, abs=1e-3)
+
+
+# The series switch's drain strips as drawn: 9.9 um of 0.28 um Metal1, its own 0.28 um Metal2
+# over the half next to the J bar with 12 Via1, and 29 contacts; the strips at the edge of the
+# device serve one finger
+def series_strip(**changes):
+    strip = {"left": 1.19, "right": 11.09, "reach": 0.5, "widths": {"Metal1": 0.28, "Metal2": 0.28},
+             "cuts": {"Via1": 12, "Cont": 29}}
+    return {**strip, **changes}
+
+
+DRAINS = [4 / 14, 4 / 14, 4 / 14, 2 / 14]
+
+
+def test_series_strips_with_half_metal2_by_hand():
+    path = Path("rf_j", "j label", "drain strips")
+    switch_strips(path, [(series_strip(), share) for share in DRAINS], "drain")
+
+    squares = sum(share ** 2 for share in DRAINS)
+    lower, upper = 1 / (0.28 / 0.110 + 0.28 / 0.088), 0.110 / 0.28
+    strips = 9.9 / 3 * (lower * (1 - 0.5 ** 3) + upper * 0.5 ** 3) * squares
+    assert path.ohm == pytest.approx(strips + (9.0 / 12 + 17.0 / 29) * squares, rel=1e-9)
+    assert path.ohm == pytest.approx(0.532, abs=1e-3)
+
+
+def test_series_strips_under_the_kit_stubs_are_drawn_evenly():
+    path = Path("rf_j", "j label", "drain strips")
+    whole = series_strip(reach=1.0, widths={"Metal1": 0.28, "Metal2": 0.20}, cuts={"Via1": 21, "Cont": 29})
+    switch_strips(path, [(whole, share) for share in DRAINS], "drain")
+    stacked = 9.9 / (0.28 / 0.110 + 0.20 / 0.088) / 3
+    squares = sum(share ** 2 for share in DRAINS)
+    assert path.ohm == pytest.approx((stacked + 9.0 / 21 + 17.0 / 29) * squares, rel=1e-9)
+    assert path.pieces[0].ohm == pytest.approx(0.182, abs=1e-3)
+
+
+def test_series_strips_must_match():
+    side = [(series_strip(), 0.5), (series_strip(reach=0.4), 0.5)]
+    with pytest.raises(ValueError):
+        switch_strips(Path("rf_j", "j label", "drain strips"), side, "drain")
+    with pytest.raises(WireError):
+        switch_strips(Path("rf_j", "j label", "drain strips"), [(series_strip(reach=0.0), 1.0)], "drain")
 
 
 def test_stacked_layers_share_by_conductance():
