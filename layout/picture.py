@@ -24,3 +24,4 @@ def main(gds=ROOT / "build/gds/doors_core.gds", png=ROOT / "doc/doors_core.png")
 
 if __name__ == "__main__":
     main()
+    main(ROOT / "build/gds/doors_probe.gds", ROOT / "doc/doors_probe.png")
