@@ -189,11 +189,10 @@ def resistor(cell, x, y, length):
 
 
 # SWITCH
-# The kit's rfnmos puts a Metal2 stub over every strip along its whole length, so drain and
-# source stubs face each other over every finger, about 0.14 fF per um of gate. A switch drawn
-# with a reach instead takes the kit's device without Metal2 and covers each strip with its own
-# Metal2 only over that fraction of its length next to its own bar, so that the drain and source
-# Metal2 never run side by side.
+# The kit's rfnmos runs a Metal2 stub over each strip's whole length, so drain and source stubs
+# face each other along every finger (about 0.14 fF per um of gate). With a reach the switch
+# drops them and draws its own Metal2 over only that fraction of each strip, next to its bar,
+# so drain and source Metal2 never run side by side.
 SERIES_REACH = 0.5                      # of each series strip, from its own bar
 STUB_VIA = (0.19, 0.22, 0.05)           # Via1 size, space in one row, end enclosure (V1.c1)
 
@@ -221,9 +220,8 @@ def switch(cell, x, y, width, fingers, left, grounded=(), reach=None):
             vias = sum(1 for shape in pcell.shapes(layer(cell, "Via1")).each() if shape.dbbox().inside(under))
             extent = (stub.left, stub.right)
         else:
-            stub = db.DBox(under.left, under.bottom, under.right, under.top)
-            extent = (under.left, under.left + reach * under.width()) if to_left else \
-                     (under.right - reach * under.width(), under.right)
+            stub, span = under, reach * under.width()
+            extent = (under.left, under.left + span) if to_left else (under.right - span, under.right)
             size_via, space, enclose = STUB_VIA
             columns = cut_positions(*extent, size_via, space, enclose)
             middle = under.center().y + y
