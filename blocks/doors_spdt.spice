@@ -1,5 +1,5 @@
 .subckt doors_spdt rfc rf1 rf2 sel trim0 trim1 vdd vss
-+ lc=270p la=35p lb=73p lo=84p lsh=0.8n lp=1.2n
++ lc=250p la=35p lb=73p lo=84p lsh=0.7n lp=1.2n
 * lc and lo are the L-shaped end inductors; la and lb join the arm's inner nodes
 
 * CONTROL
@@ -18,7 +18,7 @@ xla2 a2n1l a2n2 doors_ind l={la}
 xlb2 a2n2 a2n3 doors_ind l={lb}
 xlo2 a2n3 rf2 doors_ind l={lo}
 
-* The shunt inductor cancels about 40 fF of the rfc strings at 28 GHz, which centres the
+* The shunt inductor cancels about 46 fF of the rfc strings at 28 GHz, which centres the
 * trim bank. It is also a DC path from rfc to vss, which takes part of a zap on rfc.
 xlsh rfc vss doors_ind l={lsh}
 
@@ -46,9 +46,9 @@ xwp2 esd2 vss doors_nwell w=13.93u l=5.12u
 * of the path's current that it carries, so a strap feeding many equal fingers counts a third.
 * The series switch's path is split at its strips, from the j label to its drains and from its
 * sources to the n1 label, so the second resistor sits between a1n1 and the inductor la.
-xrj jl j rparasitic r=0.66
-xrn1 a1n1 a1n1l rparasitic r=0.75
-xrn2 a2n1 a2n1l rparasitic r=0.75
+xrj jl j rparasitic r=0.71
+xrn1 a1n1 a1n1l rparasitic r=0.80
+xrn2 a2n1 a2n1l rparasitic r=0.80
 
 * The two strings of an ESD cell share its pad and ground ports, so each resistor holds the
 * larger of its two paths. At the pad that is d4's taps (0.21 ohm, against 0.18 to d1's anodes).

@@ -33,8 +33,8 @@ WIRING = {"cwj": 2.0, "cwa1n1": 1.0, "cwa1n2": 1.2, "cwa1n3": 0.7, "cwa2n1": 1.5
 # THE TOP
 def test_top_values():
     text = TOP.read_text()
-    assert ladder.inductor_values(text) == pytest.approx(dict(INDUCTORS, lc=270e-12, lsh=0.8e-9))
-    assert ladder.path_resistances(text) == pytest.approx({"rj": 0.66, "rn1": 0.75, "rn2": 0.75})
+    assert ladder.inductor_values(text) == pytest.approx(dict(INDUCTORS, lc=250e-12, lsh=0.7e-9))
+    assert ladder.path_resistances(text) == pytest.approx({"rj": 0.71, "rn1": 0.8, "rn2": 0.8})
     assert ladder.core_nets(text)[:8] == ["j", "a1n1", "a1n2", "a1n3", "a2n1", "a2n2", "a2n3", "rfc"]
 
 
@@ -63,7 +63,7 @@ def test_probe_deck_carries_both_states_and_the_pads():
     ("xlo1 a1n3 rf1", "xlo1 a1n2 rf1", "arm 1"),
     ("xrj jl j", "* xrj jl j", "xrj"),
     ("xrn1 a1n1 a1n1l", "xrn1 a1n1 a1n2", "xrn1 joins"),
-    ("xrn2 a2n1 a2n1l rparasitic r=0.75", "xrn2 a2n1 a2n1l rparasitic r=-1", "xrn2"),
+    ("xrn2 a2n1 a2n1l rparasitic r=0.80", "xrn2 a2n1 a2n1l rparasitic r=-1", "xrn2"),
     ("xrg1 esdg1 vss", "xrg1 esdg1 rf2", "ESD cell 1"),
 ])
 def test_broken_top_fails(old, new, match):
