@@ -51,12 +51,71 @@ one 7-finger device (ng = 7) as the first circuit wrote its switches.
 
 The on-resistance agrees. The extraction shares the inner diffusion strips between
 fingers (15.2 pm2 a terminal against 23.8 pm2 for seven lone fingers), so its junction
-capacitance is 0.8 of the schematic's and its junction loss about half. Magic also
-puts 20.9 fF of Metal2 stub coupling from drain to source (0.3 fF/um), which doubles the
-off-state capacitance and costs isolation. The schematic is therefore pessimistic on
-loss and optimistic on isolation. Per um at tt the finger gives 600 ohm um of
-on-resistance (823 at slow_hot), 0.23 fF/um drain to source and 0.40 fF/um and
-0.028 mS/um to ground.
+capacitance is 0.8 of the schematic's and its junction loss about half. The table is
+the first drawing, in which Magic put 20.9 fF from drain to source between the strips,
+which doubles the off-state capacitance and costs isolation (Series switch strips
+below). The schematic is therefore pessimistic on loss and optimistic on isolation. Per
+um at tt the finger gives 600 ohm um of on-resistance (823 at slow_hot), 0.23 fF/um
+drain to source and 0.40 fF/um and 0.028 mS/um to ground.
+
+Series switch strips
+~~~~~~~~~~~~~~~~~~~~
+
+The kit's rfnmos draws Metal1 and a Metal2 stub over every source and drain strip along
+the whole finger, and the first core strapped alternate stubs to a left and a right
+Metal2 bar. Drain and source stubs then faced each other across every gate. The series
+switch is now drawn with the PCell's Metal2 turned off (Met2Cont = 'No'). Each strip gets
+its own Metal2, as wide as its Metal1 (0.28 um), over the half of its length next to its
+bar, with one row of 12 Via1. The drains leave on the left half to the J bar and the
+sources on the right half to the n1 bar, so no drain Metal2 runs beside a source Metal2.
+The shunts and the trim bank keep the kit's stubs, because their stub coupling is a
+capacitance to ground that the line and the trim bank were tuned with.
+
+.. list-table:: ``device`` bench, 70 um series switch (doors_probe), extracted
+   :header-rows: 1
+
+   * - Figure
+     - Kit stubs, tt
+     - Split strips, tt
+     - Kit stubs, slow_hot
+     - Split strips, slow_hot
+     - Schematic, tt / slow_hot
+   * - drain-source capacitance, off (fF)
+     - 30.76
+     - 21.33
+     - 30.51
+     - 21.08
+     - 16.12 / 16.11
+   * - capacitance to ground, off (fF)
+     - 22.20
+     - 22.17
+     - 23.96
+     - 23.94
+     - 28.17 / 30.46
+   * - conductance to ground, off (mS)
+     - 0.832
+     - 0.832
+     - 0.999
+     - 0.999
+     - 1.830 / 2.194
+   * - on-resistance at 28 GHz (ohm)
+     - 8.52
+     - 8.53
+     - 11.65
+     - 11.68
+     - 8.57 / 11.75
+
+The kit-stub column is commit f9f68a4 and the split-strip column commit 96cf28e, each
+``signoff sim signoff/doors.toml device`` at its corner. Magic's drain-source capacitor
+in doors_probe fell from 20.93 to 11.52 fF, and only the Metal2 share went. The PCell's
+Metal1 strips stay 0.24 um apart along every finger. Read as the sidewall figure over the
+spacing plus its offset, the kit's extraction file gives about 0.16 fF/um for that
+Metal1 gap (28.7 aF/um, offset -0.057 um) and 0.14 fF/um for the old Metal2 gap
+(41.0 aF/um, offset -0.033 um, 0.32 um apart). Over 7 gaps of 9.9 um that is 10.9 fF and
+9.9 fF, which agrees with both extractions within 0.6 fF. The Metal1 is the PCell's own,
+so the schematic's 16 fF is out of reach with this device. A narrower Metal2 (0.20 um)
+stopping short of the middle gave 11.60 fF and more resistance, so it was not kept. The
+capacitance and conductance to ground and the on-resistance do not move.
 
 Sizing against the J node
 -------------------------
@@ -538,9 +597,9 @@ against 23.5 minutes in the release run on 2ee6719; the difference was not trace
 Line and trim bank
 ------------------
 
-The inductors are lc = 270 pH, la = 35 pH, lb = 73 pH and lo = 84 pH, with shunt inductors
-lsh = 0.8 nH from rfc to vss and lp = 1.2 nH from rf1 and rf2 to vss. The history below
-starts with lsh alone. The ``trim_bank`` bench gives 17.0, 21.8, 26.6
+The inductors are lc = 250 pH, la = 35 pH, lb = 73 pH and lo = 84 pH, with shunt inductors
+lsh = 0.7 nH from rfc to vss and lp = 1.2 nH from rf1 and rf2 to vss. The history below
+starts with lsh alone, and ends with the retune for the split series strips. The ``trim_bank`` bench gives 17.0, 21.8, 26.6
 and 31.4 fF at codes 0 to 3 at tt, a step of 4.8 fF, with a bit quality factor of 10.8
 and 11.2.
 
@@ -720,6 +779,53 @@ and lo at
 75 or 95 pH moved the loss by 0.03 dB, so both stayed. lsh at 0.8 nH is 9.4 ohm in its
 model, and lp 14 ohm.
 
+With the split series strips the off arm puts about 9 fF less on J, and the trim search
+picked one code less at every process, which left ss at code 0, the bottom of the bank.
+lc went from 270 to 250 pH and lsh from 0.8 to 0.7 nH (about 46 fF cancelled at
+28 GHz, 8.2 ohm in its model), which puts the codes back at 2, 1 and 2 (tt, ss, ff;
+``make trim`` on dfc1622). Side runs at slow_hot showed that la, lb, lo and lc move
+isolation by 0.3 dB at most, so the inductors are no lever for it.
+
+.. list-table:: Isolation attempts, ``sparam`` at slow_hot, extracted core
+   :header-rows: 1
+
+   * - Attempt
+     - Commit
+     - Off-capacitance, tt (fF)
+     - Insertion loss (dB)
+     - Isolation (dB)
+     - Return loss (dB), code
+   * - kit stubs
+     - f9f68a4
+     - 30.76
+     - 3.246
+     - 25.74
+     - -22.3, 1
+   * - 1, split strips, 0.28 um Metal2 over half
+     - 96cf28e
+     - 21.33
+     - 3.142
+     - 28.86
+     - -20.3, 0
+   * - 2, 0.20 um Metal2 over 0.45 (not kept)
+     - not committed
+     - 21.38
+     - 3.165
+     - 28.86
+     - -20.3, 0
+   * - 3, attempt 1 with lc 250 pH and lsh 0.7 nH (chosen)
+     - d33cb9c
+     - 21.33
+     - 3.134
+     - 28.85
+     - -21.5, 1
+
+Isolation at slow_hot is 28.8 dB, over the 28 dB we set out to reach after extraction
+and short of the 30 dB we aimed at. Two sizes were tried on the side for the rest. Shunts
+of 30 um gave 32.5 dB at 3.51 dB of loss (codes 3, 2, 3), and a 60 um series switch gave
+29.9 dB at 3.22 dB with code 0 at every process, which leaves the bank no room. Neither
+was kept, because each moves the gate loads and the sizing of Sizing against the J node.
+
 Drivers and idle current
 ------------------------
 
@@ -770,11 +876,11 @@ places each value as an rparasitic element.
      - R (ohm)
      - In the top
    * - j label to the series switch's drain strips
-     - 0.657
-     - between lc and j
+     - 0.713
+     - between lc and j, 0.71
    * - series switch's source strips to the n1 label
-     - 0.746
-     - between n1 and la, each arm
+     - 0.798
+     - between n1 and la, each arm, 0.80
    * - pad label to d1's anode strips
      - 0.183
      -
@@ -798,7 +904,12 @@ places each value as an rparasitic element.
      - inside one port, not placed
 
 The RF paths stay above the 0.25 ohm we aimed for, because the rfnmos PCell's own
-strips (contacts, Via1 and 0.16 um strips) come to 0.45 ohm. The string paths fell when
+strips (contacts, Via1 and 0.16 um strips) come to 0.45 ohm. The series switch's strips
+carry Metal2 over half their length (Series switch strips), so each strip is counted as a
+stacked segment next to its bar and a Metal1 segment beyond it, both drained evenly, and
+every strip's current passes its 12 Via1. That raised the RF paths from 0.657 and
+0.746 ohm to the values above, with the Via1 on the strips the largest piece (0.199 ohm a
+side, against 0.114 with the kit's 21 Via1). The string paths fell when
 the strings were sized for the 1 kV peak: fmid from 0.77 to 0.29 ohm and the pad path from
 0.81 to 0.21 ohm. The first drawing had a 31.5 ohm ground return (two single Via1 cuts and
 50 um of 0.4 um Metal2), which broke the 500 V row; the ground now lands on a 5.7 um block
@@ -983,67 +1094,185 @@ every process (-18.5 dB of return loss at tt) until the common port was tuned ag
 Ladder model
 ------------
 
-``model/doors_spdt.va`` is the switch as a ladder in one state: the eight inductors
-with their Q of 15 at 28 GHz, each series switch as its on-resistance (selected arm) or
-its off-capacitance and loss conductance (other arm), each shunt node's admittance to
-ground with its shunt off (selected arm) or its shunt's on-resistance and capacitance
-(other arm), the common node's admittance, the diode strings' admittance at each pad,
-the trim bank's at the chosen code and the shunt inductor at rfc. It is written with ``ddt`` alone. OpenVAF
-compiles it in ``make model`` and every simulation loads it through ``[spice] osdi``.
+``model/doors_spdt.va`` is the switch as a ladder in one state. It holds the line and
+shunt inductors with their Q of 15 at 28 GHz, the top's path resistances on the line
+(``xrj`` before J, ``xrn1`` and ``xrn2`` between each n1 and its la), the series switch
+on or off, each shunt node with its shunts off (selected arm) or on (other arm), the ESD
+cell with its paths and wells at each pad, the trim bank at rfc, and the wiring
+capacitance that no block holds. Every capacitance and conductance is at least zero
+(``from [0:inf)``). The model is written with ``ddt`` alone, and OpenVAF compiles it in
+``make model``.
 
-The ``model`` bench takes the parameters from the switch itself at the corner it runs
-at, on the extracted core. It removes the eight inductors from the top, drives every
-inductor end and pad (rfc split into the trim bank's side and the ESD cell's pad path)
-with 1 V at 28 GHz in turn and reads the 11-port admittance matrix. A series element is
-the negative of the off-diagonal term between its two nodes, and a node's admittance to
-ground is the sum of its row. The top's path resistances fall inside these elements,
-so the on-resistance holds the 1.41 ohm of the j and n1 paths (the ``device`` bench's
-8.52 ohm switch plus 1.41 ohm is the 9.95 ohm below). The ladder leaves out every
-coupling between nodes that are not neighbours on the line, and the common path
-resistance before J, which the reduction shares between the two series elements. The
-bench then runs the compiled ladder and the transistor switch at 24.25 to 29.5 GHz.
+Block probes
+~~~~~~~~~~~~
 
-.. list-table:: ``model`` bench, rf1 selected, extracted core (``signoff run --release`` on 2ee6719)
+The ``model`` bench takes every element from block simulations that it runs itself, at
+the corner of its run. The blocks are extracted probe cells that ``layout/doors_core.py``
+draws beside the core with the same functions and size constants, so a size slip moves
+the core and its probe together. Each has its own schematic for LVS and is signed off in
+``signoff/doors_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 35
+
+   * - Probe
+     - Drawn by
+     - Extraction
+     - Bench
+   * - ``doors_probe``
+     - ``switch()`` with SERIES
+     - Magic
+     - drain and source driven in turn, gate through the arm's 3.6 um rhigh to vdd or 0
+   * - ``doors_probe_shunt``
+     - ``switch()`` with SHUNT, source on the ring
+     - Magic
+     - drain driven, gate through the 12.3 um rhigh to vdd or 0
+   * - ``doors_probe_esd``
+     - ``esd()``
+     - own, a well resistor per diode finger
+     - pad driven through the top's pad resistor, ground through its ground resistor,
+       with the top's three n-well junctions of that pad
+   * - ``doors_probe_trim``
+     - ``trim()``
+     - Magic
+     - rf driven, t0 and t1 at the corner's trim code
+
+The schematic cells are not used for any element, because the schematic switch shows
+2.19 mS to ground per terminal against 1.00 mS extracted.
+
+We reduce each probe's 28 GHz admittance as follows:
+
+- Series switch on: the resistance is the real part of 1/(-y21), and each terminal's
+  capacitance and conductance to ground come from y11 + y21 and y22 + y12. The series
+  reactance (-0.47 ohm at tt) is left out.
+- Series switch off: the off-capacitance is the imaginary part of -y21 over omega, and each
+  terminal keeps the rest of its own admittance (y11 less j omega coff). A pi reduction
+  would give the switch a negative series conductance (-0.36 mS at tt, -0.43 mS at
+  slow_hot), because the junction loss sits behind the switch on the bulk. Placed on the
+  terminals, the loss stays positive and y11 and y22 are kept exactly. Only the real part
+  of y21 is dropped, and in the ladder the off switch sits against the other arm's on
+  shunt (30 to 41 ohm), so J sees nearly y11.
+- Shunt on: the resistance is 1/Re(y) beside the capacitance Im(y)/omega.
+- Shunt off, ESD cell, trim bank: capacitance and conductance of the one-port.
+
+A block whose reduction gives a negative or non-finite element stops the bench.
+
+Node wiring
+~~~~~~~~~~~
+
+The wiring capacitance of each ladder node is read from the core's extraction that the
+bench is given. For each net (J, the six arm nodes, rfc and the three ESD pads) we sum its
+capacitance to every other net and subtract the same sum on the probe ports that sit on it:
+both series drains at J, a series source and a shunt drain at n1, one shunt drain at n2
+and n3, the trim bank at rfc and the ESD pad at each pad net. The probes are drawn by the
+core's own functions, so they carry nearly all of it. What is left is below 0.1 fF at every
+node and zero at the ESD pads (table below), and the 20.9 fF between the drain and
+source strips of the series switch appears in the core and in the probe alike. The probes'
+device junction areas equal the core's (15.2 um2 of drain and of source on the series
+switch, 3.9 and 7.0 um2 on a shunt). The bench stops if a probe carries more than the
+core, beyond 1 aF of rounding.
+
+The ESD probe has no substrate tap of its own, so Magic names its substrate
+``untied_substrate`` and signoff ties it to ground through 1 mohm. Its 2.0 fF from the pad
+to the substrate therefore lands on ground, as the core's does on vss.
+
+Results
+~~~~~~~
+
+The ``series_on_resistance`` row of the project holds the series path that the ladder
+carries from lc to la, the probe's switch plus ``xrj`` (0.66 ohm) and ``xrn1`` (0.75
+ohm), to 15 ohm at every corner. The agreement row alone would not catch a narrow switch,
+because the model follows the probe.
+
+.. list-table:: ``model`` bench, extracted core and probes, ``signoff sim ... --samples 0`` on 1a3c9ad, rf1 selected
    :header-rows: 1
 
    * - Parameter
      - tt
+     - slow_cold
      - slow_hot
-   * - series on-resistance (ohm)
-     - 9.95
-     - 13.39
-   * - series off-capacitance (fF), loss conductance (mS)
-     - 27.99, -0.22
-     - 28.05, -0.27
-   * - n1, n2, n3 selected arm (fF)
-     - 38.1, 15.1, 15.1
-     - 40.2, 15.5, 15.4
-   * - n1, n2, n3 selected arm (mS)
-     - 1.03, 0.10, 0.10
-     - 1.23, 0.12, 0.12
-   * - shunt on-resistance n1, n2, n3 (ohm)
-     - 29.7, 29.7, 29.7
-     - 39.8, 40.6, 40.6
-   * - n1, n2, n3 other arm (fF)
-     - 36.9, 17.4, 17.4
-     - 39.1, 17.6, 17.6
-   * - common node (fF, mS)
-     - 45.6, 1.69
-     - 48.9, 2.03
-   * - strings at each pad (fF, mS)
-     - 80.0, 0.24
-     - 86.6, 0.32
-   * - trim bank (fF, mS), code 2 at tt and 1 at slow_hot
-     - 31.2, 0.36
-     - 28.0, 0.33
+     - fast_hot
+   * - series switch on-resistance, probe (ohm)
+     - 8.52
+     - 9.56
+     - 11.65
+     - 8.88
+   * - series path, ``ron_ohm`` (ohm)
+     - 9.93
+     - 10.97
+     - 13.06
+     - 10.29
+   * - on switch, each terminal to ground (fF, mS)
+     - 22.8, 0.86
+     - 23.2, 0.89
+     - 24.5, 1.02
+     - 22.3, 0.84
+   * - off switch across (fF)
+     - 30.76
+     - 30.68
+     - 30.51
+     - 30.90
+   * - off switch, each terminal to ground (fF, mS)
+     - 22.2, 0.47
+     - 22.6, 0.49
+     - 24.0, 0.57
+     - 21.7, 0.46
+   * - shunt off (fF, mS)
+     - 15.0, 0.10
+     - 15.1, 0.11
+     - 15.4, 0.12
+     - 15.0, 0.10
+   * - shunt on (ohm, fF)
+     - 29.7, 17.3
+     - 33.3, 17.3
+     - 40.6, 17.5
+     - 31.0, 17.3
+   * - ESD cell at each pad, with paths and wells (fF, mS)
+     - 90.4, 0.121
+     - 87.7, 0.104
+     - 98.2, 0.164
+     - 92.6, 0.136
+   * - trim bank (fF, mS), code
+     - 31.2, 0.357, 2
+     - 28.0, 0.283, 1
+     - 28.0, 0.330, 1
+     - 28.8, 0.332, 2
+   * - wiring beyond the probes, J, n1, n2, n3 (fF)
+     - 0.091, 0.091, 0.085, 0.049
+     - same
+     - same
+     - same
    * - loss at 28 GHz, model / transistors (dB)
-     - 2.627 / 2.633
-     - 3.170 / 3.176
+     - 2.588 / 2.589
+     - 2.670 / 2.635
+     - 3.068 / 3.105
+     - 2.620 / 2.654
+   * - ``il_error_db``, 28 GHz, worst state (dB)
+     - 0.001
+     - 0.035
+     - 0.037
+     - 0.033
+   * - ``il_error_band_db``, 24.25 to 29.5 GHz (dB)
+     - 0.143
+     - 0.179
+     - 0.129
+     - 0.106
 
-The agreement at 28 GHz is 0.007 dB or better at every corner. Across the band the
-model stays within 0.17 dB of the transistors (slow_hot), because its elements are
-frozen at 28 GHz. The off series switch's loss conductance is negative: it is a term of
-the network reduction, which moves the junction loss behind the switch onto its nodes.
+The wiring of the other arm's nodes is 0.060, 0.053 and 0.049 fF, and of rfc 0.003 fF.
+The rf2 state gives the same figures within 0.001 dB. The band error comes from the
+elements, which stay at their 28 GHz values. The agreement is met at every corner with
+0.46 dB to spare, so no attempt to improve the ladder was needed.
+
+With the series switch drawn and written at 3.3 um fingers (the planted fault), the
+bench gave 39.72 ohm at slow_hot (38.31 ohm of switch), 0.010 dB of agreement and 4.95 dB
+of loss.
+
+The first model took every element from the whole extracted switch's admittance at
+28 GHz and compared at 28 GHz, so its 0.007 dB was true by construction, and its off
+switch had a negative loss conductance (-0.22 mS at tt on 2ee6719). Its on-resistance
+held the same path resistances (9.95 ohm at tt and 13.39 ohm at slow_hot on 2ee6719,
+before the port shunts and the redrawn strings).
 
 Crossings
 ---------
@@ -1306,3 +1535,22 @@ Design failures
      - The larger pad load moved the trim search's pick at tt from code 2 to 0, the code
        the test writes as the stale one.
      - The trim search run again (``make trim``).
+   * - The model bench printed ``ron_ohm`` twice at tt (8.521 and 9.931), and signoff
+       read both.
+     - The loop that prints every element printed the model parameter ``ron`` under
+       the name of the series path's figure.
+     - The probe's switch prints as ``ron_switch_ohm`` and ``ron_ohm`` is the series
+       path alone.
+   * - After the series strips were split, the sparam bench refused the trim table.
+     - The off arm puts about 9 fF less on J, so the search at 27 C picked code 0 for ss
+       where the table held 1.
+     - ``make trim``, then lc 250 pH and lsh 0.7 nH to bring the codes back to the middle
+       of the bank.
+   * - Taking the Metal2 off the facing strips took only 9.4 of the 20.9 fF.
+     - The coupling was Metal1 and Metal2 together. The PCell's Metal1 strips stay
+       0.24 um apart.
+     - None within the PCell. The remaining 11.5 fF is recorded, and isolation is
+       28.8 dB at slow_hot.
+   * - The layout script found no strips in a series switch without the kit's Metal2.
+     - The strips were read from the PCell's Metal2 stubs.
+     - They are read from the PCell's Metal1 boxes over its channel Activ.
