@@ -4,7 +4,7 @@ OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup model sparam test trim views plots crossings clean
+.PHONY: setup model sparam test trim views plots crossings esd-bounds clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -64,6 +64,16 @@ crossings: extract
 	    done; \
 	done
 	grep -h "^[a-z_0-9]* [a-z_]*:" build/crossings/*/*.log
+
+# plain-card and RF-card bounds of the worst 500 V zap at each corner, outside CI
+BOUND_CORNERS := tt slow_cold slow_hot fast_hot
+esd-bounds: model extract
+	mkdir -p build/esd_bounds
+	for corner in $(BOUND_CORNERS); do \
+	    $(SIGNOFF) sim signoff/doors.toml esd_bounds --corner $$corner --samples 0 \
+	        --out build/esd_bounds/$$corner > build/esd_bounds/$$corner.log || exit 1; \
+	done
+	grep "^vmax_500v_[a-z]*_v\|^worst 500v zap" build/esd_bounds/*.log
 
 clean:
 	rm -rf build

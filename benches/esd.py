@@ -6,15 +6,6 @@ from doors import cards, fixture, hbm, spice, wrdata
 
 TOP = fixture.TOP
 DUT = fixture.DUT
-PORTS = ("rfc", "rf1", "rf2")
-LEVELS = {"500v": 500.0, "1kv": 1000.0}
-POLARITIES = {"positive": 1, "negative": -1}
-
-# HBM NETWORK
-HBM_FARAD = 100e-12
-HBM_OHM = 1500.0
-HBM_HENRY = 7.5e-6              # 2.2 L / R gives the 10 ns rise
-STOP_S = 400e-9
 
 DROP_AMPS = 1e-3                # current at which a port's forward drop is taken
 CARD_NAMES = {"plain": "plain card", "rfcard": "RF card"}
@@ -60,14 +51,14 @@ def zap_deck(header, netlist, port, volts, nodes, setting):
 * The charged capacitor is an uncharged one behind a step source, so the run starts from a
 * true operating point. The 0.1 ns step is far faster than the network's own rise.
 vhbm step 0 pwl(0 0 0.1n {volts})
-chbm step charge {HBM_FARAD}
-rhbm charge coil {HBM_OHM}
-lhbm coil {port} {HBM_HENRY}
+chbm step charge {hbm.HBM_FARAD}
+rhbm charge coil {hbm.HBM_OHM}
+lhbm coil {port} {hbm.HBM_HENRY}
 
 .option {setting}
 .control
 save {vectors}
-tran 0.2n {STOP_S} 0 1n
+tran 0.2n {hbm.STOP_S} 0 1n
 wrdata zap.txt {vectors}
 .endc
 .end
@@ -115,7 +106,7 @@ def drop(header, netlist, folder, port, sign):
 
 
 def zap(header, netlist, folder, port, volts, found, nodes, settings=SETTINGS):
-    name = f"{port}_{'pos' if volts > 0 else 'neg'}_{abs(volts):.0f}v"
+    name = hbm.zap_name(port, volts)
     for attempt, setting in enumerate(settings):
         run_folder = folder / name / f"try{attempt}"
         try:
@@ -131,11 +122,6 @@ def zap(header, netlist, folder, port, volts, found, nodes, settings=SETTINGS):
         return hbm.largest_pair(found, time, waves), setting
 
 
-def describe(worst):
-    return (f"{worst.device} {worst.terminals[0]}-{worst.terminals[1]} "
-            f"({worst.nodes[0]}, {worst.nodes[1]}) at {worst.time * 1e9:.1f} ns")
-
-
 def check_floor(name, worst, floor):
     # The pad well junction conducts before the reverse string does, so a negative zap is
     # held to the port's own drop, which is the floor here rather than the string's.
@@ -147,12 +133,12 @@ def check_floor(name, worst, floor):
 def six_zaps(header, netlist, folder, volts, found, nodes, drops=None):
     """Every port in both polarities, two ngspice runs at a time; without drops, each port's
     forward drop first. Returns the zaps and the drops by (polarity, port)."""
-    cases = [(polarity, port) for polarity in POLARITIES for port in PORTS]
+    cases = [(polarity, port) for polarity in hbm.POLARITIES for port in hbm.PORTS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         drop_jobs = {} if drops is not None else {
-            case: pool.submit(drop, header, netlist, folder, case[1], POLARITIES[case[0]]) for case in cases}
+            case: pool.submit(drop, header, netlist, folder, case[1], hbm.POLARITIES[case[0]]) for case in cases}
         zap_jobs = {case: pool.submit(zap, header, netlist, folder, case[1],
-                                      POLARITIES[case[0]] * volts, found, nodes)
+                                      hbm.POLARITIES[case[0]] * volts, found, nodes)
                     for case in cases}
         try:
             if drops is None:
@@ -167,22 +153,22 @@ def six_zaps(header, netlist, folder, volts, found, nodes, drops=None):
 def report(name, results, drops):
     """Each zap's line, then the figure and the worst zap; returns the worst (polarity, port)."""
     for (polarity, port), (worst, setting) in results.items():
-        print(f"zap {port} {polarity} {name}: {worst.volts:.2f} V across {describe(worst)}, "
+        print(f"zap {port} {polarity} {name}: {worst.volts:.2f} V across {hbm.describe(worst)}, "
               f"solver {setting.replace('=', ' ')}")
         check_floor(f"zap {port} {polarity} {name}", worst, drops[(polarity, port)])
     case = max(results, key=lambda case: results[case][0].volts)
     worst = results[case][0]
     print(f"vmax_{name}_v = {worst.volts:.3f}")
-    print(f"worst {name} zap: {case[1]} {case[0]}, {describe(worst)}")
+    print(f"worst {name} zap: {case[1]} {case[0]}, {hbm.describe(worst)}")
     return case
 
 
-def bench(level, bounds):
-    """Six zaps at one level; with bounds, the worst one again on the plain and RF cards, and
-    the six again with every well resistance tripled."""
+def bench(level, tripled=False, bounds=()):
+    """Six zaps at one level; with tripled, the six again with every well resistance tripled,
+    and the worst one again on each card that bounds names."""
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
-    volts = LEVELS[level]
+    volts = hbm.LEVELS[level]
 
     # DEVICES, DIODES AND NODES
     text = Path(netlist).read_text() + "\n" + TOP.read_text()
@@ -201,39 +187,40 @@ def bench(level, bounds):
     if bounds:
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {card: pool.submit(zap, header, cards.write_variant(netlist, card, folder / card),
-                                      folder / card, port, POLARITIES[polarity] * volts, found, nodes,
+                                      folder / card, port, hbm.POLARITIES[polarity] * volts, found, nodes,
                                       BOUND_SETTINGS)
-                    for card in cards.CARDS}
+                    for card in bounds}
         for card, job in jobs.items():
             bound, setting = job.result()
             check_floor(f"zap {port} {polarity} {level} on the {CARD_NAMES[card]}", bound, drops[case])
             print(f"vmax_{level}_{card}_v = {bound.volts:.3f}")
-            print(f"worst {level} zap on the {CARD_NAMES[card]}: {port} {polarity}, {describe(bound)}, "
+            print(f"worst {level} zap on the {CARD_NAMES[card]}: {port} {polarity}, {hbm.describe(bound)}, "
                   f"solver {setting.replace('=', ' ')}")
 
-        # The well law is scaled from the kit's ESD diode and is likely optimistic at the drawn
-        # spacing, so the six zaps run again with every well resistance tripled.
-        tripled = folder / cards.WELL_TRIPLED
-        results, _ = six_zaps(header, cards.write_variant(netlist, cards.WELL_TRIPLED, tripled), tripled,
+    # The well law is scaled from the kit's ESD diode and is likely optimistic at the drawn
+    # spacing, so the six zaps run again with every well resistance tripled.
+    if tripled:
+        scaled = folder / cards.WELL_TRIPLED
+        results, _ = six_zaps(header, cards.write_variant(netlist, cards.WELL_TRIPLED, scaled), scaled,
                               volts, found, nodes, drops)
         report(f"{level}_{cards.WELL_TRIPLED}", results, drops)
 
     # NETLIST AS READ
-    for polarity in POLARITIES:
-        print(f"port_drop_{polarity}_v = {min(drops[(polarity, port)] for port in PORTS):.3f}")
+    for polarity in hbm.POLARITIES:
+        print(f"port_drop_{polarity}_v = {min(drops[(polarity, port)] for port in hbm.PORTS):.3f}")
     print(f"devices = {hbm.device_count(found)}")
     for (anode, well), group in sorted(diodes.items()):
         print(f"diode {anode} to {well}: {group.fingers} fingers, {group.width_um:.0f} um, "
               f"well {group.well_ohm:.2f} ohm")
 
 
-def run(level, bounds):
+def run(level, tripled=False, bounds=()):
     try:
-        bench(level, bounds)
+        bench(level, tripled, bounds)
     except (spice.SimulationError, hbm.NetlistError, hbm.WaveformError, wrdata.WaveformError,
             OSError) as err:
         sys.exit(f"esd {level}: {err}")
 
 
 if __name__ == "__main__":
-    run("500v", bounds=True)
+    run("500v", tripled=True)

@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -9,6 +10,8 @@ TONE_HZ = 28e9
 LEVELS_DBM = np.arange(-6.0, 16.1, 2.0)
 SETTLE_NS = 0.5
 STOP_NS = 1.6
+STEP_PS = 1
+WORKERS = 4             # ngspice runs at once, one level each
 
 
 def amplitude(dbm):
@@ -16,37 +19,47 @@ def amplitude(dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def deck(header, netlist, code):
-    lines = [
-        "DOORS compression at 28 GHz, rf1 selected",
+def deck(header, netlist, code, dbm):
+    return "\n".join([
+        f"DOORS compression at 28 GHz, rf1 selected, {dbm:+.1f} dBm",
         *fixture.powered(header, netlist, code, sel=1),
-        f"vtone tone 0 dc 0 sin(0 {amplitude(LEVELS_DBM[0]):.6f} {TONE_HZ:.6e})",
+        f"vtone tone 0 dc 0 sin(0 {amplitude(dbm):.6f} {TONE_HZ:.6e})",
         "rsource tone rfc 50",
         "rload1 rf1 0 50",
         "rload2 rf2 0 50",
         ".control",
         "save v(rf1)",
-    ]
-    for index, level in enumerate(LEVELS_DBM):
-        lines += [f"alter @vtone[sin] = [ 0 {amplitude(level):.6f} {TONE_HZ:.6e} ]",
-                  f"tran 1p {STOP_NS}n 0 1p",
-                  f"wrdata level{index}.txt v(rf1)"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p",
+        "wrdata level.txt v(rf1)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def level_run(header, netlist, code, folder, dbm):
+    """Power delivered to rf1 (dBm) in one level's own run."""
+    spice.run(deck(header, netlist, code, dbm), folder, "p1db")
+    time, waves = wrdata.read(folder / "level.txt", ["rf1"])
+    load = envelope.tone_amplitude(time, waves["rf1"], TONE_HZ, SETTLE_NS * 1e-9, (STOP_NS - 0.05) * 1e-9)
+    return 10 * np.log10(load ** 2 / (2 * 50) / 1e-3)
 
 
 def main():
     header, netlist = spice.corner_files()
     folder = spice.work_dir() / "p1db"
     code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
-    spice.run(deck(header, netlist, code), folder, "p1db")
-    delivered = []
-    for index, level in enumerate(LEVELS_DBM):
-        time, waves = wrdata.read(folder / f"level{index}.txt", ["rf1"])
-        load = envelope.tone_amplitude(time, waves["rf1"], TONE_HZ, SETTLE_NS * 1e-9,
-                                      (STOP_NS - 0.05) * 1e-9)
-        delivered.append(10 * np.log10(load ** 2 / (2 * 50) / 1e-3))
-    delivered = np.array(delivered)
+
+    # The highest levels take the most time steps, so they are started first.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {index: pool.submit(level_run, header, netlist, code, folder / f"level{index}", level)
+                for index, level in reversed(list(enumerate(LEVELS_DBM)))}
+        try:
+            delivered = np.array([jobs[index].result() for index in range(len(LEVELS_DBM))])
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
+
     for level, out in zip(LEVELS_DBM, delivered):
         print(f"pout_{'m' if level < 0 else 'p'}{abs(level):.0f}_dbm = {out:.3f}")
     try:

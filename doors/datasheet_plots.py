@@ -9,8 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import esd, route
-from doors import envelope, figures, fixture, hbm, plot, wrdata
+from doors import envelope, figures, fixture, hbm, plot, route, wrdata
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "doors.limits.toml"
 DPI = 80
@@ -85,33 +84,36 @@ def sparam_networks(run, corners):
 
 
 def switching(run, corners):
-    """Route record of the corner with the slowest edge, measured as the bench does."""
+    """Route records of the corner with the slowest edge, one run for each edge, measured as
+    the bench does."""
     measured = {}
     for corner in corners:
         folder = run / "spec" / "route" / corner
         extracted(folder)
-        path = folder / "route" / "route.txt"
-        time, waves = wrdata.read(path, list(route.WINDOWS))
-        whole(path, time, route.STOP_NS * 1e-9)
-        try:
-            settles = route.settling(time, waves)
-        except ValueError as err:
-            raise RunError(f"{path}: {err}") from err
-        for port in route.WINDOWS:
+        records, settles = {}, {}
+        for port in route.SEL:
+            path = folder / port / "route.txt"
+            time, waves = wrdata.read(path, [port])
+            whole(path, time, route.STOP_NS * 1e-9)
+            try:
+                settles[port] = route.settling(time, waves[port])
+            except ValueError as err:
+                raise RunError(f"{path}: {err}") from err
             logged = float(printed(folder / "command.log", f"switch_time_{port}_ns =",
                                    rf"switch_time_{port}_ns = ({NUMBER})").group(1))
             if abs(settles[port] * 1e9 - logged) > PRINTED_NS:
                 raise RunError(f"{path}: {port} settles in {settles[port] * 1e9:.3f} ns here, the bench "
                                f"printed {logged:.3f} ns in {folder / 'command.log'}")
-        measured[corner] = time, waves, settles
-    corner = max(corners, key=lambda name: max(measured[name][2].values()))
+            records[port] = time, waves[port]
+        measured[corner] = records, settles
+    corner = max(corners, key=lambda name: max(measured[name][1].values()))
     return corner, *measured[corner]
 
 
 def zap_pick(log):
     """Largest pair voltage, port and polarity of a corner's worst zap, as its log prints them."""
     volts = float(printed(log, f"vmax_{LEVEL}_v =", rf"vmax_{LEVEL}_v = ({NUMBER})").group(1))
-    ports, polarities = "|".join(esd.PORTS), "|".join(esd.POLARITIES)
+    ports, polarities = "|".join(hbm.PORTS), "|".join(hbm.POLARITIES)
     worst = printed(log, f"worst {LEVEL} zap:", rf"worst {LEVEL} zap: ({ports}) ({polarities}), (.+)")
     return volts, *worst.groups()
 
@@ -124,7 +126,7 @@ def worst_zap(run, corners):
     cells = extracted(folder)
 
     # The bench moves on to the next try only when ngspice stops, so the last try holds the zap.
-    zap_folder = folder / f"{port}_{polarity[:3]}_{esd.LEVELS[LEVEL]:.0f}v"
+    zap_folder = folder / hbm.zap_name(port, hbm.POLARITIES[polarity] * hbm.LEVELS[LEVEL])
     tries = [int(path.name[3:]) for path in zap_folder.glob("try*") if path.name[3:].isdigit()]
     if not tries:
         raise RunError(f"{zap_folder}: no try folder")
@@ -133,12 +135,12 @@ def worst_zap(run, corners):
     try:
         found = hbm.devices(cells.read_text() + "\n" + fixture.TOP.read_text(), fixture.DUT)
         time, waves = wrdata.read(path, hbm.terminal_nodes(found))
-        whole(path, time, esd.STOP_S)
+        whole(path, time, hbm.STOP_S)
         worst = hbm.largest_pair(found, time, waves)
     except (hbm.NetlistError, hbm.WaveformError) as err:
         raise RunError(f"{path}: {err}") from err
-    if esd.describe(worst) != described or abs(worst.volts - volts) > 0.0005:
-        raise RunError(f"{path}: largest pair {worst.volts:.3f} V across {esd.describe(worst)}, the bench "
+    if hbm.describe(worst) != described or abs(worst.volts - volts) > 0.0005:
+        raise RunError(f"{path}: largest pair {worst.volts:.3f} V across {hbm.describe(worst)}, the bench "
                        f"printed {volts:.3f} V across {described}")
     if PAD_NODES[port] not in waves:
         raise RunError(f"{path}: no waveform of {PAD_NODES[port]}")
@@ -168,27 +170,24 @@ def plot_sparam(networks, limits, out):
     plt.close(figure)
 
 
-def plot_switching(corner, time, waves, settles, limits, out):
+def plot_switching(corner, records, settles, limits, out):
     figure, axis = plt.subplots(figsize=(8, 3.6))
     highest = -np.inf
-    for port, color in (("rf1", "C0"), ("rf2", "C1")):
-        edge = route.WINDOWS[port][1]
-        t_env, amplitude = envelope.envelope(time, waves[port], route.TONE_HZ)
+    for (port, (time, wave)), color, height in zip(records.items(), ("C0", "C1"), (0.97, 0.80)):
+        t_env, amplitude = envelope.envelope(time, wave, route.TONE_HZ)
         level_db = 20 * np.log10(np.maximum(amplitude, 1e-9))
         highest = max(highest, level_db.max())
-        axis.plot(t_env * 1e9, level_db, color=color, label=f"{port} envelope")
-        settled = edge + settles[port] * 1e9
-        axis.axvline(edge, color="0.4", linestyle="--", linewidth=1)
+        edge = "sel rises" if route.SEL[port][1] else "sel falls"
+        axis.plot(t_env * 1e9 - route.EDGE_NS, level_db, color=color, label=f"{port} envelope, {edge}")
+        settled = settles[port] * 1e9
         axis.axvline(settled, color=color, linestyle=":", linewidth=1.5)
-        axis.annotate(f"{port} selected\n{settles[port] * 1e9:.2f} ns", (settled, 0.97),
+        axis.annotate(f"{port} selected\n{settled:.2f} ns", (settled, height),
                       xycoords=("data", "axes fraction"), xytext=(4, 0), textcoords="offset points",
                       va="top", fontsize=8, color=color)
-        axis.annotate("sel rises" if port == "rf1" else "sel falls", (edge, 0.03),
-                      xycoords=("data", "axes fraction"), xytext=(-4, 0), textcoords="offset points",
-                      ha="right", fontsize=8, color="0.3")
-    axis.set_xlim(0, route.STOP_NS)
+    axis.axvline(0, color="0.4", linestyle="--", linewidth=1)
+    axis.set_xlim(-route.EDGE_NS, route.STOP_NS - route.EDGE_NS)
     axis.set_ylim(top=highest + 8)
-    axis.set_xlabel("time (ns)")
+    axis.set_xlabel("time from the sel edge (ns), each edge its own run")
     axis.set_ylabel("28 GHz envelope (dBV)")
     axis.grid(True, alpha=0.4)
     axis.legend(fontsize=8, loc="center right")
@@ -219,8 +218,8 @@ def plot_esd(corner, port, polarity, worst, time, waves, limits, out):
     axis.set_ylabel("V")
     axis.grid(True, alpha=0.4)
     axis.legend(fontsize=8)
-    axis.set_title(f"Extracted core, {corner}: {esd.LEVELS[LEVEL]:.0f} V HBM on {port}, {polarity}, "
-                   f"the worst zap\nlargest sg13_lv pair {worst.volts:.2f} V across {esd.describe(worst)}",
+    axis.set_title(f"Extracted core, {corner}: {hbm.LEVELS[LEVEL]:.0f} V HBM on {port}, {polarity}, "
+                   f"the worst zap\nlargest sg13_lv pair {worst.volts:.2f} V across {hbm.describe(worst)}",
                    fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
@@ -244,7 +243,7 @@ def main(arguments):
         plot_esd(*zapped, limits, out / "datasheet_esd.png")
     except (ValueError, OSError) as err:
         sys.exit(f"datasheet plots: {err}")
-    print(f"switching: worst corner {switched[0]}, {max(switched[3].values()) * 1e9:.3f} ns")
+    print(f"switching: worst corner {switched[0]}, {max(switched[2].values()) * 1e9:.3f} ns")
     print(f"esd: worst zap {zapped[1]} {zapped[2]} at {zapped[0]}, {zapped[3].volts:.3f} V")
 
 

@@ -9,6 +9,15 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("d", "g", "s", "b")
 GROUND = ("0", "gnd")
 
+# ZAPS
+PORTS = ("rfc", "rf1", "rf2")
+LEVELS = {"500v": 500.0, "1kv": 1000.0}
+POLARITIES = {"positive": 1, "negative": -1}
+HBM_FARAD = 100e-12
+HBM_OHM = 1500.0
+HBM_HENRY = 7.5e-6              # 2.2 L / R gives the 10 ns rise
+STOP_S = 400e-9
+
 # port counts of the kit's subcircuits, read from its ngspice model files
 KIT_CELLS = {
     "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
@@ -510,3 +519,13 @@ def largest_pair(found, time, waves):
     if worst is None:
         raise WaveformError("no device to search")
     return worst
+
+
+def zap_name(port, volts):
+    """Folder and deck name of one zap, such as rf1_pos_500v."""
+    return f"{port}_{'pos' if volts > 0 else 'neg'}_{abs(volts):.0f}v"
+
+
+def describe(worst):
+    return (f"{worst.device} {worst.terminals[0]}-{worst.terminals[1]} "
+            f"({worst.nodes[0]}, {worst.nodes[1]}) at {worst.time * 1e9:.1f} ns")

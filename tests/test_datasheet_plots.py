@@ -1,9 +1,10 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from doors import datasheet_plots
+from doors import datasheet_plots, route
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,3 +42,43 @@ def test_zap_without_its_waveforms_is_refused(tmp_path):
     (folder / "cells.spice").write_text("* doors_core, extracted by the project\n")
     with pytest.raises(datasheet_plots.RunError, match="rf2_pos_500v: no try folder"):
         datasheet_plots.worst_zap(tmp_path, ["tt"])
+
+
+def route_run(folder, taus, printed=None):
+    """A corner's route folder: one record for each edge, a tone that settles with time constant
+    tau after the edge, and the log that the bench would print."""
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* doors_core, extracted by the project\n")
+    t = np.arange(0, route.STOP_NS * 1e-9 + 0.5e-12, 1e-12)
+    after = np.clip(t - route.EDGE_NS * 1e-9, 0, None)
+    lines = []
+    for port, tau in taus.items():
+        (folder / port).mkdir()
+        wave = (0.8 - 0.75 * np.exp(-after / tau)) * np.sin(2 * np.pi * route.TONE_HZ * t)
+        np.savetxt(folder / port / "route.txt", np.column_stack((t, wave)))
+        settle = route.settling(t, wave)
+        lines.append(f"switch_time_{port}_ns = {(printed or settle * 1e9):.3f}")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_slowest_corner_is_read_from_the_edge_runs(tmp_path):
+    route_run(tmp_path / "spec" / "route" / "tt", {"rf1": 0.5e-9, "rf2": 0.6e-9})
+    route_run(tmp_path / "spec" / "route" / "slow_cold", {"rf1": 0.8e-9, "rf2": 0.7e-9})
+    corner, records, settles = datasheet_plots.switching(tmp_path, ["tt", "slow_cold"])
+    assert corner == "slow_cold"
+    assert list(records) == ["rf1", "rf2"]
+    assert settles["rf1"] == pytest.approx(0.8e-9 * np.log(0.75 / (0.8 * (1 - 10 ** (-1 / 20)))), abs=10e-12)
+    datasheet_plots.plot_switching(corner, records, settles, {"switch_ns": 10}, tmp_path / "switching.png")
+    assert (tmp_path / "switching.png").stat().st_size > 0
+
+
+def test_edge_run_that_disagrees_with_the_log_is_refused(tmp_path):
+    route_run(tmp_path / "spec" / "route" / "tt", {"rf1": 0.5e-9, "rf2": 0.6e-9}, printed=2.5)
+    with pytest.raises(datasheet_plots.RunError, match="the bench printed 2.500 ns"):
+        datasheet_plots.switching(tmp_path, ["tt"])
+
+
+def test_missing_edge_run_names_its_file(tmp_path):
+    route_run(tmp_path / "spec" / "route" / "tt", {"rf1": 0.5e-9})
+    with pytest.raises(ValueError, match=r"tt/rf2/route.txt: missing"):
+        datasheet_plots.switching(tmp_path, ["tt"])

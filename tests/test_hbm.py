@@ -41,6 +41,14 @@ def test_known_largest_pair():
     assert worst.time == pytest.approx(6.5e-9, abs=1e-15)
 
 
+def test_worst_pair_is_described_as_the_bench_prints_it():
+    found = hbm.devices(netlist(), TOP)
+    worst = hbm.largest_pair(found, *table("hbm_waves.txt"))
+    assert hbm.describe(worst) == "xdut.xsw g-s (sel, out) at 6.5 ns"
+    assert hbm.zap_name("rf1", 500.0) == "rf1_pos_500v"
+    assert hbm.zap_name("rfc", -1000.0) == "rfc_neg_1000v"
+
+
 def test_worst_in_an_earlier_device_and_time():
     found = hbm.devices(netlist(), TOP)
     time, waves = table("hbm_waves.txt")

@@ -1,0 +1,31 @@
+from doors import envelope
+
+TONE_HZ = 28e9
+
+# Each edge is its own run from a settled operating point. The tone is steady at both ports
+# 0.2 ns after it starts, so it runs 1 ns alone before the edge. At slow_cold the delivered
+# tone still rises by about 0.01 dB a ns 8 ns after the edge, so the run goes on 10 ns past
+# it, as the single run did, which keeps the printed figures.
+EDGE_NS = 1.0
+STOP_NS = 11.0
+FINAL_NS = (STOP_NS - 3.1, STOP_NS - 0.1)      # window of the delivered tone
+SEL = {"rf1": (0, 1), "rf2": (1, 0)}          # sel before and after the edge that selects each port
+
+
+def settling(time, wave):
+    """Switching time of one edge's run, from its control edge."""
+    return envelope.settling_time(time, wave, TONE_HZ, EDGE_NS * 1e-9)
+
+
+def delivered(time, wave, source_amplitude):
+    """Switching time and delivered power (dB) of one edge's run.
+
+    The delivered tone is taken once the port has settled, so a run whose final window
+    begins before that is refused.
+    """
+    settle = settling(time, wave)
+    if (EDGE_NS * 1e-9 + settle) > FINAL_NS[0] * 1e-9:
+        raise ValueError(f"settles {settle * 1e9:.3f} ns after the edge, inside the final window "
+                         f"from {FINAL_NS[0]:.4g} ns")
+    final = envelope.tone_amplitude(time, wave, TONE_HZ, FINAL_NS[0] * 1e-9, FINAL_NS[1] * 1e-9)
+    return settle, envelope.delivered_db(final, source_amplitude)
