@@ -29,11 +29,12 @@ test: setup model extract
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # trim search at 27 C and 1.2 V for each process; writes trim/codes.csv
+# The three searches run side by side, since each circuit fault's build waits on them.
+TRIM_JOBS ?= 3
 trim: model extract
 	mkdir -p build/trim
-	$(SIGNOFF) sim signoff/doors.toml trim --corner tt --out build/trim/tt > build/trim/tt.log
-	$(SIGNOFF) sim signoff/doors.toml trim --corner slow_hot --out build/trim/ss > build/trim/ss.log
-	$(SIGNOFF) sim signoff/doors.toml trim --corner fast_hot --out build/trim/ff > build/trim/ff.log
+	printf "tt tt\nss slow_hot\nff fast_hot\n" | xargs -L 1 -P $(TRIM_JOBS) sh -c \
+	    '$(SIGNOFF) sim signoff/doors.toml trim --corner $$1 --out build/trim/$$0 > build/trim/$$0.log'
 	$(PYTHON) -m doors.trim tt=build/trim/tt.log ss=build/trim/ss.log ff=build/trim/ff.log
 	cat trim/codes.csv
 
@@ -65,7 +66,7 @@ crossings: extract
 	done
 	grep -h "^[a-z_0-9]* [a-z_]*:" build/crossings/*/*.log
 
-# plain-card and RF-card bounds of the worst 500 V zap at each corner, outside CI
+# RF-card bound of the worst 500 V zap at each corner, outside CI
 BOUND_CORNERS := tt slow_cold slow_hot fast_hot
 esd-bounds: model extract
 	mkdir -p build/esd_bounds
@@ -73,7 +74,7 @@ esd-bounds: model extract
 	    $(SIGNOFF) sim signoff/doors.toml esd_bounds --corner $$corner --samples 0 \
 	        --out build/esd_bounds/$$corner > build/esd_bounds/$$corner.log || exit 1; \
 	done
-	grep "^vmax_500v_[a-z]*_v\|^worst 500v zap" build/esd_bounds/*.log
+	grep "^vmax_500v_rfcard_v\|^worst 500v zap on" build/esd_bounds/*/spec/esd_bounds/*/command.log
 
 clean:
 	rm -rf build

@@ -223,4 +223,4 @@ def run(level, tripled=False, bounds=()):
 
 
 if __name__ == "__main__":
-    run("500v", tripled=True)
+    run("500v", tripled=True, bounds=("plain",))
