@@ -1,3 +1,5 @@
+import numpy as np
+
 from doors import envelope
 
 TONE_HZ = 28e9
@@ -9,6 +11,8 @@ TONE_HZ = 28e9
 EDGE_NS = 1.0
 STOP_NS = 11.0
 FINAL_NS = (STOP_NS - 3.1, STOP_NS - 0.1)      # window of the delivered tone
+STEADY_NS = (0.2, 0.6, EDGE_NS)                # two windows of the tone ahead of the edge
+STEADY_DB = 0.1
 SEL = {"rf1": (0, 1), "rf2": (1, 0)}          # sel before and after the edge that selects each port
 
 
@@ -17,12 +21,26 @@ def settling(time, wave):
     return envelope.settling_time(time, wave, TONE_HZ, EDGE_NS * 1e-9)
 
 
+def steady(time, wave):
+    """Refuse a run whose tone still moves ahead of its edge."""
+    start, middle, stop = (value * 1e-9 for value in STEADY_NS)
+    first = envelope.tone_amplitude(time, wave, TONE_HZ, start, middle)
+    second = envelope.tone_amplitude(time, wave, TONE_HZ, middle, stop)
+    if not first > 0:
+        raise ValueError("no tone ahead of the edge")
+    change_db = 20 * np.log10(max(second, first * 1e-6) / first)
+    if abs(change_db) > STEADY_DB:
+        raise ValueError(f"tone moves {change_db:+.3f} dB ahead of the edge, so the run did not "
+                         "start settled")
+
+
 def delivered(time, wave, source_amplitude):
     """Switching time and delivered power (dB) of one edge's run.
 
-    The delivered tone is taken once the port has settled, so a run whose final window
-    begins before that is refused.
+    The tone must be steady before the edge, and the delivered tone is taken once the port
+    has settled, so a run whose final window begins before that is refused.
     """
+    steady(time, wave)
     settle = settling(time, wave)
     if (EDGE_NS * 1e-9 + settle) > FINAL_NS[0] * 1e-9:
         raise ValueError(f"settles {settle * 1e9:.3f} ns after the edge, inside the final window "

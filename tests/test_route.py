@@ -45,6 +45,12 @@ def test_settling_inside_the_final_window_is_refused():
         route.delivered(t, v, SOURCE)
 
 
+def test_tone_that_moves_ahead_of_the_edge_is_refused():
+    t, v = record(lambda t: np.where(t < EDGE, 0.05 * (1 + t / 1e-9), rising(t)))
+    with pytest.raises(ValueError, match=r"tone moves \+\d\.\d+ dB ahead of the edge"):
+        route.delivered(t, v, SOURCE)
+
+
 def test_garbled_records_fail():
     t, v = record(rising)
     broken = v.copy()
