@@ -37,6 +37,7 @@ while arm 2's series switch is off and its shunts are on. The RF line sits at 0 
 | trim bank | `blocks/doors_trim.spice` | rf t0 t1 vss |
 | drawn core: both arms, three ESD cells, trim bank | `blocks/doors_core.spice` | j a1n1 a1n2 a1n3 a2n1 a2n2 a2n3 rfc esdc esd1 esd2 fmidc rmidc fmid1 rmid1 fmid2 rmid2 esdgc esdg1 esdg2 ctl ctl_b t0 t1 vss |
 | n-well junction | `blocks/doors_nwell.spice` | nwell sub |
+| probes of the series switch, one shunt, the ESD cell and the trim bank | `layout/doors_probe.spice`, `layout/doors_probe_shunt.spice`, `layout/doors_probe_esd.spice`, `layout/doors_probe_trim.spice` | d g s b; d g b; pad fmid rmid esdg; rf t0 t1 vss |
 | top | `blocks/doors_spdt.spice` | rfc rf1 rf2 sel trim0 trim1 vdd vss |
 
 The kit has no inductor model, so the inductor is the one lumped model, a series L and
@@ -44,7 +45,11 @@ R. The trim code for each process is in `trim/codes.csv`, which `make trim` writ
 
 The core is drawn by `layout/doors_core.py` with the kit's PCells and signed off on the
 project's own extraction, which adds each gated diode's well resistance to Magic's
-netlist (`layout/own_extraction.py`). The top holds the core, the inductors, the
+netlist (`layout/own_extraction.py`). The series switches take their drains and sources
+out on opposite halves of their strips, so drain and source metal do not face each other
+above the PCell's own Metal1. The same script draws four probe cells beside the core from
+the same functions and sizes (the series switch, one shunt switch, the ESD cell and the
+trim bank), which the model bench simulates. The top holds the core, the inductors, the
 n-well junctions of the diode strings at their drawn size and the series resistance of
 the drawn RF, pad and ground paths (`layout/wire_resistance.py`), because the
 extraction carries capacitance only.
@@ -54,30 +59,28 @@ extraction carries capacitance only.
 ## Results
 
 Every row runs on the extracted core inside the top. The figures are from
-`signoff run signoff/doors.toml` on commit 7eb5b3b, at the four corners (tt; slow_cold:
-ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff, 1.32 V, 85 C), where every
-row was met. Its fault check failed there on a build error, not on a fault: two KLayout
-runs shared the kit's temp files (design notes, Design failures). The Makefile's layout
-target now gives each run its own, and a rerun of the fault check caught both circuit
-faults. `signoff/doors_core.toml` gave SIGNOFF PASS on the same commit. Neither was a
-release run. The worst corner is named. `doc/design_notes.rst` compares the schematic
-with the extraction on an earlier design.
+`signoff run signoff/doors.toml` on commit b428767, at the four corners (tt; slow_cold:
+ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff, 1.32 V, 85 C), which gave
+SIGNOFF PASS with both circuit faults caught. `signoff/doors_core.toml` gave SIGNOFF PASS
+on the same commit. Neither was a release run. The worst corner is named.
+`doc/design_notes.rst` compares the schematic with the extraction on an earlier design.
 
 | Row | Limit | Extracted | Status |
 |---|---|---|---|
-| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.25 dB, slow_hot | met |
-| isolation | at least 20 dB | 25.7 dB, slow_hot | met |
-| common-port return loss, after trim | at most -9 dB | -22.0 dB, slow_cold | met |
-| same, at the nominal trim code (stretch) | at most -9 dB | -21.4 dB, slow_hot | met |
-| same, 10 mismatch samples | at most -9 dB | -22.6 dB, tt | met |
+| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.13 dB, slow_hot | met |
+| isolation | at least 20 dB | 28.8 dB, slow_hot | met |
+| common-port return loss, after trim | at most -9 dB | -21.5 dB, slow_hot | met |
+| same, at the nominal trim code (stretch) | at most -9 dB | -20.8 dB, slow_hot | met |
+| same, 10 mismatch samples | at most -9 dB | -22.8 dB, tt | met |
 | switching time | at most 10 ns | 2.43 ns, slow_cold | met |
-| 28 GHz tone delivered, typical | at least -4.5 dB | -2.61 dB, tt | met |
-| 28 GHz tone delivered | at least -4.5 dB | -3.16 dB, slow_hot | met |
+| 28 GHz tone delivered, typical | at least -4.5 dB | -2.53 dB, tt | met |
+| 28 GHz tone delivered | at least -4.5 dB | -3.07 dB, slow_hot | met |
 | largest terminal voltage, 500 V HBM (estimate) | at most 4.0 V | 2.36 V, slow_cold | met |
 | same, every well resistance tripled (project row) | at most 4.0 V | 2.65 V, slow_cold | met |
 | same, 1 kV (stretch) | at most 4.0 V | 3.27 V, slow_hot | met |
 | static control current | at most 2 uA | 0.0088 uA, tt | met |
-| model agreement, 28 GHz insertion loss | at most 0.5 dB | 0.009 dB, slow_cold | met |
+| model agreement, 28 GHz insertion loss (band error 0.18 dB beside it) | at most 0.5 dB | 0.038 dB, slow_cold | met |
+| series path resistance of the model, probe switch and paths (project row) | at most 15 ohm | 13.19 ohm, slow_hot | met |
 | input P1dB (stretch) | at least 3 dBm | 12.6 dBm, tt | met |
 
 The core's own rows, from `signoff run signoff/doors_core.toml` on the same commit:
@@ -90,14 +93,17 @@ The core's own rows, from `signoff run signoff/doors_core.toml` on the same comm
 The discharge figure is an estimate. It rests on the kit's junction models at high
 current and on a well resistance scaled from the kit's ESD diode. Beside it the bench
 prints the same zaps with every well resistance tripled, which a row of the project holds
-to 4.0 V as well, and two bounds of the worst zap (plain card alone, 2.18 V; RF card,
-3.67 V, at slow_cold). The failure density of the wiring is an adiabatic computation for
-aluminium, and contacts and vias are held to the limit of the metal above them. The shunt
-inductors carry part of every zap, and the datasheet rates them at the full peak.
+to 4.0 V as well, and the plain-card bound of the worst zap (2.18 V at slow_cold). The
+RF-card bound needed minutes of solver retries on earlier designs and gates nothing, so
+it is no longer printed in CI: `make esd-bounds` runs it at the four corners (3.61 to
+3.67 V on b428767, recorded in the design notes). The failure density of the wiring is an
+adiabatic computation for aluminium, and contacts and vias are held to the limit of the
+metal above them. The shunt inductors carry part of every zap, and the datasheet rates
+them at the full peak.
 `signoff/pending` lists only the SP4T, which is not built yet. `doc/datasheet.rst` is the
 datasheet.
 
-![S-parameters at tt, extracted core, make sparam on 7eb5b3b](doc/sparam_tt.png)
+![S-parameters at tt, extracted core, make sparam on b428767](doc/sparam_tt.png)
 
 ## Commands
 
@@ -127,16 +133,17 @@ Netgen. Other targets:
 | `make views` | writes the integrator's views to `build/views/`: Touchstone files of each corner and state, the core's GDS, the extracted switch netlist and the compiled model |
 | `make plots` | redraws the datasheet's plots from the last `signoff run signoff/doors.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings beyond the signed-off corners (`crossings/doors_crossings.toml`), outside CI |
+| `make esd-bounds` | runs the RF-card bound of the worst 500 V zap at the four corners, outside CI |
 
 ## Checks
 
 | Check | Where | What it holds |
 |---|---|---|
-| measurement and reader tests | pytest | the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope and compression measurements; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin; the current-density table and its reader; the datasheet plots' input checks |
+| measurement and reader tests | pytest | the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope, settling and compression measurements; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin, its elements from known block admittances and its reader of the probes' wiring; the current-density table and its reader; the datasheet plots' input checks |
 | rows of the specification | `signoff run signoff/doors.toml` | every row at the four corners (and ten mismatch samples where the row asks) on the extracted core, with the model's agreement |
-| project row | same | the 500 V figure with every well resistance tripled, at every corner |
-| circuit faults | same | the top's ctl_b pin tied to ctl must fail isolation; the series switch at a third of its width must fail insertion loss |
-| drawn core | `signoff run signoff/doors_core.toml` | DRC, LVS, the core's pad capacitance and the current density of its ESD wiring at the 1 kV peak; d1 drawn one finger short must fail LVS, and d1's taps drawn back at 0.16 um of Metal1 must fail the current density |
+| project rows | same | the 500 V figure with every well resistance tripled, and the model's series path resistance, at every corner |
+| circuit faults | same | the top's ctl_b pin tied to ctl must fail isolation; the series switch at a third of its width, in the core and its probe, must fail the model's series path resistance |
+| drawn core and probes | `signoff run signoff/doors_core.toml` | DRC, LVS of the core and the four probes, the core's pad capacitance and the current density of its ESD wiring at the 1 kV peak; d1 drawn one finger short must fail LVS, and d1's taps drawn back at 0.16 um of Metal1 must fail the current density |
 
 DOORS has no synthesised logic: the trim code is a pin and the drivers are transistor
 inverters. There is therefore no OpenROAD flow and no logic fault.
