@@ -78,7 +78,7 @@ Operating range and trim
 
 The trim code is chosen for each process corner at 27 C and 1.2 V and held across supply
 and temperature. ``make trim`` searches the four codes on the extracted core and writes
-``trim/codes.csv``. The table below is its run on commit d505861 (extracted core), the
+``trim/codes.csv``. The table below is its run on commit dfc1622 (extracted core), the
 design of the figures below.
 
 .. list-table:: Worst in-band common-port return loss by code (dB), extracted core, 27 C, 1.2 V
@@ -91,22 +91,22 @@ design of the figures below.
      - Code 3
      - Chosen code
    * - tt
-     - -21.51
-     - -22.44
-     - -22.67
-     - -22.22
+     - -22.28
+     - -22.75
+     - -22.88
+     - -22.57
      - 2
    * - ss
-     - -21.33
-     - -22.06
-     - -21.85
-     - -21.01
+     - -21.74
+     - -22.09
+     - -22.04
+     - -21.55
      - 1
    * - ff
-     - -21.85
-     - -22.91
-     - -23.51
-     - -23.48
+     - -23.06
+     - -23.60
+     - -23.87
+     - -23.69
      - 2
 
 The nominal code 2 sits in the middle, and the bank moves one step down at ss.
@@ -114,7 +114,7 @@ The nominal code 2 sits in the middle, and the bank moves one step down at ss.
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/doors.toml`` on commit 7eb5b3b, where
+Every figure below comes from ``signoff run signoff/doors.toml`` on commit b428767, where
 every row was met, on the project's own extraction of the drawn core inside the top (lumped
 inductors, n-well junctions, path resistances and schematic drivers), at the four corners
 of the specification. The corners are tt (1.2 V, 27 C); slow_cold (ss, 1.08 V, -40 C);
@@ -131,28 +131,28 @@ slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is na
      - Source
    * - insertion loss, 24.25 to 29.5 GHz, after trim
      - at most 4.5 dB
-     - 3.25 dB
+     - 3.13 dB
      - slow_hot
      - extracted layout
    * - isolation
      - at least 20 dB
-     - 25.7 dB
+     - 28.8 dB
      - slow_hot
      - extracted layout
    * - common-port return loss, after trim
      - at most -9 dB
-     - -22.0 dB
-     - slow_cold
+     - -21.5 dB
+     - slow_hot
      - extracted layout
    * - same, at the nominal code 2 (stretch)
      - at most -9 dB
-     - -21.4 dB
+     - -20.8 dB
      - slow_hot
      - extracted layout
    * - same, 10 mismatch samples
      - at most -9 dB
-     - -22.6 dB
-     - tt, sample 8
+     - -22.8 dB
+     - tt, sample 3
      - extracted layout
    * - switching time
      - at most 10 ns
@@ -161,12 +161,12 @@ slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is na
      - extracted layout
    * - 28 GHz tone delivered, typical
      - at least -4.5 dB
-     - -2.61 dB
+     - -2.53 dB
      - tt
      - extracted layout
    * - 28 GHz tone delivered
      - at least -4.5 dB
-     - -3.16 dB
+     - -3.07 dB
      - slow_hot
      - extracted layout
    * - largest terminal voltage, 500 V HBM (estimate)
@@ -191,9 +191,14 @@ slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is na
      - extracted layout
    * - model agreement, 28 GHz insertion loss
      - at most 0.5 dB
-     - 0.009 dB
+     - 0.038 dB
      - slow_cold
      - model against extracted layout
+   * - series path resistance of the model (project row)
+     - at most 15 ohm
+     - 13.19 ohm
+     - slow_hot
+     - extracted probe and path resistances
    * - input P1dB at 28 GHz (stretch)
      - at least 3 dBm
      - 12.6 dBm
@@ -214,23 +219,23 @@ design before the shunt inductors.
      - tt
      - slow_hot
    * - series switch with the J and n1 junctions
-     - 1.35
-     - 1.78
+     - 1.34
+     - 1.76
    * - inductors, lsh and lp included
-     - 0.92
-     - 0.97
+     - 0.86
+     - 0.90
    * - path resistance
-     - 0.22
+     - 0.23
      - 0.29
    * - trim bank
-     - 0.13
-     - 0.13
+     - 0.12
+     - 0.12
    * - off shunts, ESD strings, mismatch, other port and off arm
-     - 0.08
-     - 0.09
+     - 0.06
+     - 0.07
    * - total
-     - 2.71
-     - 3.25
+     - 2.60
+     - 3.13
 
 .. image:: datasheet_sparam.png
 
@@ -254,10 +259,10 @@ and with their wiring counted in the value.
      - Value (pH)
    * - lc
      - rfc to the core's j
-     - 270
+     - 250
    * - lsh
      - rfc to vss
-     - 800
+     - 700
    * - lp (each arm)
      - rf1 or rf2 to vss
      - 1200
@@ -272,7 +277,7 @@ and with their wiring counted in the value.
      - 84
 
 lsh and lp are DC paths from the RF pins to ground, and lc sits between rfc and the core
-during a zap on rfc. In the model each keeps its 28 GHz series resistance at DC (9.4 ohm
+during a zap on rfc. In the model each keeps its 28 GHz series resistance at DC (8.2 ohm
 for lsh, 14 ohm for lp), so it takes only part of a zap, and the voltage figures rest on
 that, which is the conservative side for the clamp. A drawn spiral has several times less DC
 resistance and takes nearly the whole discharge. Each of these inductors, with its
@@ -305,7 +310,7 @@ held to half the short-pulse failure density at the 1 kV peak (Sign-off); the in
 wiring is the chip team's.
 
 The top netlist also carries the series resistance of the drawn RF, pad and ground
-paths, which Magic does not extract (0.21 to 0.75 ohm each). Each ESD cell's ground
+paths, which Magic does not extract (0.21 to 0.80 ohm each). Each ESD cell's ground
 (esdg) is assumed to reach the chip's ground pad on a TopMetal2 strap 10 um wide and
 100 um long, 0.16 ohm with its vias. A longer or narrower ground return raises the
 discharge voltage and must be checked with the esd bench.
@@ -344,13 +349,16 @@ the kit's diodevdd_2kv (8.27 ohm for an anode 1.26 um wide and 27.78 um long, wi
 n+ ring about 1.0 um away), giving 50.4 / W ohm for a finger W um wide tapped on both
 sides at 0.21 um. That scaling is likely optimistic at so small a spacing, so the bench
 also runs its six zaps with every well resistance tripled, and a row of the project
-holds that figure to 4.0 V as well. It prints two more bounds for the worst zap:
+holds that figure to 4.0 V as well. Two more bounds are given for the worst zap:
 
-- the plain card alone, with no well resistance, below the estimate;
+- the plain card alone, with no well resistance, below the estimate, which the esd bench
+  prints;
 - the kit's RF card, whose well network belongs to the guard-ringed rfpmos cell (about
-  1,300 ohm um behind each diode), far above it.
+  1,300 ohm um behind each diode), far above it. It needed minutes of solver retries on
+  earlier designs and gates nothing, so it is no longer run in CI. ``make esd-bounds``
+  runs it at the four corners outside CI.
 
-.. list-table:: Largest terminal-pair voltage, extracted core, ``signoff run`` on 7eb5b3b (V)
+.. list-table:: Largest terminal-pair voltage, extracted core, ``signoff run`` on b428767, RF card from ``make esd-bounds`` on b428767 (V)
    :header-rows: 1
 
    * - Corner
@@ -369,14 +377,14 @@ holds that figure to 4.0 V as well. It prints two more bounds for the worst zap:
      - 3.22
    * - slow_cold
      - 2.36
-     - rf1 positive, arm 1's n3 shunt, drain to source
+     - rf2 positive, arm 2's n3 shunt, drain to source
      - 2.18
      - 3.67
      - 2.65
-     - 3.14
+     - 3.13
    * - slow_hot
      - 2.29
-     - rf1 positive, arm 1's n3 shunt
+     - rf2 positive, arm 2's n3 shunt
      - 2.11
      - 3.61
      - 2.57
@@ -390,9 +398,9 @@ holds that figure to 4.0 V as well. It prints two more bounds for the worst zap:
      - 3.26
 
 The positive zaps on rf1 and rf2 are the worst, because lo passes the pad voltage to the
-last shunt's drain. lsh and lp take part of every zap, and the figures are now worst
-cold. The RF-card bounds used the bench's
-first solver setting at every corner. The plot shows the worst zap: the ESD cell's pad
+last shunt's drain. The two arms are mirrored, so rf1 and rf2 differ by a few mV and
+either can be the worst. lsh and lp take part of every zap, and the figures are worst
+cold. The RF-card bounds used the first solver setting at every corner. The plot shows the worst zap: the ESD cell's pad
 node, one 0.21 ohm path inside the pad, and the largest pair.
 
 The zaps are applied between each RF pin and vss. A zap between an RF pin and vdd with vss
@@ -408,7 +416,7 @@ Ladder model
 small-signal analysis at and near 28 GHz. Load the compiled ``doors_spdt.osdi`` in
 ngspice (``osdi`` in ``.spiceinit``), then::
 
-    .model sw doors_spdt sel=1 ron=13.39 coff=28.05f goff=-0.2656m lsh=0.8n lp=1.2n ...
+    .model sw doors_spdt sel=1 ron=11.68 coff=21.08f lc=250p lsh=0.7n lp=1.2n ...
     nsw rfc rf1 rf2 0 sw
 
 .. list-table::
@@ -422,69 +430,75 @@ ngspice (``osdi`` in ``.spiceinit``), then::
    * - lc, la, lb, lo, lsh, lp, q, fq
      - inductors (lsh from rfc and lp from rf1 and rf2 to ground) and their Q at fq
        (default 15 at 28 GHz)
-   * - ron, coff, goff
-     - series switch: on-resistance when selected, off-capacitance and loss conductance
-       otherwise
-   * - c1 to c3, g1 to g3
-     - selected arm's nodes n1 to n3 to ground, shunts off
-   * - ron1 to ron3, con1 to con3
-     - other arm's nodes n1 to n3, shunt on-resistance and node capacitance
-   * - cj, gj
-     - common node J
+   * - rj, rn1, rn2
+     - path resistance from lc to J and from each n1 to its la
+   * - ron, cdon, gdon, cson, gson
+     - series switch on: resistance, drain (J) and source (n1) to ground
+   * - coff, cdoff, gdoff, csoff, gsoff
+     - series switch off: capacitance across it, drain and source to ground with the
+       junction loss
+   * - coffsh, goffsh, ronsh, consh
+     - each shunt switch off (selected arm) and on (other arm)
+   * - cwj, cwa1n1 to cwa2n3, cwrfc, cwesdc, cwesd1, cwesd2
+     - wiring capacitance that no block carries
    * - cesdc, gesdc, cesd1, gesd1, cesd2, gesd2
-     - diode strings at rfc, rf1 and rf2
+     - ESD cell at rfc, rf1 and rf2, with its pad and ground paths and n-well junctions
    * - ctrim, gtrim
      - trim bank at the chosen code
 
-The model bench takes every value from the extracted switch at the corner it runs at
-(11-port admittances at 28 GHz between the inductors' ends, see the design notes,
-Ladder model) and compares the ladder's insertion loss with the transistors'.
+Every capacitance and conductance is at least zero. The model bench takes each value
+from a block simulation that it runs at the corner it runs at, on extracted probe cells
+that the layout script draws beside the core from the same functions and sizes: the
+series switch, one shunt switch, the ESD cell and the trim bank (design notes, Ladder
+model). The wiring capacitance of each ladder node is read from the core's extraction,
+less what the probes carry. The bench then compares the ladder's insertion loss with the
+transistors'.
 
-.. list-table:: ``model`` bench, rf1 selected, extracted core, ``signoff run`` on 7eb5b3b
+.. list-table:: ``model`` bench, rf1 selected, extracted core and probes, ``signoff run`` on b428767
    :header-rows: 1
 
    * - Corner
-     - ron (ohm)
+     - ron, switch / series path (ohm)
      - coff (fF)
-     - strings at each pad (fF)
+     - ESD cell at each pad (fF)
      - trim bank (fF)
      - loss at 28 GHz, model / transistors (dB)
      - band error (dB)
    * - tt
-     - 9.95
-     - 28.0
+     - 8.53 / 10.04
+     - 21.3
      - 90.4
      - 31.2 (code 2)
-     - 2.581 / 2.589
+     - 2.504 / 2.504
      - 0.15
    * - slow_cold
-     - 10.66
-     - 28.7
+     - 9.58 / 11.09
+     - 21.3
      - 87.7
      - 28.0 (code 1)
-     - 2.626 / 2.635
-     - 0.15
+     - 2.582 / 2.545
+     - 0.18
    * - slow_hot
-     - 13.39
-     - 28.1
+     - 11.68 / 13.19
+     - 21.1
      - 98.2
      - 28.0 (code 1)
-     - 3.097 / 3.105
-     - 0.17
+     - 2.980 / 3.016
+     - 0.13
    * - fast_hot
-     - 10.60
-     - 27.7
+     - 8.89 / 10.40
+     - 21.5
      - 92.6
      - 28.8 (code 2)
-     - 2.645 / 2.654
-     - 0.14
+     - 2.536 / 2.570
+     - 0.11
 
 The band error is the largest difference across 24.25 to 29.5 GHz, where the model's
 elements stay at their 28 GHz values. The rf2 state gives the same figures within 0.001
-dB. The model's elements are those of the core, the path resistances and the wells, so
-it moves with the circuit: with the series switch drawn at a third of its width (the
-circuit fault under Sign-off), ron rose from 13.4 to 40.1 ohm at slow_hot in a side run
-of the model bench on the planted copy, made before the shunt inductors.
+dB. The model follows the probes, so a series switch drawn at a third of its width (the
+circuit fault under Sign-off) keeps the agreement but moves the series path resistance,
+which a row of the project holds to 15 ohm: 39.9 ohm at slow_hot in the fault check of the
+run on b428767.
 
 Changes from the published design
 ---------------------------------
@@ -533,8 +547,8 @@ What changed, and why:
      - About 50 fF per string, absorbed by a 125 pH L-section, drawn at 152 pH with a
        Q of 25 (Section IV)
      - About 90 fF per pad at 28 GHz, counting the bulk n-well junctions of the pad-side
-       wells, absorbed by lo = 84 pH at rf1 and rf2 and lc = 270 pH at rfc. Shunt
-       inductors to ground cancel part of it, 0.8 nH at rfc (about 40 fF, so the trim
+       wells, absorbed by lo = 84 pH at rf1 and rf2 and lc = 250 pH at rfc. Shunt
+       inductors to ground cancel part of it, 0.7 nH at rfc (about 46 fF, so the trim
        bank is centred) and 1.2 nH at rf1 and rf2, and give each port a DC path for a
        discharge.
    * - Trim
@@ -553,15 +567,12 @@ simulations of the extracted core and are not comparable with silicon measuremen
 Sign-off
 --------
 
-``signoff run`` on commit 7eb5b3b met every row of ``signoff/doors.toml`` (every row
-above at the four corners, the ten mismatch samples and the tripled-law row) and gave
-SIGNOFF PASS for ``signoff/doors_core.toml`` (DRC, LVS, the core's pad capacitance, the
-current density of its ESD wiring and the two layout faults). The circuit faults' check
-stopped there on a build error, two KLayout runs sharing the kit's temp files. The
-Makefile's layout target now gives each run its own temp folder, and a rerun of the fault
-check caught both
-circuit faults (isolation 8.93 dB, insertion loss 5.03 dB). Neither was a release run. ``signoff/pending`` lists only the SP4T, which is not
-built yet. The planted faults are:
+``signoff run signoff/doors.toml`` on commit b428767 gave SIGNOFF PASS: every row above at
+the four corners, the ten mismatch samples, the two rows of the project and both circuit
+faults caught. ``signoff run signoff/doors_core.toml`` on the same commit gave SIGNOFF
+PASS (DRC and LVS of the core and the four probes, the core's pad capacitance, the
+current density of its ESD wiring and the two layout faults). Neither was a release run.
+``signoff/pending`` lists only the SP4T, which is not built yet. The planted faults are:
 
 .. list-table::
    :header-rows: 1
@@ -572,11 +583,11 @@ built yet. The planted faults are:
      - Caught by
    * - core_ctl_b_on_ctl
      - the top ties the core's ctl_b pin to ctl
-     - isolation
+     - isolation, 11.4 dB at slow_cold
    * - series_third_width
-     - the series switch drawn and written with 3.3 um fingers, a third of its width,
-       which moves the model's on-resistance
-     - insertion loss
+     - the series switch, in the core and in its probe, drawn and written with 3.3 um
+       fingers, a third of its width, which moves the model's on-resistance
+     - series path resistance of the model, 39.9 ohm at slow_hot
    * - d1_one_finger_short
      - d1 drawn one finger short
      - LVS
