@@ -274,15 +274,26 @@ well law scaled, and the plan's part after the specification was reviewed once m
      - ``signoff/doors_core.toml`` row ``esd_current_density`` and its fault
        ``d1_taps_thin``
    * - R23
-     - The model's 28 GHz agreement is true by construction.
+     - The model's 28 GHz agreement is true by construction: every element came from
+       the whole extracted switch's admittance at 28 GHz, and the off series switch's
+       loss conductance came out negative.
      - serious
-     - Open: the model is to take its elements from extracted block probes.
-     - not yet covered
+     - The model bench simulates extracted probes of the series switch, one shunt, the
+       ESD cell and the trim bank at its own corner and builds every element from them.
+       The off switch keeps its junction loss on its terminals, so no element is
+       negative. The band error is printed beside the 28 GHz figure. A project row
+       holds the series path resistance to 15 ohm, and the narrow-switch fault is caught
+       there (39.9 ohm on b428767), since the model follows the probe.
+     - ``model`` bench at every corner (0.038 dB, band 0.18 dB, on b428767); row
+       ``series_on_resistance``; fault ``series_third_width``
    * - R24
      - Model blocks taken from the schematic cells would miss the row.
      - serious
-     - Open, with R23.
-     - not yet covered
+     - The probes are drawn by the layout script beside the core, from the same
+       functions and size constants, and extracted; the ESD probe on the project's own
+       extraction with its well resistors. The wiring capacitance of each ladder node is
+       read from the core's extraction, less what the probes carry.
+     - ``signoff/doors_core.toml`` (DRC and LVS of the four probes); ``model`` bench
    * - R25
      - The SP4T's all-off state is its weakest isolation state.
      - serious
@@ -299,9 +310,14 @@ well law scaled, and the plan's part after the specification was reviewed once m
    * - R27
      - CI time: the SP4T would not fit in the 30-minute aim at today's bench settings.
      - serious
-     - Open. The design notes give the cost of the tripled-law zaps and of the whole run
-       in core-minutes.
-     - CI time on a clean clone
+     - Each route edge and each p1db level is its own run, side by side within the
+       bench. Runs of 11 ns a route edge were kept, because 8.5 ns ones moved the
+       delivered tone by 0.15 dB at slow_cold. A larger time step saved nothing, since
+       the truncation error holds the step under 1 ps. The RF-card bound moved to
+       ``make esd-bounds``. The design notes keep a table of core-minutes by bench.
+       ``signoff run signoff/doors.toml`` took 6 min 47 s on 8 cores on b428767, against
+       15 min 53 s on 7eb5b3b.
+     - CI time on a clean clone; design notes, CI time
    * - R28
      - A zap from an RF port to vdd with vss floating is not simulated.
      - minor
@@ -317,5 +333,15 @@ well law scaled, and the plan's part after the specification was reviewed once m
    * - R30
      - The datasheet plots import the benches.
      - minor
-     - Open.
-     - not yet covered
+     - The settling measurement moved to ``doors/route.py`` and the zap description to
+       ``doors/hbm.py``. The benches and the plots import them from there.
+     - reading the imports; ``tests/test_route.py``, ``tests/test_datasheet_plots.py``
+
+The same review noted that isolation fell from 31 dB in schematic to 25.7 dB after
+extraction at slow_hot, which the design notes traced to the drain-source coupling of the
+series switch's strips. The series switch now takes its drains and sources out on
+opposite halves of its strips, in Metal2 that never runs beside the other net's. Its
+extracted drain-source capacitance fell from 30.8 to 21.3 fF at tt (``device`` bench),
+and isolation at slow_hot is 28.8 dB on the extracted core (``signoff run`` on b428767).
+The rest of the excess is the PCell's own Metal1 strips (design notes, Series switch
+strips).
