@@ -497,6 +497,183 @@ Release runs
 
 The verdicts are those of ``signoff/doors.toml`` and ``signoff/doors_core.toml``.
 
+CI time
+-------
+
+CI runs pytest and then ``signoff run`` on both configurations, and aims at 30 minutes on
+eight cores with both products, 240 core-minutes. The release run on
+2ee6719 took 23.5 minutes for the spec group alone, because route (one 22 ns transient a
+corner) and p1db (twelve levels in one deck) were each one process of one thread. Each
+route edge is now its own run and each p1db level too, side by side within the bench
+(route two, p1db four, the highest levels first). signoff gives each bench run one of its
+cores whatever the bench starts, so the pools are kept small.
+
+Each route run starts from the operating point with sel at its old level, carries the
+tone 1 ns before the edge and 10 ns after it, and reads the tone 7 to 10 ns after the edge
+as the single run did. The tone is steady 0.2 ns after it starts. A shorter run does not
+hold the figures, because at slow_cold the delivered tone still rises by about 0.01 dB a
+ns 8 ns after the edge.
+
+.. list-table:: Time-step checks, extracted core, tt (route also slow_cold)
+   :header-rows: 1
+   :widths: 30 35 15 20
+
+   * - Run
+     - Figures
+     - Core-min
+     - Verdict
+   * - route, one 22 ns run at 1 ps (f9f68a4), tt
+     - 1.771 / 1.792 ns, -2.610 / -2.610 dB
+     - 6.04
+     - before
+   * - route, one 11 ns run for each edge at 1 ps, tt
+     - the same
+     - 6.48
+     - used
+   * - route, the same at 2 ps, tt
+     - the same, the same number of time points
+     - 5.20
+     - no gain, 1 ps kept
+   * - route, 1 ps with trtol=20, tt
+     - 1.774 / 1.794 ns, -2.619 / -2.618 dB
+     - 3.80
+     - refused
+   * - route, one 22 ns run at 1 ps (f9f68a4), slow_cold
+     - 2.431 / 2.368 ns, -2.686 / -2.685 dB
+     - 5.30
+     - before
+   * - route, one 11 ns run for each edge at 1 ps, slow_cold
+     - 2.431 / 2.375 ns, -2.686 / -2.685 dB
+     - 4.66
+     - used
+   * - route, the same at 2 ps, slow_cold
+     - the same
+     - 5.95
+     - no gain, 1 ps kept
+   * - route, runs ending 6.5 ns after the edge, slow_cold
+     - 2.360 / 2.308 ns, -2.837 / -2.828 dB
+     -
+     - refused
+   * - p1db, one deck of twelve levels at 1 ps (f9f68a4)
+     - input P1dB 12.604 dBm
+     - 7.89
+     - before
+   * - p1db, one run for each level at 1 ps
+     - every figure the same
+     - 7.88
+     - used
+   * - p1db, one run for each level at 2 ps
+     - 12.603 dBm, two levels 0.001 dB off
+     - 8.42
+     - refused
+
+The rf2 switching time at slow_cold moves from 2.368 to 2.375 ns because the old rf2 edge
+came 10 ns after the rf1 edge, before the tail had ended. A larger maximum step saves
+nothing, since the truncation error holds the step near 0.43 ps (route) and 0.15 to 0.7 ps
+(p1db).
+
+The esd bench keeps the six zaps, the six with every well resistance tripled and the
+plain-card bound (2 to 4 s a corner). The RF-card bound moved to ``make esd-bounds``,
+because its ladder of solver settings took minutes a corner on an earlier design and no
+row uses it. On b428767 it ran on the first setting at every corner, 5 to 9 s each
+(the same figures as on 195755b, before the split series strips):
+
+.. list-table:: RF-card bound of the worst 500 V zap, extracted core, ``make esd-bounds`` on b428767 (V)
+   :header-rows: 1
+
+   * - Corner
+     - Worst zap
+     - RF card
+   * - tt
+     - rf2 positive
+     - 3.64
+   * - slow_cold
+     - rf2 positive
+     - 3.67
+   * - slow_hot
+     - rf2 positive
+     - 3.61
+   * - fast_hot
+     - rf1 positive
+     - 3.61
+
+.. list-table:: Core-minutes of CI, measured bench by bench at light load, 8 cores
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Item
+     - Runs
+     - Core-min
+     - Wall, longest run (min)
+   * - route
+     - 4 corners
+     - 21.4
+     - 3.3
+   * - p1db
+     - tt
+     - 7.9
+     - 2.1
+   * - sparam
+     - 4 corners and 10 samples
+     - 3.6
+     - 0.6
+   * - esd
+     - 4 corners
+     - 3.0
+     - 0.5
+   * - esd_1kv
+     - 4 corners
+     - 1.5
+     - 0.2
+   * - model, with its block probes
+     - 4 corners
+     - 0.5
+     - 0.1
+   * - idle
+     - tt
+     - 1.1
+     - 1.1
+   * - circuit faults: ctl_b (make trim, then sparam at 4 corners) and the narrow
+       switch (make model extract, then the model bench at 4 corners)
+     - 2
+     - 3.9
+     - 1.0
+   * - signoff/doors_core.toml, pytest, make model extract
+     - 1
+     - 1.0
+     - 0.3
+   * - total
+     -
+     - 44 of 240
+     -
+
+The spec group is now bound by throughput (route is more than half of it), and the
+faults follow it because signoff runs them last. The three trim searches of a fault build
+run side by side, and the narrow-switch fault builds only the layout, the extraction and
+the model, since its row is the model bench's. The table's items were timed bench by bench
+while other work shared the machine, so they scatter by about 25 %. The whole runs were
+timed on an idle machine:
+
+.. list-table:: Whole runs, 8 cores
+   :header-rows: 1
+
+   * - Run
+     - Wall
+     - Core-min
+   * - ``signoff run signoff/doors.toml``, 7eb5b3b (before)
+     - 15 min 53 s
+     - 54
+   * - ``signoff run signoff/doors.toml``, b428767
+     - 6 min 47 s
+     - 47.8
+   * - ``signoff run signoff/doors_core.toml``, b428767
+     - 22 s
+     - 0.9
+
+The route runs still carry most of the work. The SP4T's route, with four edges a corner
+on a netlist 1.7 times larger, comes to about 73 core-min by the same measure, and both
+products to about 180 of the 240.
+
 ESD margin
 ----------
 
@@ -1185,7 +1362,7 @@ carries from lc to la, the probe's switch plus ``xrj`` (0.66 ohm) and ``xrn1`` (
 ohm), to 15 ohm at every corner. The agreement row alone would not catch a narrow switch,
 because the model follows the probe.
 
-.. list-table:: ``model`` bench, extracted core and probes, ``signoff sim ... --samples 0`` on 1a3c9ad, rf1 selected
+.. list-table:: ``model`` bench, extracted core and probes, ``signoff run signoff/doors.toml`` on b428767, rf1 selected
    :header-rows: 1
 
    * - Parameter
@@ -1194,29 +1371,29 @@ because the model follows the probe.
      - slow_hot
      - fast_hot
    * - series switch on-resistance, probe (ohm)
-     - 8.52
-     - 9.56
-     - 11.65
-     - 8.88
+     - 8.53
+     - 9.58
+     - 11.68
+     - 8.89
    * - series path, ``ron_ohm`` (ohm)
-     - 9.93
-     - 10.97
-     - 13.06
-     - 10.29
+     - 10.04
+     - 11.09
+     - 13.19
+     - 10.40
    * - on switch, each terminal to ground (fF, mS)
      - 22.8, 0.86
      - 23.2, 0.89
      - 24.5, 1.02
      - 22.3, 0.84
    * - off switch across (fF)
-     - 30.76
-     - 30.68
-     - 30.51
-     - 30.90
+     - 21.33
+     - 21.25
+     - 21.08
+     - 21.47
    * - off switch, each terminal to ground (fF, mS)
      - 22.2, 0.47
      - 22.6, 0.49
-     - 24.0, 0.57
+     - 23.9, 0.57
      - 21.7, 0.46
    * - shunt off (fF, mS)
      - 15.0, 0.10
@@ -1239,34 +1416,37 @@ because the model follows the probe.
      - 28.0, 0.330, 1
      - 28.8, 0.332, 2
    * - wiring beyond the probes, J, n1, n2, n3 (fF)
-     - 0.091, 0.091, 0.085, 0.049
+     - 0.060, 0.095, 0.085, 0.049
      - same
      - same
      - same
    * - loss at 28 GHz, model / transistors (dB)
-     - 2.588 / 2.589
-     - 2.670 / 2.635
-     - 3.068 / 3.105
-     - 2.620 / 2.654
+     - 2.504 / 2.504
+     - 2.582 / 2.545
+     - 2.980 / 3.016
+     - 2.536 / 2.570
    * - ``il_error_db``, 28 GHz, worst state (dB)
-     - 0.001
-     - 0.035
-     - 0.037
-     - 0.033
+     - 0.000
+     - 0.038
+     - 0.036
+     - 0.034
    * - ``il_error_band_db``, 24.25 to 29.5 GHz (dB)
-     - 0.143
-     - 0.179
-     - 0.129
-     - 0.106
+     - 0.145
+     - 0.184
+     - 0.132
+     - 0.107
 
-The wiring of the other arm's nodes is 0.060, 0.053 and 0.049 fF, and of rfc 0.003 fF.
+The wiring of the other arm's nodes is 0.070, 0.053 and 0.049 fF, and of rfc 0.003 fF.
 The rf2 state gives the same figures within 0.001 dB. The band error comes from the
 elements, which stay at their 28 GHz values. The agreement is met at every corner with
-0.46 dB to spare, so no attempt to improve the ladder was needed.
+0.46 dB to spare, so no attempt to improve the ladder was needed. The same bench on the
+design before the split series strips (1a3c9ad, side runs of ``signoff sim``) gave
+0.001 to 0.037 dB, with an off-capacitance of 30.5 to 30.9 fF.
 
 With the series switch drawn and written at 3.3 um fingers (the planted fault), the
 bench gave 39.72 ohm at slow_hot (38.31 ohm of switch), 0.010 dB of agreement and 4.95 dB
-of loss.
+of loss in a side run on 1a3c9ad. The fault check of ``signoff run`` on b428767 caught it at
+39.93 ohm (slow_hot), with every corner over the limit.
 
 The first model took every element from the whole extracted switch's admittance at
 28 GHz and compared at 28 GHz, so its 0.007 dB was true by construction, and its off
@@ -1554,3 +1734,11 @@ Design failures
    * - The layout script found no strips in a series switch without the kit's Metal2.
      - The strips were read from the PCell's Metal2 stubs.
      - They are read from the PCell's Metal1 boxes over its channel Activ.
+   * - Route runs that stopped 6.5 ns after each edge moved the tone delivered at
+       slow_cold by 0.15 dB.
+     - The delivered tone still rises by about 0.01 dB a ns 7 to 10 ns after the edge.
+     - Each run goes on 10 ns past its edge, as the single run did.
+   * - ``make esd-bounds`` exited 1 although every bound ran.
+     - ``signoff sim`` prints one summary line a bench, so the figure lines were not in
+       its log.
+     - The target reads each run's command.log.
