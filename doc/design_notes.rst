@@ -381,9 +381,11 @@ Present design
 
 With the shunt inductor at rfc and lc = 260 pH, ``signoff run signoff/doors.toml
 --release`` on commit 2ee6719 gave the column with lsh, on the extracted core. The last
-column is ``signoff run signoff/doors.toml`` on commit 7eb5b3b, with lp at rf1 and rf2,
-the strings redrawn for the 1 kV peak, lsh = 0.8 nH and lc = 270 pH (ESD margin, Line and
-trim bank, Current density at the 1 kV peak).
+column but one is ``signoff run signoff/doors.toml`` on commit 7eb5b3b, with lp at rf1
+and rf2, the strings redrawn for the 1 kV peak, lsh = 0.8 nH and lc = 270 pH (ESD margin,
+Line and trim bank, Current density at the 1 kV peak). The last column is the same run on
+b428767, with the split series strips, lc = 250 pH and lsh = 0.7 nH (Series switch
+strips), where the model takes its elements from block probes (Ladder model).
 
 .. list-table:: Rows, worst over the four corners, extracted core
    :header-rows: 1
@@ -393,58 +395,70 @@ trim bank, Current density at the 1 kV peak).
      - Before lsh (4b5f829)
      - With lsh (2ee6719)
      - Port shunts, strings for 1 kV (7eb5b3b)
+     - Split series strips, lc 250 pH, lsh 0.7 nH (b428767)
    * - insertion loss (dB)
      - at most 4.5
      - 3.19, slow_hot
      - 3.31, slow_hot
      - 3.25, slow_hot
+     - 3.13, slow_hot
    * - isolation (dB)
      - at least 20
      - 25.7, slow_hot
      - 25.8, slow_hot
      - 25.7, slow_hot
+     - 28.8, slow_hot
    * - return loss after trim (dB)
      - at most -9
      - -16.8, slow_hot
      - -21.7, fast_hot
      - -22.0, slow_cold
+     - -21.5, slow_hot
    * - return loss at the nominal code, stretch (dB)
      - at most -9
      - -15.2, slow_hot
      - -21.4, slow_hot
      - -21.4, slow_hot
+     - -20.8, slow_hot
    * - return loss, 10 mismatch samples (dB)
      - at most -9
      - -18.9, tt
      - -21.8, tt
      - -22.6, tt
+     - -22.8, tt
    * - switching time (ns)
      - at most 10
      - 2.58, slow_cold
      - 2.47, slow_cold
+     - 2.43, slow_cold
      - 2.43, slow_cold
    * - tone delivered, typical (dB)
      - at least -4.5
      - -2.51, tt
      - -2.65, tt
      - -2.61, tt
+     - -2.53, tt
    * - tone delivered (dB)
      - at least -4.5
      - -3.11, slow_hot
      - -3.23, slow_hot
      - -3.16, slow_hot
+     - -3.07, slow_hot
    * - 500 V HBM, largest pair (V, estimate)
      - at most 4.0
      - 3.50, slow_hot
      - 3.50, slow_hot
+     - 2.36, slow_cold
      - 2.36, slow_cold
    * - 1 kV HBM, stretch (V)
      - at most 4.0
      - 5.34, fast_hot
      - 5.31, fast_hot
      - 3.27, slow_hot
+     - 3.27, slow_hot
    * - idle control current (uA)
      - at most 2
+     - 0.0088, tt
      - 0.0088, tt
      - 0.0088, tt
      - 0.0088, tt
@@ -453,10 +467,12 @@ trim bank, Current density at the 1 kV peak).
      - 0.004, tt (b5da6bd)
      - 0.007, slow_cold
      - 0.009, slow_cold
+     - 0.038, slow_cold, from block probes
    * - input P1dB, stretch (dBm)
      - at least 3
      - 13.1, tt
      - 12.8, tt
+     - 12.6, tt
      - 12.6, tt
 
 The loss rises by 0.12 dB at slow_hot, which is lsh's own loss (inductors 0.88 dB
