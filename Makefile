@@ -54,17 +54,20 @@ views: setup model extract
 	done
 	$(PYTHON) -m doors.views build/views/runs build/views $(VIEW_CORNERS)
 
-# each block's shortest bench at the crossings beyond the signed-off corners, outside CI
+# each block's shortest bench at the crossings beyond the signed-off corners, outside CI;
+# the crossings run side by side, each one's benches one after another
 CROSSINGS := fast_hot_low slow_bcs_hot slow_bcs_cold fast_wcs_cold fast_wcs_hot
+CROSSING_BENCHES := device device_esd trim_bank idle sparam route esd
+CROSSING_JOBS ?= 5
 crossings: extract
-	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	    for bench in device device_esd trim_bank idle sparam route esd; do \
-	        $(SIGNOFF) sim crossings/doors_crossings.toml $$bench --corner $$corner --samples 0 \
-	            --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1 || true; \
-	    done; \
-	done
-	grep -h "^[a-z_0-9]* [a-z_]*:" build/crossings/*/*.log
+	mkdir -p $(addprefix build/crossings/,$(CROSSINGS))
+	printf "%s\n" $(CROSSINGS) | xargs -I CORNER -P $(CROSSING_JOBS) sh -c \
+	    'status=0; for bench in $(CROSSING_BENCHES); do \
+	        $(SIGNOFF) sim crossings/doors_crossings.toml $$bench --corner CORNER --samples 0 \
+	            --out build/crossings/CORNER/$$bench > build/crossings/CORNER/$$bench.log 2>&1 \
+	            || { echo "crossing CORNER: $$bench failed, see build/crossings/CORNER/$$bench.log"; status=1; }; \
+	    done; exit $$status'; status=$$?; \
+	grep -h "^[a-z_0-9]* [a-z_]*:" build/crossings/*/*.log; exit $$status
 
 # RF-card bound of the worst 500 V zap at each corner, outside CI
 BOUND_CORNERS := tt slow_cold slow_hot fast_hot

@@ -1758,3 +1758,8 @@ Design failures
      - ``signoff sim`` prints one summary line a bench, so the figure lines were not in
        its log.
      - The target reads each run's command.log.
+   * - ``make crossings`` wrote no log and printed nothing, and still went on.
+     - Each bench's log was opened in a corner folder that only ``signoff sim`` creates,
+       and ``|| true`` after every bench hid the failure.
+     - The target makes every corner's folder first, runs the five crossings side by side
+       and exits non-zero naming each bench that failed.
