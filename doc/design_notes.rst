@@ -1642,6 +1642,75 @@ the 1 kV zap was not run there. Every row was met:
 
 ``device_esd`` gave d1 37.8 to 46.8 fF and d4 17.0 to 21.1 fF at 28 GHz over the crossings.
 
+With the split series strips, lc = 250 pH and lsh = 0.7 nH, ``make crossings`` on a52d483
+(the design of b428767) ran every block bench and ``sparam``, ``route``, ``idle`` and
+``esd`` at the five crossings, side by side, in 5 min 18 s. Every row was met. The
+crossings' configuration has no ``esd_1kv`` bench, so the 1 kV zap was not run there.
+
+.. list-table:: Crossings, split series strips, extracted core, ``make crossings`` on a52d483
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - IL (dB)
+     - Iso (dB)
+     - RL (dB)
+     - Switching (ns)
+     - Delivered (dB)
+     - 500 V (V)
+     - Wells tripled (V)
+     - Idle (uA)
+   * - ff, 1.08 V, 85 C, bcs
+     - 2
+     - 2.87
+     - 29.2
+     - -23.0
+     - 1.41
+     - -2.80
+     - 2.28
+     - 2.57
+     - 0.14
+   * - ss, 1.08 V, 85 C, bcs
+     - 1, held
+     - 3.13
+     - 28.8
+     - -21.7
+     - 1.31
+     - -3.06
+     - 2.29
+     - 2.57
+     - 0.0033
+   * - ss, 1.08 V, -40 C, bcs
+     - 1, held
+     - 2.63
+     - 30.2
+     - -21.9
+     - 1.63
+     - -2.58
+     - 2.36
+     - 2.65
+     - 0.0006
+   * - ff, 1.32 V, -40 C, wcs
+     - 2, held
+     - 2.23
+     - 33.0
+     - -24.3
+     - 2.75
+     - -2.17
+     - 2.36
+     - 2.65
+     - 0.033
+   * - ff, 1.32 V, 85 C, wcs
+     - 2, held
+     - 2.69
+     - 31.0
+     - -23.1
+     - 2.34
+     - -2.62
+     - 2.28
+     - 2.57
+     - 0.21
+
 Design failures
 ---------------
 
