@@ -530,7 +530,7 @@ as the single run did. The tone is steady 0.2 ns after it starts. A shorter run 
 hold the figures, because at slow_cold the delivered tone still rises by about 0.01 dB a
 ns 8 ns after the edge.
 
-.. list-table:: Time-step checks, extracted core, tt (route also slow_cold)
+.. list-table:: Time-step checks, extracted core, one bench at one corner, before on f9f68a4, after on the split benches of fd69430 to e90d961
    :header-rows: 1
    :widths: 30 35 15 20
 
@@ -685,6 +685,10 @@ timed on an idle machine:
    * - ``signoff run signoff/doors_core.toml``, b428767
      - 22 s
      - 0.9
+   * - ``.ci/run`` on a clean clone of 0481dee, empty HOME, CI=true (pytest, both
+       configurations, all four faults)
+     - 7 min 25 s
+     - 48.9
 
 The route runs still carry most of the work. The SP4T's route, with four edges a corner
 on a netlist 1.7 times larger, comes to about 73 core-min by the same measure, and both
