@@ -38,16 +38,47 @@ rtrim0 trim0 vss 1g
 rtrim1 trim1 vss 1g
 """
 
+# JS-001's combination of one non-supply pin against all the others tied together: the
+# other RF ports sit on the tester's ground, and the supplies and the control pins float.
+FLOATING = """\
+* The chip is unpowered and vss floats too: vss, vdd and the control pins each have 1 Gohm
+* to the tester's ground only, so that the solver finds a DC path.
+rvss vss 0 1g
+rvdd vdd 0 1g
+rsel sel 0 1g
+rtrim0 trim0 0 1g
+rtrim1 trim1 0 1g
+"""
 
-def zap_deck(header, netlist, port, volts, nodes, setting):
+RETURNS = {"vss": "vss", "pin": "the other RF ports"}     # what each zap is against
+
+
+def chip(port, against):
+    """The unpowered chip's pins for a zap on port against vss or against the other RF ports."""
+    if against == "vss":
+        return (UNPOWERED + "* HBM network between the port and ground, where vss sits; the other "
+                "RF ports stay open.")
+    if against not in RETURNS:
+        raise ValueError(f"unknown return {against}, expected one of {', '.join(RETURNS)}")
+    ties = [f"vtie_{other} {other} 0 dc 0" for other in hbm.PORTS if other != port]
+    return (FLOATING + f"* HBM network between {port} and ground, where the other RF ports sit.\n"
+            + "\n".join(ties))
+
+
+def level_name(level, against):
+    """Name of a figure's level and return, such as 500v or 500v_pin."""
+    return level if against == "vss" else f"{level}_{against}"
+
+
+def zap_deck(header, netlist, port, volts, nodes, setting, against="vss"):
     vectors = " ".join(f"v({node})" for node in nodes)
-    return f"""DOORS HBM zap of {volts:+.0f} V on {port}
+    pins = chip(port, against)
+    return f"""DOORS HBM zap of {volts:+.0f} V on {port} against {RETURNS[against]}
 .include {header}
 .include {netlist}
 .include {TOP}
 {DUT}
-{UNPOWERED}
-* HBM network between the port and ground, where vss sits; the other RF ports stay open.
+{pins}
 * The charged capacitor is an uncharged one behind a step source, so the run starts from a
 * true operating point. The 0.1 ns step is far faster than the network's own rise.
 vhbm step 0 pwl(0 0 0.1n {volts})
@@ -65,19 +96,20 @@ wrdata zap.txt {vectors}
 """
 
 
-def drop_deck(header, netlist, port, sign):
-    """Forward drop at DROP_AMPS into one port of the top.
+def drop_deck(header, netlist, port, sign, against="vss"):
+    """Forward drop at DROP_AMPS into one port of the top, against vss or the other RF ports.
 
-    The current is ramped in a transient with the other ports open, as in a zap, because an
-    operating point of the unpowered chip with a forced current does not converge when cold.
+    The current is ramped in a transient with the pins as in a zap, because an operating point
+    of the unpowered chip with a forced current does not converge when cold.
     """
     amps = sign * DROP_AMPS
-    return f"""DOORS forward drop at {amps * 1e3:+.0f} mA into {port}
+    pins = chip(port, against)
+    return f"""DOORS forward drop at {amps * 1e3:+.0f} mA into {port} against {RETURNS[against]}
 .include {header}
 .include {netlist}
 .include {TOP}
 {DUT}
-{UNPOWERED}
+{pins}
 iport 0 {port} pwl(0 0 100n {amps})
 .option {SETTINGS[0]}
 .control
@@ -100,17 +132,17 @@ def read_drop(text):
         raise spice.SimulationError(f"forward drop run printed {' '.join(found[0])}") from err
 
 
-def drop(header, netlist, folder, port, sign):
+def drop(header, netlist, folder, port, sign, against="vss"):
     name = f"drop_{port}_{'pos' if sign > 0 else 'neg'}"
-    return read_drop(spice.run(drop_deck(header, netlist, port, sign), folder / name, name))
+    return read_drop(spice.run(drop_deck(header, netlist, port, sign, against), folder / name, name))
 
 
-def zap(header, netlist, folder, port, volts, found, nodes, settings=SETTINGS):
+def zap(header, netlist, folder, port, volts, found, nodes, settings=SETTINGS, against="vss"):
     name = hbm.zap_name(port, volts)
     for attempt, setting in enumerate(settings):
         run_folder = folder / name / f"try{attempt}"
         try:
-            spice.run(zap_deck(header, netlist, port, volts, nodes, setting), run_folder, name)
+            spice.run(zap_deck(header, netlist, port, volts, nodes, setting, against), run_folder, name)
         except spice.SimulationError as err:
             if "timestep too small" not in str(err).lower():
                 raise
@@ -130,15 +162,22 @@ def check_floor(name, worst, floor):
                                 f"forward drop {floor:.3f} V")
 
 
-def six_zaps(header, netlist, folder, volts, found, nodes, drops=None):
-    """Every port in both polarities, two ngspice runs at a time; without drops, each port's
-    forward drop first. Returns the zaps and the drops by (polarity, port)."""
-    cases = [(polarity, port) for polarity in hbm.POLARITIES for port in hbm.PORTS]
+def zaps(header, netlist, folder, volts, found, nodes, returns=tuple(RETURNS), drops=None):
+    """Every port in both polarities against each return, two ngspice runs at a time; without
+    drops, each case's forward drop first. The zaps against the other RF ports run in the
+    folder pin. Returns the zaps and the drops by (return, polarity, port)."""
+    cases = [(against, polarity, port) for against in returns for polarity in hbm.POLARITIES
+             for port in hbm.PORTS]
+
+    def place(against):
+        return folder if against == "vss" else folder / against
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         drop_jobs = {} if drops is not None else {
-            case: pool.submit(drop, header, netlist, folder, case[1], hbm.POLARITIES[case[0]]) for case in cases}
-        zap_jobs = {case: pool.submit(zap, header, netlist, folder, case[1],
-                                      hbm.POLARITIES[case[0]] * volts, found, nodes)
+            case: pool.submit(drop, header, netlist, place(case[0]), case[2], hbm.POLARITIES[case[1]], case[0])
+            for case in cases}
+        zap_jobs = {case: pool.submit(zap, header, netlist, place(case[0]), case[2],
+                                      hbm.POLARITIES[case[1]] * volts, found, nodes, SETTINGS, case[0])
                     for case in cases}
         try:
             if drops is None:
@@ -150,22 +189,45 @@ def six_zaps(header, netlist, folder, volts, found, nodes, drops=None):
     return results, drops
 
 
-def report(name, results, drops):
-    """Each zap's line, then the figure and the worst zap; returns the worst (polarity, port)."""
-    for (polarity, port), (worst, setting) in results.items():
+def report(name, results, drops, against="vss"):
+    """Each zap's line against one return, then the figure and the worst zap; returns the worst
+    (return, polarity, port)."""
+    mine = {case: result for case, result in results.items() if case[0] == against}
+    if not mine:
+        raise hbm.WaveformError(f"no zap against {against} to report")
+    for (_, polarity, port), (worst, setting) in mine.items():
         print(f"zap {port} {polarity} {name}: {worst.volts:.2f} V across {hbm.describe(worst)}, "
               f"solver {setting.replace('=', ' ')}")
-        check_floor(f"zap {port} {polarity} {name}", worst, drops[(polarity, port)])
-    case = max(results, key=lambda case: results[case][0].volts)
-    worst = results[case][0]
+        check_floor(f"zap {port} {polarity} {name}", worst, drops[(against, polarity, port)])
+    case = max(mine, key=lambda case: mine[case][0].volts)
+    worst = mine[case][0]
     print(f"vmax_{name}_v = {worst.volts:.3f}")
-    print(f"worst {name} zap: {case[1]} {case[0]}, {hbm.describe(worst)}")
+    print(f"worst {name} zap: {case[2]} {case[1]}, {hbm.describe(worst)}")
     return case
 
 
-def bench(level, tripled=False, bounds=()):
-    """Six zaps at one level; with tripled, the six again with every well resistance tripled,
-    and the worst one again on each card that bounds names."""
+def rerun(header, netlist, folder, case, volts, found, nodes, drops, name, settings=SETTINGS, label=None):
+    """One zap again on a variant of the netlist, printed as vmax_NAME_v and on the line that
+    label begins, by default "worst NAME zap"; returns its figure."""
+    against, polarity, port = case
+    worst, setting = zap(header, netlist, folder, port, hbm.POLARITIES[polarity] * volts, found, nodes,
+                         settings, against)
+    check_floor(f"zap {port} {polarity} {name}", worst, drops[case])
+    print(f"vmax_{name}_v = {worst.volts:.3f}")
+    print(f"{label or f'worst {name} zap'}: {port} {polarity}, {hbm.describe(worst)}, "
+          f"solver {setting.replace('=', ' ')}")
+    return worst
+
+
+def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
+    """Six zaps at one level against each of returns, vss and the other RF ports. tripled is
+    "every" to run them all again with every well resistance tripled, or "worst" to run the
+    worst zap against each return again so; bounds names the cards on which the worst zap
+    against vss runs again."""
+    if tripled not in (None, "every", "worst"):
+        raise ValueError(f"tripled is {tripled}, expected None, 'every' or 'worst'")
+    if bounds and "vss" not in returns:
+        raise ValueError("the card bounds rerun the worst zap against vss, which returns leaves out")
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     volts = hbm.LEVELS[level]
@@ -180,47 +242,57 @@ def bench(level, tripled=False, bounds=()):
     nodes = hbm.terminal_nodes(found)
 
     # FORWARD DROPS AND THE ZAPS
-    results, drops = six_zaps(header, netlist, folder, volts, found, nodes)
-    polarity, port = case = report(level, results, drops)
+    results, drops = zaps(header, netlist, folder, volts, found, nodes, returns)
+    worst = {against: report(level_name(level, against), results, drops, against) for against in returns}
 
-    # BOUNDS, THE WORST ZAP ON EACH CARD
+    # BOUNDS, THE WORST ZAP AGAINST VSS ON EACH CARD
     if bounds:
+        case = worst["vss"]
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {card: pool.submit(zap, header, cards.write_variant(netlist, card, folder / card),
-                                      folder / card, port, hbm.POLARITIES[polarity] * volts, found, nodes,
-                                      BOUND_SETTINGS)
+            jobs = {card: pool.submit(rerun, header, cards.write_variant(netlist, card, folder / card),
+                                      folder / card, case, volts, found, nodes, drops, f"{level}_{card}",
+                                      BOUND_SETTINGS, f"worst {level} zap on the {CARD_NAMES[card]}")
                     for card in bounds}
-        for card, job in jobs.items():
-            bound, setting = job.result()
-            check_floor(f"zap {port} {polarity} {level} on the {CARD_NAMES[card]}", bound, drops[case])
-            print(f"vmax_{level}_{card}_v = {bound.volts:.3f}")
-            print(f"worst {level} zap on the {CARD_NAMES[card]}: {port} {polarity}, {hbm.describe(bound)}, "
-                  f"solver {setting.replace('=', ' ')}")
+            for job in jobs.values():
+                job.result()
 
     # The well law is scaled from the kit's ESD diode and is likely optimistic at the drawn
-    # spacing, so the six zaps run again with every well resistance tripled.
-    if tripled:
-        scaled = folder / cards.WELL_TRIPLED
-        results, _ = six_zaps(header, cards.write_variant(netlist, cards.WELL_TRIPLED, scaled), scaled,
-                              volts, found, nodes, drops)
-        report(f"{level}_{cards.WELL_TRIPLED}", results, drops)
+    # spacing, so the zaps run again with every well resistance tripled.
+    scaled = folder / cards.WELL_TRIPLED
+    if tripled == "every":
+        tripled_netlist = cards.write_variant(netlist, cards.WELL_TRIPLED, scaled)
+        results, _ = zaps(header, tripled_netlist, scaled, volts, found, nodes, returns, drops)
+        for against in returns:
+            report(f"{level_name(level, against)}_{cards.WELL_TRIPLED}", results, drops, against)
+    elif tripled == "worst":
+        tripled_netlist = cards.write_variant(netlist, cards.WELL_TRIPLED, scaled)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(rerun, header, tripled_netlist,
+                                scaled if against == "vss" else scaled / against, worst[against], volts,
+                                found, nodes, drops, f"{level_name(level, against)}_{cards.WELL_TRIPLED}")
+                    for against in returns]
+            for job in jobs:
+                job.result()
 
     # NETLIST AS READ
-    for polarity in hbm.POLARITIES:
-        print(f"port_drop_{polarity}_v = {min(drops[(polarity, port)] for port in hbm.PORTS):.3f}")
+    for against in returns:
+        for polarity in hbm.POLARITIES:
+            prefix = "port_drop" if against == "vss" else f"{against}_drop"
+            print(f"{prefix}_{polarity}_v = "
+                  f"{min(drops[(against, polarity, port)] for port in hbm.PORTS):.3f}")
     print(f"devices = {hbm.device_count(found)}")
     for (anode, well), group in sorted(diodes.items()):
         print(f"diode {anode} to {well}: {group.fingers} fingers, {group.width_um:.0f} um, "
               f"well {group.well_ohm:.2f} ohm")
 
 
-def run(level, tripled=False, bounds=()):
+def run(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     try:
-        bench(level, tripled, bounds)
+        bench(level, tripled, bounds, returns)
     except (spice.SimulationError, hbm.NetlistError, hbm.WaveformError, wrdata.WaveformError,
             OSError) as err:
         sys.exit(f"esd {level}: {err}")
 
 
 if __name__ == "__main__":
-    run("500v", tripled=True, bounds=("plain",))
+    run("500v", tripled="every", bounds=("plain",))

@@ -1,4 +1,4 @@
 from benches import esd
 
 if __name__ == "__main__":
-    esd.run("1kv")
+    esd.run("1kv", tripled="worst")
