@@ -1,5 +1,5 @@
 .subckt doors_spdt rfc rf1 rf2 sel trim0 trim1 vdd vss
-+ lc=250p la=35p lb=73p lo=84p lsh=0.7n lp=1.2n
++ lc=270p la=35p lb=73p lo=100p lsh=0.55n lp=0.6n
 * lc and lo are the L-shaped end inductors; la and lb join the arm's inner nodes
 
 * CONTROL

@@ -14,12 +14,12 @@ module doors_spdt(rfc, rf1, rf2, gnd);
     parameter integer sel = 1 from [1:2];          // selected arm
 
     // INDUCTORS
-    parameter real lc = 250e-12 from (0:inf);
+    parameter real lc = 270e-12 from (0:inf);
     parameter real la = 35e-12 from (0:inf);
     parameter real lb = 73e-12 from (0:inf);
-    parameter real lo = 84e-12 from (0:inf);
-    parameter real lsh = 0.7e-9 from (0:inf);      // rfc to ground
-    parameter real lp = 1.2e-9 from (0:inf);       // rf1 and rf2 to ground
+    parameter real lo = 100e-12 from (0:inf);
+    parameter real lsh = 0.55e-9 from (0:inf);     // rfc to ground
+    parameter real lp = 0.6e-9 from (0:inf);       // rf1 and rf2 to ground
     parameter real q = 15 from (0:inf);
     parameter real fq = 28e9 from (0:inf);         // frequency of q
 
