@@ -18,12 +18,14 @@ xla2 a2n1l a2n2 doors_ind l={la}
 xlb2 a2n2 a2n3 doors_ind l={lb}
 xlo2 a2n3 rf2 doors_ind l={lo}
 
-* The shunt inductor cancels about 46 fF of the rfc strings at 28 GHz, which centres the
+* The shunt inductor cancels about 59 fF of the rfc strings at 28 GHz, which centres the
 * trim bank. It is also a DC path from rfc to vss, which takes part of a zap on rfc.
 xlsh rfc vss doors_ind l={lsh}
 
 * The port shunts give rf1 and rf2 the same DC path to vss, which takes part of every zap on
-* those ports off the strings, and cancel part of their pad capacitance at 28 GHz.
+* those ports off the strings, and cancel about 54 fF of their pad capacitance at 28 GHz.
+* 0.6 nH (7.0 ohm in the lumped model) holds a 1 kV zap from one port to another under 4 V:
+* it sets the forward side, since the return from vss is clamped by the pad well junction.
 xlp1 rf1 vss doors_ind l={lp}
 xlp2 rf2 vss doors_ind l={lp}
 
