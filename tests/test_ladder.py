@@ -33,7 +33,7 @@ WIRING = {"cwj": 2.0, "cwa1n1": 1.0, "cwa1n2": 1.2, "cwa1n3": 0.7, "cwa2n1": 1.5
 # THE TOP
 def test_top_values():
     text = TOP.read_text()
-    assert ladder.inductor_values(text) == pytest.approx(dict(INDUCTORS, lc=250e-12, lsh=0.7e-9))
+    assert ladder.inductor_values(text) == pytest.approx(dict(INDUCTORS, lc=270e-12, lo=100e-12, lsh=0.55e-9, lp=0.6e-9))
     assert ladder.path_resistances(text) == pytest.approx({"rj": 0.71, "rn1": 0.8, "rn2": 0.8})
     assert ladder.core_nets(text)[:8] == ["j", "a1n1", "a1n2", "a1n3", "a2n1", "a2n2", "a2n3", "rfc"]
 
