@@ -78,7 +78,7 @@ Operating range and trim
 
 The trim code is chosen for each process corner at 27 C and 1.2 V and held across supply
 and temperature. ``make trim`` searches the four codes on the extracted core and writes
-``trim/codes.csv``. The table below is its run on commit dfc1622 (extracted core), the
+``trim/codes.csv``. The table below is its run on commit 18be5d0 (extracted core), the
 design of the figures below.
 
 .. list-table:: Worst in-band common-port return loss by code (dB), extracted core, 27 C, 1.2 V
@@ -91,31 +91,31 @@ design of the figures below.
      - Code 3
      - Chosen code
    * - tt
-     - -22.28
-     - -22.75
-     - -22.88
-     - -22.57
-     - 2
+     - -26.86
+     - -27.81
+     - -27.35
+     - -25.88
+     - 1
    * - ss
-     - -21.74
-     - -22.09
-     - -22.04
-     - -21.55
+     - -25.49
+     - -25.85
+     - -25.08
+     - -23.70
      - 1
    * - ff
-     - -23.06
-     - -23.60
-     - -23.87
-     - -23.69
+     - -27.80
+     - -30.24
+     - -30.29
+     - -28.61
      - 2
 
-The nominal code 2 sits in the middle, and the bank moves one step down at ss.
+Every process keeps a step of the bank on each side of its code.
 
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/doors.toml`` on commit b428767, where
-every row was met, on the project's own extraction of the drawn core inside the top (lumped
+Every figure below comes from the ``signoff run signoff/doors.toml`` of ``.ci/run`` on a
+clean clone of commit 0fdf437, where every row was met, on the project's own extraction of the drawn core inside the top (lumped
 inductors, n-well junctions, path resistances and schematic drivers), at the four corners
 of the specification. The corners are tt (1.2 V, 27 C); slow_cold (ss, 1.08 V, -40 C);
 slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is named.
@@ -131,57 +131,72 @@ slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is na
      - Source
    * - insertion loss, 24.25 to 29.5 GHz, after trim
      - at most 4.5 dB
-     - 3.13 dB
+     - 3.06 dB
      - slow_hot
      - extracted layout
    * - isolation
      - at least 20 dB
-     - 28.8 dB
+     - 28.6 dB
      - slow_hot
      - extracted layout
    * - common-port return loss, after trim
      - at most -9 dB
-     - -21.5 dB
+     - -23.9 dB
      - slow_hot
      - extracted layout
    * - same, at the nominal code 2 (stretch)
      - at most -9 dB
-     - -20.8 dB
+     - -22.6 dB
      - slow_hot
      - extracted layout
    * - same, 10 mismatch samples
      - at most -9 dB
-     - -22.8 dB
+     - -27.7 dB
      - tt, sample 3
      - extracted layout
    * - switching time
      - at most 10 ns
-     - 2.43 ns
+     - 2.33 ns
      - slow_cold
      - extracted layout
    * - 28 GHz tone delivered, typical
      - at least -4.5 dB
-     - -2.53 dB
+     - -2.48 dB
      - tt
      - extracted layout
    * - 28 GHz tone delivered
      - at least -4.5 dB
-     - -3.07 dB
+     - -3.00 dB
      - slow_hot
      - extracted layout
-   * - largest terminal voltage, 500 V HBM (estimate)
+   * - largest terminal voltage, 500 V HBM against vss (estimate)
      - at most 4.0 V
-     - 2.36 V
+     - 2.00 V
      - slow_cold
      - extracted layout
    * - same, every well resistance tripled (project row)
      - at most 4.0 V
-     - 2.65 V
+     - 2.03 V
      - slow_cold
      - extracted layout
    * - same, 1 kV HBM (stretch)
      - at most 4.0 V
-     - 3.27 V
+     - 2.68 V
+     - tt
+     - extracted layout
+   * - 500 V HBM pin to pin, each RF port against the others (project row)
+     - at most 4.0 V
+     - 2.81 V
+     - slow_cold
+     - extracted layout
+   * - same, every well resistance tripled (project row)
+     - at most 4.0 V
+     - 2.83 V
+     - slow_cold
+     - extracted layout
+   * - same, 1 kV HBM (project row, stretch)
+     - at most 4.0 V
+     - 3.70 V
      - slow_hot
      - extracted layout
    * - static control current
@@ -191,7 +206,7 @@ slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is na
      - extracted layout
    * - model agreement, 28 GHz insertion loss
      - at most 0.5 dB
-     - 0.038 dB
+     - 0.034 dB
      - slow_cold
      - model against extracted layout
    * - series path resistance of the model (project row)
@@ -201,7 +216,7 @@ slow_hot (ss, 1.08 V, 85 C); fast_hot (ff, 1.32 V, 85 C). The worst corner is na
      - extracted probe and path resistances
    * - input P1dB at 28 GHz (stretch)
      - at least 3 dBm
-     - 12.6 dBm
+     - 12.2 dBm
      - tt
      - extracted layout
 
@@ -219,23 +234,23 @@ design before the shunt inductors.
      - tt
      - slow_hot
    * - series switch with the J and n1 junctions
-     - 1.34
-     - 1.76
+     - 1.28
+     - 1.66
    * - inductors, lsh and lp included
-     - 0.86
-     - 0.90
+     - 0.92
+     - 0.96
    * - path resistance
-     - 0.23
-     - 0.29
+     - 0.20
+     - 0.26
    * - trim bank
-     - 0.12
-     - 0.12
+     - 0.08
+     - 0.11
    * - off shunts, ESD strings, mismatch, other port and off arm
      - 0.06
      - 0.07
    * - total
-     - 2.60
-     - 3.13
+     - 2.55
+     - 3.06
 
 .. image:: datasheet_sparam.png
 
@@ -259,13 +274,13 @@ and with their wiring counted in the value.
      - Value (pH)
    * - lc
      - rfc to the core's j
-     - 250
+     - 270
    * - lsh
      - rfc to vss
-     - 700
+     - 550
    * - lp (each arm)
      - rf1 or rf2 to vss
-     - 1200
+     - 600
    * - la (each arm)
      - n1 to n2
      - 35
@@ -274,11 +289,11 @@ and with their wiring counted in the value.
      - 73
    * - lo (each arm)
      - n3 to rf1 or rf2
-     - 84
+     - 100
 
 lsh and lp are DC paths from the RF pins to ground, and lc sits between rfc and the core
-during a zap on rfc. In the model each keeps its 28 GHz series resistance at DC (8.2 ohm
-for lsh, 14 ohm for lp), so it takes only part of a zap, and the voltage figures rest on
+during a zap on rfc. In the model each keeps its 28 GHz series resistance at DC (6.5 ohm
+for lsh, 7.0 ohm for lp), so it takes only part of a zap, and the voltage figures rest on
 that, which is the conservative side for the clamp. A drawn spiral has several times less DC
 resistance and takes nearly the whole discharge. Each of these inductors, with its
 connection to vss and the chip's ground pad, must therefore carry the full HBM peak
@@ -339,26 +354,30 @@ ESD estimate
 ------------
 
 Each port takes a 500 V HBM pulse (100 pF through 1.5 kohm, 10 ns rise, about 0.33 A
-peak) in both polarities with the chip unpowered. The esd bench reads the netlist it
-simulates, lists every sg13_lv device of the switch, and reports the largest voltage
-across any pair of its terminals over six zaps. The limit is 4.0 V.
+peak) in both polarities with the chip unpowered, once against vss and once against the
+other two RF ports tied together (pin to pin, with vss, vdd and the control pins
+floating). The esd bench reads the netlist it simulates, lists every sg13_lv device of the
+switch, and reports the largest voltage across any pair of its terminals over each set of
+six zaps. The limit is 4.0 V. The esd_1kv bench does the same at 1 kV.
 
 The figure is an estimate. It rests on the kit's junction models at high current and on
 a well resistance behind each diode finger that is scaled linearly by tap spacing from
 the kit's diodevdd_2kv (8.27 ohm for an anode 1.26 um wide and 27.78 um long, with its
 n+ ring about 1.0 um away), giving 50.4 / W ohm for a finger W um wide tapped on both
-sides at 0.21 um. That scaling is likely optimistic at so small a spacing, so the bench
-also runs its six zaps with every well resistance tripled, and a row of the project
-holds that figure to 4.0 V as well. Two more bounds are given for the worst zap:
+sides at 0.21 um. That scaling is likely optimistic at so small a spacing, so the esd
+bench also runs its zaps, against vss and pin to pin, with every well resistance tripled,
+and rows of the project hold those figures to 4.0 V as well. esd_1kv runs its worst zap of
+each kind once more with the law tripled and prints it, with no row. Two more bounds are
+given for the worst zap against vss:
 
 - the plain card alone, with no well resistance, below the estimate, which the esd bench
   prints;
 - the kit's RF card, whose well network belongs to the guard-ringed rfpmos cell (about
-  1,300 ohm um behind each diode), far above it. It needed minutes of solver retries on
-  earlier designs and gates nothing, so it is no longer run in CI. ``make esd-bounds``
-  runs it at the four corners outside CI.
+  1,300 ohm um behind each diode). It needed minutes of solver retries on earlier designs
+  and gates nothing, so it is not run in CI. ``make esd-bounds`` runs it at the four
+  corners outside CI.
 
-.. list-table:: Largest terminal-pair voltage, extracted core, ``signoff run`` on b428767, RF card from ``make esd-bounds`` on b428767 (V)
+.. list-table:: Largest terminal-pair voltage against vss, extracted core, ``signoff run`` of ``.ci/run`` on 0fdf437, RF card from ``make esd-bounds`` on 0fdf437 (V)
    :header-rows: 1
 
    * - Corner
@@ -368,44 +387,83 @@ holds that figure to 4.0 V as well. Two more bounds are given for the worst zap:
      - RF card
      - Wells tripled
      - 1 kV
+     - 1 kV, wells tripled
    * - tt
-     - 2.35
-     - rf2 positive, arm 2's n3 shunt, drain to source
-     - 2.17
-     - 3.64
-     - 2.63
-     - 3.22
+     - 1.95
+     - rf1 positive, arm 1's n3 shunt, drain to source
+     - 1.92
+     - 2.09
+     - 1.99
+     - 2.68
+     - 3.03
    * - slow_cold
-     - 2.36
+     - 2.00
      - rf2 positive, arm 2's n3 shunt, drain to source
-     - 2.18
-     - 3.67
-     - 2.65
-     - 3.13
+     - 1.97
+     - 2.10
+     - 2.03
+     - 2.66
+     - 3.03
    * - slow_hot
-     - 2.29
+     - 1.86
      - rf2 positive, arm 2's n3 shunt
-     - 2.11
-     - 3.61
-     - 2.57
-     - 3.27
+     - 1.82
+     - 2.07
+     - 1.92
+     - 2.66
+     - 3.00
    * - fast_hot
-     - 2.28
-     - rf1 positive, arm 1's n3 shunt
-     - 2.11
+     - 1.86
+     - rf2 positive, arm 2's n3 shunt
+     - 1.82
+     - 2.07
+     - 1.92
+     - 2.66
+     - 3.00
+
+.. list-table:: Largest terminal-pair voltage pin to pin, extracted core, ``signoff run`` of ``.ci/run`` on 0fdf437 (V)
+   :header-rows: 1
+
+   * - Corner
+     - 500 V
+     - 500 V, wells tripled
+     - 1 kV
+     - 1 kV, wells tripled
+   * - tt
+     - 2.73
+     - 2.75
+     - 3.66
+     - 3.93
+   * - slow_cold
+     - 2.81
+     - 2.83
+     - 3.67
+     - 3.95
+   * - slow_hot
+     - 2.67
+     - 2.72
+     - 3.70
+     - 3.97
+   * - fast_hot
+     - 2.62
+     - 2.66
      - 3.61
-     - 2.57
-     - 3.26
+     - 3.87
 
-The positive zaps on rf1 and rf2 are the worst, because lo passes the pad voltage to the
-last shunt's drain. The two arms are mirrored, so rf1 and rf2 differ by a few mV and
-either can be the worst. lsh and lp take part of every zap, and the figures are worst
-cold. The RF-card bounds used the first solver setting at every corner. The plot shows the worst zap: the ESD cell's pad
-node, one 0.21 ohm path inside the pad, and the largest pair.
+Against vss, the positive zaps on rf1 and rf2 are the worst, because lo passes the pad
+voltage to the last shunt's drain. The two arms are mirrored, so rf1 and rf2 differ by a
+few mV and either can be the worst. Pin to pin, every worst zap is rf1 positive against
+rfc and rf2, across arm 1's off series switch (j to n1): rf1's forward string and the
+return from vss into rfc, which the pad well's junction clamps near 1.3 V, sit in series
+across it. lp at 0.6 nH takes enough of the zap off the string to hold 1 kV under 4.0 V.
+The RF-card bounds used the first solver setting at every corner. The plot shows the
+worst zap against vss: the ESD cell's pad node, one 0.21 ohm path inside the pad, and
+the largest pair.
 
-The zaps are applied between each RF pin and vss. A zap between an RF pin and vdd with vss
-floating passes through the chip's supply clamp, which is not part of the IP and was not
-simulated.
+Of the JS-001 pin combinations, each RF pin against vss and each RF pin against all the
+other RF pins tied together are simulated, in both polarities. A zap between an RF pin
+and vdd with vss floating passes through the chip's supply clamp, which is not part of the
+IP, and was not simulated; nor was a zap between two RF pins with the third left open.
 
 .. image:: datasheet_esd.png
 
@@ -416,7 +474,7 @@ Ladder model
 small-signal analysis at and near 28 GHz. Load the compiled ``doors_spdt.osdi`` in
 ngspice (``osdi`` in ``.spiceinit``), then::
 
-    .model sw doors_spdt sel=1 ron=11.68 coff=21.08f lc=250p lsh=0.7n lp=1.2n ...
+    .model sw doors_spdt sel=1 ron=11.68 coff=21.08f lc=270p lsh=0.55n lp=0.6n ...
     nsw rfc rf1 rf2 0 sw
 
 .. list-table::
@@ -454,7 +512,7 @@ model). The wiring capacitance of each ladder node is read from the core's extra
 less what the probes carry. The bench then compares the ladder's insertion loss with the
 transistors'.
 
-.. list-table:: ``model`` bench, rf1 selected, extracted core and probes, ``signoff run`` on b428767
+.. list-table:: ``model`` bench, rf1 selected, extracted core and probes, ``signoff run`` of ``.ci/run`` on 0fdf437
    :header-rows: 1
 
    * - Corner
@@ -468,37 +526,37 @@ transistors'.
      - 8.53 / 10.04
      - 21.3
      - 90.4
-     - 31.2 (code 2)
-     - 2.504 / 2.504
-     - 0.15
+     - 26.5 (code 1)
+     - 2.455 / 2.455
+     - 0.17
    * - slow_cold
      - 9.58 / 11.09
      - 21.3
      - 87.7
      - 28.0 (code 1)
-     - 2.582 / 2.545
-     - 0.18
+     - 2.556 / 2.522
+     - 0.21
    * - slow_hot
      - 11.68 / 13.19
      - 21.1
      - 98.2
      - 28.0 (code 1)
-     - 2.980 / 3.016
-     - 0.13
+     - 2.909 / 2.942
+     - 0.17
    * - fast_hot
      - 8.89 / 10.40
      - 21.5
      - 92.6
      - 28.8 (code 2)
-     - 2.536 / 2.570
-     - 0.11
+     - 2.498 / 2.528
+     - 0.14
 
 The band error is the largest difference across 24.25 to 29.5 GHz, where the model's
 elements stay at their 28 GHz values. The rf2 state gives the same figures within 0.001
 dB. The model follows the probes, so a series switch drawn at a third of its width (the
 circuit fault under Sign-off) keeps the agreement but moves the series path resistance,
 which a row of the project holds to 15 ohm: 39.9 ohm at slow_hot in the fault check of the
-run on b428767.
+run of ``.ci/run`` on 0fdf437.
 
 Changes from the published design
 ---------------------------------
@@ -541,16 +599,16 @@ What changed, and why:
        (Section III)
      - Two diodes each way. The sg13_lv devices are 1.2 V thin-oxide transistors and
        the specification holds every terminal pair to 4.0 V, so a four-diode string
-       would clamp too high. The input P1dB is 12.6 dBm at tt, so two diodes leave the
+       would clamp too high. The input P1dB is 12.2 dBm at tt, so two diodes leave the
        signal alone well above the 3 dBm that the specification's stretch row asks.
    * - Parasitics of the strings
      - About 50 fF per string, absorbed by a 125 pH L-section, drawn at 152 pH with a
        Q of 25 (Section IV)
      - About 90 fF per pad at 28 GHz, counting the bulk n-well junctions of the pad-side
-       wells, absorbed by lo = 84 pH at rf1 and rf2 and lc = 250 pH at rfc. Shunt
-       inductors to ground cancel part of it, 0.7 nH at rfc (about 46 fF, so the trim
-       bank is centred) and 1.2 nH at rf1 and rf2, and give each port a DC path for a
-       discharge.
+       wells, absorbed by lo = 100 pH at rf1 and rf2 and lc = 270 pH at rfc. Shunt
+       inductors to ground cancel part of it, 0.55 nH at rfc (about 59 fF, so the trim
+       bank is centred) and 0.6 nH at rf1 and rf2 (about 54 fF), and give each port a DC
+       path for a discharge, which at 0.6 nH holds a 1 kV zap from port to port.
    * - Trim
      - None
      - A 2-bit cap_cmim bank at rfc, switched by sg13_lv NMOS, with the code chosen per
@@ -567,10 +625,10 @@ simulations of the extracted core and are not comparable with silicon measuremen
 Sign-off
 --------
 
-``signoff run signoff/doors.toml`` on commit b428767 gave SIGNOFF PASS: every row above at
-the four corners, the ten mismatch samples, the two rows of the project and both circuit
-faults caught. ``signoff run signoff/doors_core.toml`` on the same commit gave SIGNOFF
-PASS (DRC and LVS of the core and the four probes, the core's pad capacitance, the
+``signoff run signoff/doors.toml``, run by ``.ci/run`` on a clean clone of commit 0fdf437,
+gave SIGNOFF PASS: every row above at the four corners, the ten mismatch samples, the five
+rows of the project and both circuit faults caught. ``signoff run
+signoff/doors_core.toml`` in the same run gave SIGNOFF PASS (DRC and LVS of the core and the four probes, the core's pad capacitance, the
 current density of its ESD wiring and the two layout faults). Neither was a release run.
 ``signoff/pending`` lists only the SP4T, which is not built yet. The planted faults are:
 
@@ -583,7 +641,7 @@ current density of its ESD wiring and the two layout faults). Neither was a rele
      - Caught by
    * - core_ctl_b_on_ctl
      - the top ties the core's ctl_b pin to ctl
-     - isolation, 11.4 dB at slow_cold
+     - isolation, 10.2 dB at slow_cold
    * - series_third_width
      - the series switch, in the core and in its probe, drawn and written with 3.3 um
        fingers, a third of its width, which moves the model's on-resistance

@@ -381,11 +381,14 @@ Present design
 
 With the shunt inductor at rfc and lc = 260 pH, ``signoff run signoff/doors.toml
 --release`` on commit 2ee6719 gave the column with lsh, on the extracted core. The last
-column but one is ``signoff run signoff/doors.toml`` on commit 7eb5b3b, with lp at rf1
+column but two is ``signoff run signoff/doors.toml`` on commit 7eb5b3b, with lp at rf1
 and rf2, the strings redrawn for the 1 kV peak, lsh = 0.8 nH and lc = 270 pH (ESD margin,
-Line and trim bank, Current density at the 1 kV peak). The last column is the same run on
+Line and trim bank, Current density at the 1 kV peak). The column after it is the same run on
 b428767, with the split series strips, lc = 250 pH and lsh = 0.7 nH (Series switch
-strips), where the model takes its elements from block probes (Ladder model).
+strips), where the model takes its elements from block probes (Ladder model). The last
+column is the ``signoff run`` of ``.ci/run`` on 0fdf437, with the port shunts at 0.6 nH
+and the line retuned around them (Pin-to-pin discharges); its pin-to-pin rows are
+project rows, and the column before it gives the single bench runs on b428767's design.
 
 .. list-table:: Rows, worst over the four corners, extracted core
    :header-rows: 1
@@ -396,68 +399,101 @@ strips), where the model takes its elements from block probes (Ladder model).
      - With lsh (2ee6719)
      - Port shunts, strings for 1 kV (7eb5b3b)
      - Split series strips, lc 250 pH, lsh 0.7 nH (b428767)
+     - Port shunts 0.6 nH, pin to pin (0fdf437)
    * - insertion loss (dB)
      - at most 4.5
      - 3.19, slow_hot
      - 3.31, slow_hot
      - 3.25, slow_hot
      - 3.13, slow_hot
+     - 3.06, slow_hot
    * - isolation (dB)
      - at least 20
      - 25.7, slow_hot
      - 25.8, slow_hot
      - 25.7, slow_hot
      - 28.8, slow_hot
+     - 28.6, slow_hot
    * - return loss after trim (dB)
      - at most -9
      - -16.8, slow_hot
      - -21.7, fast_hot
      - -22.0, slow_cold
      - -21.5, slow_hot
+     - -23.9, slow_hot
    * - return loss at the nominal code, stretch (dB)
      - at most -9
      - -15.2, slow_hot
      - -21.4, slow_hot
      - -21.4, slow_hot
      - -20.8, slow_hot
+     - -22.6, slow_hot
    * - return loss, 10 mismatch samples (dB)
      - at most -9
      - -18.9, tt
      - -21.8, tt
      - -22.6, tt
      - -22.8, tt
+     - -27.7, tt
    * - switching time (ns)
      - at most 10
      - 2.58, slow_cold
      - 2.47, slow_cold
      - 2.43, slow_cold
      - 2.43, slow_cold
+     - 2.33, slow_cold
    * - tone delivered, typical (dB)
      - at least -4.5
      - -2.51, tt
      - -2.65, tt
      - -2.61, tt
      - -2.53, tt
+     - -2.48, tt
    * - tone delivered (dB)
      - at least -4.5
      - -3.11, slow_hot
      - -3.23, slow_hot
      - -3.16, slow_hot
      - -3.07, slow_hot
+     - -3.00, slow_hot
    * - 500 V HBM, largest pair (V, estimate)
      - at most 4.0
      - 3.50, slow_hot
      - 3.50, slow_hot
      - 2.36, slow_cold
      - 2.36, slow_cold
+     - 2.00, slow_cold
    * - 1 kV HBM, stretch (V)
      - at most 4.0
      - 5.34, fast_hot
      - 5.31, fast_hot
      - 3.27, slow_hot
      - 3.27, slow_hot
+     - 2.68, tt
+   * - 500 V pin to pin (V)
+     - at most 4.0
+     - not run
+     - not run
+     - not run
+     - 3.30, tt (esd at tt only)
+     - 2.81, slow_cold
+   * - 500 V pin to pin, wells tripled (V)
+     - at most 4.0
+     - not run
+     - not run
+     - not run
+     - 3.50, tt (esd at tt only)
+     - 2.83, slow_cold
+   * - 1 kV pin to pin, stretch (V)
+     - at most 4.0
+     - not run
+     - not run
+     - not run
+     - 4.24, slow_hot (slow_hot and fast_hot only)
+     - 3.70, slow_hot
    * - idle control current (uA)
      - at most 2
+     - 0.0088, tt
      - 0.0088, tt
      - 0.0088, tt
      - 0.0088, tt
@@ -468,12 +504,14 @@ strips), where the model takes its elements from block probes (Ladder model).
      - 0.007, slow_cold
      - 0.009, slow_cold
      - 0.038, slow_cold, from block probes
+     - 0.034, slow_cold, from block probes
    * - input P1dB, stretch (dBm)
      - at least 3
      - 13.1, tt
      - 12.8, tt
      - 12.6, tt
      - 12.6, tt
+     - 12.2, tt
 
 The loss rises by 0.12 dB at slow_hot, which is lsh's own loss (inductors 0.88 dB
 against 0.75 dB). The positive rfc zap falls to 2.45 to 2.48 V, so rf1 and rf2 now set
@@ -485,6 +523,12 @@ With the port shunts and the redrawn strings the loss at slow_hot falls to 3.25 
 cancels part of each throw's pad capacitance, which more than pays for its own loss
 (inductors 0.97 dB against 0.88 dB, wire resistance 0.29 dB against 0.39 dB). The
 schematic column was not run again for this design either.
+
+With the port shunts at 0.6 nH the loss at slow_hot falls to 3.06 dB (series switch 1.66 dB
+against 1.76 dB, inductors 0.96 dB against 0.90 dB, path resistance 0.26 dB against
+0.29 dB; ``sparam`` in the run of ``.ci/run`` on 0fdf437 and in the datasheet's run on
+b428767). The input P1dB at tt fell from 12.6 to 12.2 dBm. Its cause was not traced, and
+the stretch row keeps 9 dB of margin.
 
 Release runs
 ~~~~~~~~~~~~
@@ -594,24 +638,39 @@ because its ladder of solver settings took minutes a corner on an earlier design
 row uses it. On b428767 it ran on the first setting at every corner, 5 to 9 s each
 (the same figures as on 195755b, before the split series strips):
 
-.. list-table:: RF-card bound of the worst 500 V zap, extracted core, ``make esd-bounds`` on b428767 (V)
+.. list-table:: RF-card bound of the worst 500 V zap, extracted core, ``make esd-bounds`` on b428767 and on 0fdf437 (V)
    :header-rows: 1
 
    * - Corner
-     - Worst zap
-     - RF card
+     - Worst zap, b428767
+     - RF card, b428767
+     - Worst zap, 0fdf437
+     - RF card, 0fdf437
    * - tt
      - rf2 positive
      - 3.64
+     - rf1 positive
+     - 2.09
    * - slow_cold
      - rf2 positive
      - 3.67
+     - rf2 positive
+     - 2.10
    * - slow_hot
      - rf2 positive
      - 3.61
+     - rf2 positive
+     - 2.07
    * - fast_hot
      - rf1 positive
      - 3.61
+     - rf2 positive
+     - 2.07
+
+With lp at 0.6 nH (0fdf437) the bound falls to 2.07 to 2.10 V, probably because the RF
+card's well network leaves most of the zap to lp, whose resistance is now half; no probe
+deck was run to show the split.
+``make esd-bounds`` took 1 min 23 s for the four corners.
 
 .. list-table:: Core-minutes of CI, measured bench by bench at light load, 8 cores
    :header-rows: 1
@@ -689,6 +748,54 @@ timed on an idle machine:
        configurations, all four faults)
      - 7 min 25 s
      - 48.9
+   * - the same on 0fdf437, with the pin-to-pin zaps
+     - 8 min 39 s
+     - 56.2
+
+The pin-to-pin zaps (Pin-to-pin discharges) add, a corner, six drops and six zaps to each
+of ``esd`` and ``esd_1kv``, six tripled-law zaps to ``esd`` and two tripled-law reruns to
+``esd_1kv``. In the run of ``.ci/run`` on 0fdf437, where every bench ran side by side, the
+file times of their runs (deck written to log written, one thread each) add up to:
+
+.. list-table:: Run time of the pin-to-pin zaps a corner, ``.ci/run`` on 0fdf437 (core-s)
+   :header-rows: 1
+
+   * - Bench, part
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - esd, drops and zaps pin to pin
+     - 51.8
+     - 49.9
+     - 47.2
+     - 42.4
+   * - esd, the same zaps with the law tripled
+     - 43.3
+     - 42.4
+     - 41.5
+     - 42.6
+   * - esd_1kv, drops and zaps pin to pin
+     - 61.2
+     - 59.8
+     - 60.1
+     - 58.0
+   * - esd_1kv, the two reruns with the law tripled
+     - 12.3
+     - 8.9
+     - 12.6
+     - 10.3
+   * - the esd bench's other runs (zaps against vss, tripled, plain card)
+     - 97.0
+     - 90.1
+     - 92.3
+     - 101.7
+
+That is about 11 core-minutes for the four corners under the full run's load, where each
+run took two to three times as long as alone: the same esd_1kv bench run alone at
+slow_hot spent 24.9 s on its pin-to-pin runs, against 68.2 s here. Against the run on 0481dee, ``.ci/run`` took 8 min 39 s
+instead of 7 min 25 s and 56.2 core-minutes of user time instead of 48.9, so about 7
+core-minutes in all.
 
 The route runs still carry most of the work. The SP4T's route, with four edges a corner
 on a netlist 1.7 times larger, comes to about 73 core-min by the same measure, and both
@@ -791,12 +898,142 @@ four corners. The whole of ``signoff run signoff/doors.toml`` took 15 min 53 s o
 cores on 7eb5b3b (54 core-minutes of user time). Its spec group took 13.6 minutes,
 against 23.5 minutes in the release run on 2ee6719; the difference was not traced.
 
+Pin-to-pin discharges
+~~~~~~~~~~~~~~~~~~~~~
+
+JS-001 also zaps each non-supply pin against all the other non-supply pins tied together,
+with the supplies floating. The ``esd`` and ``esd_1kv`` benches therefore zap each RF
+port in both polarities against the other two tied to the tester's ground, with vss, vdd
+and the control pins floating through 1 Gohm each, six zaps a level beside the six
+against vss. The device list, the largest-pair search and the floor check are the same;
+the floor is the port's drop at 1 mA to the other ports (10 mV, through the shunt
+inductors). The 500 V pin-to-pin zaps run again with every well resistance tripled, and
+``esd_1kv`` runs its worst zap against each return once more with the law tripled
+(``vmax_1kv_wellx3_v`` and ``vmax_1kv_pin_wellx3_v``, printed with no row). Not
+simulated: a zap between one port and a single other port with the third open, and a
+zap from a port to vdd, which passes through the chip's supply clamp.
+
+On the design of b428767 (bench of 9965d31) the 1 kV row missed: 4.24 V at slow_hot and
+4.13 V at fast_hot, rf1 positive, across arm 1's off series switch (j to a1n1). A probe
+deck of that zap at its peak (17.9 ns) shows where the voltage sits:
+
+.. list-table:: rf1 positive at 1 kV against rfc and rf2, slow_hot, b428767 design, at the peak
+   :header-rows: 1
+
+   * - Path
+     - Current (A)
+     - Voltage
+   * - rf1 to vss: rf1's forward string / lp
+     - 0.42 / 0.22
+     - 3.15 V (rf1 4.51 V, vss 1.36 V)
+   * - vss to rfc: lsh / pad-well junction / j's drain junctions through lc
+     - 0.17 / 0.16 / 0.05
+     - 1.36 V (j at 0.15 V)
+   * - vss to rf2: lp / pad-well junction
+     - 0.10 / 0.16
+     - 1.36 V
+   * - reverse strings at rfc and rf2
+     - under 0.002
+     -
+
+The currents are read from the voltages across the lumped resistances of the inductors
+and of the pad and ground paths. The return from vss is clamped near 1.33 V by the pad
+wells' junctions (the kit's ddnwpsub law, whose forward current does not grow with the
+drawn well), and the two-diode reverse strings do not reach it. So lsh is no lever, and
+the forward side is: lp sets how much of the zap the string carries.
+
+.. list-table:: Attempts on the 1 kV pin-to-pin row, extracted core (V)
+   :header-rows: 1
+
+   * - Attempt
+     - 500 V pin to pin
+     - Same, wells tripled
+     - 1 kV pin to pin
+   * - 0, the design of b428767 (esd at tt, esd_1kv at slow_hot and fast_hot)
+     - 3.30, tt
+     - 3.50, tt
+     - 4.24, slow_hot; 4.13, fast_hot
+   * - side run, lsh 0.5 nH
+     -
+     -
+     - 4.23, slow_hot
+   * - side runs, lp 1.0, 0.8, 0.7 and 0.6 nH, the line as it was
+     -
+     -
+     - 4.12, 3.96, 3.85 and 3.71, slow_hot
+   * - 1 (chosen), lp 0.6 nH, lsh 0.55 nH, lc 270 pH, lo 100 pH (18be5d0), codes from
+       ``make trim`` (d10afeb)
+     - 2.81, slow_cold
+     - 2.83, slow_cold
+     - 3.70, slow_hot
+
+lp at 0.6 nH is 7.0 ohm in its lumped model, half of 1.2 nH. It cancels about 54 fF at
+28 GHz, so the line was retuned around it (Line and trim bank). Every RF row stays met,
+and the loss falls (3.06 dB at slow_hot against 3.13 dB). The lumped model keeps its
+28 GHz resistance at DC, so every figure here is on the conservative side, and no figure
+of a drawn spiral is used. The run of ``.ci/run`` on 0fdf437 gave, on the extracted core:
+
+.. list-table:: Largest terminal-pair voltage by corner, attempt 1, ``signoff run`` of ``.ci/run`` on 0fdf437 (V)
+   :header-rows: 1
+
+   * - Corner
+     - 500 V
+     - 500 V, wells tripled
+     - 500 V pin to pin
+     - Same, wells tripled
+     - 1 kV
+     - 1 kV, wells tripled
+     - 1 kV pin to pin
+     - Same, wells tripled
+   * - tt
+     - 1.95
+     - 1.99
+     - 2.73
+     - 2.75
+     - 2.68
+     - 3.03
+     - 3.66
+     - 3.93
+   * - slow_cold
+     - 2.00
+     - 2.03
+     - 2.81
+     - 2.83
+     - 2.66
+     - 3.03
+     - 3.67
+     - 3.95
+   * - slow_hot
+     - 1.86
+     - 1.92
+     - 2.67
+     - 2.72
+     - 2.66
+     - 3.00
+     - 3.70
+     - 3.97
+   * - fast_hot
+     - 1.86
+     - 1.92
+     - 2.62
+     - 2.66
+     - 2.66
+     - 3.00
+     - 3.61
+     - 3.87
+
+Every worst pin-to-pin zap is rf1 positive across arm 1's series switch, drain to
+source; against vss the worst zap is still a positive one on rf1 or rf2 across the last
+shunt. The zaps against vss fell too (2.36 to 2.00 V at 500 V, 3.27 to 2.68 V at 1 kV),
+since lp takes more of each. The 1 kV pin-to-pin figure with the law tripled is 3.97 V at
+slow_hot, 30 mV inside 4.0 V; it has no row, as the figure against vss has none.
+
 Line and trim bank
 ------------------
 
-The inductors are lc = 250 pH, la = 35 pH, lb = 73 pH and lo = 84 pH, with shunt inductors
-lsh = 0.7 nH from rfc to vss and lp = 1.2 nH from rf1 and rf2 to vss. The history below
-starts with lsh alone, and ends with the retune for the split series strips. The ``trim_bank`` bench gives 17.0, 21.8, 26.6
+The inductors are lc = 270 pH, la = 35 pH, lb = 73 pH and lo = 100 pH, with shunt inductors
+lsh = 0.55 nH from rfc to vss and lp = 0.6 nH from rf1 and rf2 to vss. The history below
+starts with lsh alone, and ends with the retune for the port shunts at 0.6 nH. The ``trim_bank`` bench gives 17.0, 21.8, 26.6
 and 31.4 fF at codes 0 to 3 at tt, a step of 4.8 fF, with a bit quality factor of 10.8
 and 11.2.
 
@@ -1022,6 +1259,62 @@ and short of the 30 dB we aimed at. Two sizes were tried on the side for the res
 of 30 um gave 32.5 dB at 3.51 dB of loss (codes 3, 2, 3), and a 60 um series switch gave
 29.9 dB at 3.22 dB with code 0 at every process, which leaves the bank no room. Neither
 was kept, because each moves the gate loads and the sizing of Sizing against the J node.
+
+For the pin-to-pin discharge lp went from 1.2 to 0.6 nH (Pin-to-pin discharges), which
+cancels about 54 fF at each throw instead of 27 fF. Side runs of the sparam deck on the
+extracted core at the trim search's point (ss, 27 C, 1.2 V; ``doors.sparam.simulate`` with
+the top's parameters overridden, all four codes) found the line again:
+
+.. list-table:: Worst-band return loss by code (dB), and insertion loss at code 1, side runs at ss, 27 C, 1.2 V
+   :header-rows: 1
+
+   * - lp, lsh, lc, lo
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - IL (dB)
+   * - 1.2 nH, 0.7 nH, 250 pH, 84 pH (b428767)
+     - -21.74
+     - -22.09
+     - -22.04
+     - -21.55
+     - 2.70
+   * - 0.6 nH, 0.7 nH, 250 pH, 84 pH
+     - -21.27
+     - -20.06
+     - -18.83
+     - -17.79
+     - 2.62
+   * - 0.6 nH, 0.7 nH, 270 pH, 84 pH
+     - -25.48
+     - -23.73
+     - -21.91
+     - -20.41
+     - 2.67
+   * - 0.6 nH, 0.6 nH, 280 pH, 100 pH
+     - -25.22
+     - -26.01
+     - -24.74
+     - -22.84
+     - 2.69
+   * - 0.6 nH, 0.55 nH, 270 pH, 100 pH (chosen)
+     - -25.49
+     - -25.85
+     - -25.08
+     - -23.70
+     - 2.67
+   * - 0.6 nH, 0.5 nH, 270 pH, 100 pH
+     - -22.92
+     - -24.16
+     - -24.91
+     - -24.67
+     - 2.69
+
+A larger lsh (0.9 and 1.1 nH) made every code worse. With the chosen line ``make trim`` on
+18be5d0 picks code 1 at tt, 1 at ss and 2 at ff (-27.81, -25.85 and -30.29 dB), so every
+process keeps a step on each side. At slow_hot the loss is 3.06 dB against 3.13 dB and
+isolation 28.6 dB against 28.8 dB (``sparam``, the run of ``.ci/run`` on 0fdf437).
 
 Drivers and idle current
 ------------------------
@@ -1715,6 +2008,10 @@ crossings' configuration has no ``esd_1kv`` bench, so the 1 kV zap was not run t
      - 2.57
      - 0.21
 
+The crossings were not run again for the port shunts at 0.6 nH and the retuned line of
+0fdf437, so the table above is the design of b428767. The crossings' ``esd`` bench now
+runs the pin-to-pin zaps as well.
+
 Design failures
 ---------------
 
@@ -1836,3 +2133,12 @@ Design failures
        and ``|| true`` after every bench hid the failure.
      - The target makes every corner's folder first, runs the five crossings side by side
        and exits non-zero naming each bench that failed.
+   * - The 1 kV pin-to-pin zap read 4.24 V at slow_hot, over the 4.0 V of its stretch row.
+     - A zap from one port to another puts the port's forward string and the other
+       port's return from vss in series across the off series switch. The return is
+       clamped near 1.33 V by the pad wells' junctions, and with lp at 14 ohm the
+       string carried 0.42 of the 0.64 A.
+     - lp 0.6 nH (7.0 ohm), with lsh, lc and lo retuned around it: 3.70 V at slow_hot.
+   * - The ladder test of the top's values failed after the retune.
+     - It holds the inductor values that the top carries.
+     - The test reads the new values.

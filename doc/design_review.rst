@@ -345,3 +345,44 @@ extracted drain-source capacitance fell from 30.8 to 21.3 fF at tt (``device`` b
 and isolation at slow_hot is 28.8 dB on the extracted core (``signoff run`` on b428767).
 The rest of the excess is the PCell's own Metal1 strips (design notes, Series switch
 strips).
+
+Fifth review
+------------
+
+The switch with ESD margin was zapped pin to pin, with a deck outside the project, and its
+1 kV figure was rerun with the well law tripled. The figures after the fix are from the
+``signoff run`` of ``.ci/run`` on 0fdf437, extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R31
+     - The esd benches zapped each port against vss only. JS-001 also zaps each
+       non-supply pin against the others tied together, with the supplies floating. rf1
+       zapped positive against rfc put rf1's forward string and rfc's pad-well junction in
+       series across arm 1's off series switch (j to a1n1): 3.25 V at 500 V and 4.11 V at
+       1 kV on f9f68a4.
+     - serious
+     - The esd and esd_1kv benches zap each RF port in both polarities against the other
+       RF ports tied to ground, with vss, vdd and the controls floating. Three project
+       rows hold 500 V pin to pin, as drawn and with the law tripled, and 1 kV pin to pin
+       as a stretch row, to 4.0 V at every corner. The 1 kV row first read 4.24 V at
+       slow_hot; the port shunts lp went from 1.2 to 0.6 nH, with the line retuned
+       around them (design notes, Pin-to-pin discharges). Now 2.81, 2.83 and 3.70 V.
+     - rows ``esd_hbm_500v_pin_to_pin``, ``esd_hbm_500v_pin_to_pin_well_x3``,
+       ``esd_hbm_1kv_pin_to_pin``; ``tests/test_esd_decks.py``
+   * - R32
+     - The 1 kV margin against vss rested on the well law: rf1 positive at 1 kV with the
+       law tripled gave 4.01 V at slow_hot.
+     - moderate
+     - esd_1kv runs its worst zap against vss again with the law tripled and prints
+       ``vmax_1kv_wellx3_v``, with no row (4.01 V at slow_hot on the design before the
+       fix, 3.03 V at slow_cold now). It does the same for its worst pin-to-pin zap,
+       ``vmax_1kv_pin_wellx3_v`` (3.97 V at slow_hot).
+     - figures ``vmax_1kv_wellx3_v`` and ``vmax_1kv_pin_wellx3_v`` of esd_1kv; README

@@ -58,30 +58,36 @@ extraction carries capacitance only.
 
 ## Results
 
-Every row runs on the extracted core inside the top. The figures are from
-`signoff run signoff/doors.toml` on commit b428767, at the four corners (tt; slow_cold:
-ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff, 1.32 V, 85 C), which gave
-SIGNOFF PASS with both circuit faults caught. `signoff/doors_core.toml` gave SIGNOFF PASS
-on the same commit. Neither was a release run. The worst corner is named.
+Every row runs on the extracted core inside the top. The figures are from the
+`signoff run signoff/doors.toml` of `.ci/run` on a clean clone of commit 0fdf437, at the
+four corners (tt; slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff,
+1.32 V, 85 C), which gave SIGNOFF PASS with both circuit faults caught.
+`signoff/doors_core.toml` gave SIGNOFF PASS in the same run. Neither was a release run.
+The worst corner is named.
 `doc/design_notes.rst` compares the schematic with the extraction on an earlier design.
 
 | Row | Limit | Extracted | Status |
 |---|---|---|---|
-| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.13 dB, slow_hot | met |
-| isolation | at least 20 dB | 28.8 dB, slow_hot | met |
-| common-port return loss, after trim | at most -9 dB | -21.5 dB, slow_hot | met |
-| same, at the nominal trim code (stretch) | at most -9 dB | -20.8 dB, slow_hot | met |
-| same, 10 mismatch samples | at most -9 dB | -22.8 dB, tt | met |
-| switching time | at most 10 ns | 2.43 ns, slow_cold | met |
-| 28 GHz tone delivered, typical | at least -4.5 dB | -2.53 dB, tt | met |
-| 28 GHz tone delivered | at least -4.5 dB | -3.07 dB, slow_hot | met |
-| largest terminal voltage, 500 V HBM (estimate) | at most 4.0 V | 2.36 V, slow_cold | met |
-| same, every well resistance tripled (project row) | at most 4.0 V | 2.65 V, slow_cold | met |
-| same, 1 kV (stretch) | at most 4.0 V | 3.27 V, slow_hot | met |
+| insertion loss, 24.25 to 29.5 GHz, after trim | at most 4.5 dB | 3.06 dB, slow_hot | met |
+| isolation | at least 20 dB | 28.6 dB, slow_hot | met |
+| common-port return loss, after trim | at most -9 dB | -23.9 dB, slow_hot | met |
+| same, at the nominal trim code (stretch) | at most -9 dB | -22.6 dB, slow_hot | met |
+| same, 10 mismatch samples | at most -9 dB | -27.7 dB, tt | met |
+| switching time | at most 10 ns | 2.33 ns, slow_cold | met |
+| 28 GHz tone delivered, typical | at least -4.5 dB | -2.48 dB, tt | met |
+| 28 GHz tone delivered | at least -4.5 dB | -3.00 dB, slow_hot | met |
+| largest terminal voltage, 500 V HBM against vss (estimate) | at most 4.0 V | 2.00 V, slow_cold | met |
+| same, every well resistance tripled (project row) | at most 4.0 V | 2.03 V, slow_cold | met |
+| same, 1 kV (stretch) | at most 4.0 V | 2.68 V, tt | met |
+| same, 1 kV, worst zap with every well resistance tripled (no row) | none | 3.03 V, slow_cold | printed |
+| 500 V HBM pin to pin, each RF port against the others (project row) | at most 4.0 V | 2.81 V, slow_cold | met |
+| same, every well resistance tripled (project row) | at most 4.0 V | 2.83 V, slow_cold | met |
+| same, 1 kV (project row, stretch) | at most 4.0 V | 3.70 V, slow_hot | met |
+| same, 1 kV, worst zap with every well resistance tripled (no row) | none | 3.97 V, slow_hot | printed |
 | static control current | at most 2 uA | 0.0088 uA, tt | met |
-| model agreement, 28 GHz insertion loss (band error 0.18 dB beside it) | at most 0.5 dB | 0.038 dB, slow_cold | met |
+| model agreement, 28 GHz insertion loss (band error 0.21 dB beside it) | at most 0.5 dB | 0.034 dB, slow_cold | met |
 | series path resistance of the model, probe switch and paths (project row) | at most 15 ohm | 13.19 ohm, slow_hot | met |
-| input P1dB (stretch) | at least 3 dBm | 12.6 dBm, tt | met |
+| input P1dB (stretch) | at least 3 dBm | 12.2 dBm, tt | met |
 
 The core's own rows, from `signoff run signoff/doors_core.toml` on the same commit:
 
@@ -93,17 +99,25 @@ The core's own rows, from `signoff run signoff/doors_core.toml` on the same comm
 The discharge figure is an estimate. It rests on the kit's junction models at high
 current and on a well resistance scaled from the kit's ESD diode. Beside it the bench
 prints the same zaps with every well resistance tripled, which a row of the project holds
-to 4.0 V as well, and the plain-card bound of the worst zap (2.18 V at slow_cold). The
+to 4.0 V as well, and the plain-card bound of the worst zap (1.97 V at slow_cold). The
 RF-card bound needed minutes of solver retries on earlier designs and gates nothing, so
-it is no longer printed in CI: `make esd-bounds` runs it at the four corners (3.61 to
-3.67 V on b428767, recorded in the design notes). The failure density of the wiring is an
+it is not run in CI: `make esd-bounds` runs it at the four corners (2.07 to 2.10 V on
+0fdf437, recorded in the design notes).
+
+Of the JS-001 pin combinations, the benches simulate each RF port against vss and each RF
+port against the other two RF ports tied together (pin to pin), in both polarities, with
+the chip unpowered and every pin not stressed floating. A zap between an RF port and vdd
+with vss floating passes through the chip's supply clamp, which is not part of the IP,
+and is not simulated. Pin to pin, the worst zap puts one port's forward string and the
+other ports' return from vss in series across the off series switch between them; the
+port shunts lp (0.6 nH) hold it under 4.0 V at 1 kV. The failure density of the wiring is an
 adiabatic computation for aluminium, and contacts and vias are held to the limit of the
 metal above them. The shunt inductors carry part of every zap, and the datasheet rates
 them at the full peak.
 `signoff/pending` lists only the SP4T, which is not built yet. `doc/datasheet.rst` is the
 datasheet.
 
-![S-parameters at tt, extracted core, make sparam on b428767](doc/sparam_tt.png)
+![S-parameters at tt, extracted core, make sparam on 0fdf437](doc/sparam_tt.png)
 
 ## Commands
 
@@ -141,7 +155,7 @@ Netgen. Other targets:
 |---|---|---|
 | measurement and reader tests | pytest | the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope, settling and compression measurements; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin, its elements from known block admittances and its reader of the probes' wiring; the current-density table and its reader; the datasheet plots' input checks |
 | rows of the specification | `signoff run signoff/doors.toml` | every row at the four corners (and ten mismatch samples where the row asks) on the extracted core, with the model's agreement |
-| project rows | same | the 500 V figure with every well resistance tripled, and the model's series path resistance, at every corner |
+| project rows | same | the 500 V figure with every well resistance tripled; the 500 V pin-to-pin figure, as drawn and with every well resistance tripled; the 1 kV pin-to-pin figure (stretch); and the model's series path resistance, at every corner |
 | circuit faults | same | the top's ctl_b pin tied to ctl must fail isolation; the series switch at a third of its width, in the core and its probe, must fail the model's series path resistance |
 | drawn core and probes | `signoff run signoff/doors_core.toml` | DRC, LVS of the core and the four probes, the core's pad capacitance and the current density of its ESD wiring at the 1 kV peak; d1 drawn one finger short must fail LVS, and d1's taps drawn back at 0.16 um of Metal1 must fail the current density |
 
