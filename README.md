@@ -106,7 +106,8 @@ it is not run in CI: `make esd-bounds` runs it at the four corners (2.07 to 2.10
 
 Of the JS-001 pin combinations, the benches simulate each RF port against vss and each RF
 port against the other two RF ports tied together (pin to pin), in both polarities, with
-the chip unpowered and every pin not stressed floating. A zap between an RF port and vdd
+the chip unpowered: against vss the other RF ports are open, and pin to pin vss, vdd and
+the control pins float. A zap between an RF port and vdd
 with vss floating passes through the chip's supply clamp, which is not part of the IP,
 and is not simulated. Pin to pin, the worst zap puts one port's forward string and the
 other ports' return from vss in series across the off series switch between them; the
