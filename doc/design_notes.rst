@@ -751,6 +751,9 @@ timed on an idle machine:
    * - the same on 0fdf437, with the pin-to-pin zaps
      - 8 min 39 s
      - 56.2
+   * - the same on d958192 (documents and reasons changed only)
+     - 7 min 30 s
+     - 49.6
 
 The pin-to-pin zaps (Pin-to-pin discharges) add, a corner, six drops and six zaps to each
 of ``esd`` and ``esd_1kv``, six tripled-law zaps to ``esd`` and two tripled-law reruns to
@@ -793,9 +796,12 @@ file times of their runs (deck written to log written, one thread each) add up t
 
 That is about 11 core-minutes for the four corners under the full run's load, where each
 run took two to three times as long as alone: the same esd_1kv bench run alone at
-slow_hot spent 24.9 s on its pin-to-pin runs, against 68.2 s here. Against the run on 0481dee, ``.ci/run`` took 8 min 39 s
-instead of 7 min 25 s and 56.2 core-minutes of user time instead of 48.9, so about 7
-core-minutes in all.
+slow_hot spent 24.9 s on its pin-to-pin runs, against 68.2 s here. ``.ci/run`` on a clean
+clone took 8 min 39 s and 56.2 core-minutes of user time on 0fdf437, and 7 min 30 s and
+49.6 core-minutes on d958192, which changes only documents and the rows' reasons, against
+7 min 25 s and 48.9 core-minutes on 0481dee. Two runs of the same circuit thus differ by
+about as much as the new zaps cost, which by their file times, long under load, come to
+about a fifth of the run.
 
 The route runs still carry most of the work. The SP4T's route, with four edges a corner
 on a netlist 1.7 times larger, comes to about 73 core-min by the same measure, and both
