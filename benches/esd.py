@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from doors import cards, fixture, hbm, spice, wrdata
@@ -8,6 +7,7 @@ TOP = fixture.TOP
 DUT = fixture.DUT
 
 DROP_AMPS = 1e-3                # current at which a port's forward drop is taken
+WORKERS = 2                     # ngspice runs at once
 CARD_NAMES = {"plain": "plain card", "rfcard": "RF card"}
 
 # The discharge drives every junction far past its fitted range. There the charge
@@ -63,6 +63,11 @@ def chip(port, against):
     ties = [f"vtie_{other} {other} 0 dc 0" for other in hbm.PORTS if other != port]
     return (FLOATING + f"* HBM network between {port} and ground, where the other RF ports sit.\n"
             + "\n".join(ties))
+
+
+def place(folder, against):
+    """Folder of the runs against one return: the zaps against vss in folder itself."""
+    return folder if against == "vss" else folder / against
 
 
 def level_name(level, against):
@@ -168,25 +173,17 @@ def zaps(header, netlist, folder, volts, found, nodes, returns=tuple(RETURNS), d
     folder pin. Returns the zaps and the drops by (return, polarity, port)."""
     cases = [(against, polarity, port) for against in returns for polarity in hbm.POLARITIES
              for port in hbm.PORTS]
-
-    def place(against):
-        return folder if against == "vss" else folder / against
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        drop_jobs = {} if drops is not None else {
-            case: pool.submit(drop, header, netlist, place(case[0]), case[2], hbm.POLARITIES[case[1]], case[0])
-            for case in cases}
-        zap_jobs = {case: pool.submit(zap, header, netlist, place(case[0]), case[2],
-                                      hbm.POLARITIES[case[1]] * volts, found, nodes, SETTINGS, case[0])
-                    for case in cases}
-        try:
-            if drops is None:
-                drops = {case: job.result() for case, job in drop_jobs.items()}
-            results = {case: job.result() for case, job in zap_jobs.items()}
-        except Exception:
-            pool.shutdown(cancel_futures=True)
-            raise
-    return results, drops
+    calls = {} if drops is not None else {
+        ("drop", case): (drop, header, netlist, place(folder, case[0]), case[2], hbm.POLARITIES[case[1]],
+                         case[0])
+        for case in cases}
+    calls.update({("zap", case): (zap, header, netlist, place(folder, case[0]), case[2],
+                                  hbm.POLARITIES[case[1]] * volts, found, nodes, SETTINGS, case[0])
+                  for case in cases})
+    done = spice.run_all(calls, WORKERS)
+    if drops is None:
+        drops = {case: done[("drop", case)] for case in cases}
+    return {case: done[("zap", case)] for case in cases}, drops
 
 
 def report(name, results, drops, against="vss"):
@@ -247,32 +244,24 @@ def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
 
     # BOUNDS, THE WORST ZAP AGAINST VSS ON EACH CARD
     if bounds:
-        case = worst["vss"]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {card: pool.submit(rerun, header, cards.write_variant(netlist, card, folder / card),
-                                      folder / card, case, volts, found, nodes, drops, f"{level}_{card}",
-                                      BOUND_SETTINGS, f"worst {level} zap on the {CARD_NAMES[card]}")
-                    for card in bounds}
-            for job in jobs.values():
-                job.result()
+        spice.run_all({card: (rerun, header, cards.write_variant(netlist, card, folder / card), folder / card,
+                              worst["vss"], volts, found, nodes, drops, f"{level}_{card}", BOUND_SETTINGS,
+                              f"worst {level} zap on the {CARD_NAMES[card]}")
+                       for card in bounds}, WORKERS)
 
     # The well law is scaled from the kit's ESD diode and is likely optimistic at the drawn
     # spacing, so the zaps run again with every well resistance tripled.
     scaled = folder / cards.WELL_TRIPLED
-    if tripled == "every":
+    if tripled:
         tripled_netlist = cards.write_variant(netlist, cards.WELL_TRIPLED, scaled)
+    if tripled == "every":
         results, _ = zaps(header, tripled_netlist, scaled, volts, found, nodes, returns, drops)
         for against in returns:
             report(f"{level_name(level, against)}_{cards.WELL_TRIPLED}", results, drops, against)
     elif tripled == "worst":
-        tripled_netlist = cards.write_variant(netlist, cards.WELL_TRIPLED, scaled)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(rerun, header, tripled_netlist,
-                                scaled if against == "vss" else scaled / against, worst[against], volts,
-                                found, nodes, drops, f"{level_name(level, against)}_{cards.WELL_TRIPLED}")
-                    for against in returns]
-            for job in jobs:
-                job.result()
+        spice.run_all({against: (rerun, header, tripled_netlist, place(scaled, against), worst[against], volts,
+                                 found, nodes, drops, f"{level_name(level, against)}_{cards.WELL_TRIPLED}")
+                       for against in returns}, WORKERS)
 
     # NETLIST AS READ
     for against in returns:

@@ -1,6 +1,5 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -51,14 +50,9 @@ def main():
     code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
 
     # The highest levels take the most time steps, so they are started first.
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {index: pool.submit(level_run, header, netlist, code, folder / f"level{index}", level)
-                for index, level in reversed(list(enumerate(LEVELS_DBM)))}
-        try:
-            delivered = np.array([jobs[index].result() for index in range(len(LEVELS_DBM))])
-        except Exception:
-            pool.shutdown(cancel_futures=True)
-            raise
+    done = spice.run_all({index: (level_run, header, netlist, code, folder / f"level{index}", level)
+                          for index, level in reversed(list(enumerate(LEVELS_DBM)))}, WORKERS)
+    delivered = np.array([done[index] for index in range(len(LEVELS_DBM))])
 
     for level, out in zip(LEVELS_DBM, delivered):
         print(f"pout_{'m' if level < 0 else 'p'}{abs(level):.0f}_dbm = {out:.3f}")

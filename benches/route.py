@@ -1,6 +1,5 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -53,13 +52,8 @@ def main():
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {port: pool.submit(edge_run, header, netlist, code, folder, port) for port in route.SEL}
-        try:
-            results = {port: job.result() for port, job in jobs.items()}
-        except Exception:
-            pool.shutdown(cancel_futures=True)
-            raise
+    results = spice.run_all({port: (edge_run, header, netlist, code, folder, port) for port in route.SEL},
+                            WORKERS)
 
     for port, (settle, delivered) in results.items():
         print(f"switch_time_{port}_ns = {settle * 1e9:.3f}")

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -79,3 +80,16 @@ def run(deck_text, folder, name, timeout=1200, osdi=()):
         raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): "
                               + "; ".join(bad[:3]) + f" (log {log})")
     return text
+
+
+def run_all(calls, workers):
+    """Each call of calls, a dict of key to (function, argument, ...), on a pool of workers
+    threads, started in the dict's order; returns the results by key. On the first error the
+    calls not yet started are cancelled and the error is raised."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {key: pool.submit(*call) for key, call in calls.items()}
+        try:
+            return {key: job.result() for key, job in jobs.items()}
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
