@@ -28,15 +28,20 @@ test: setup model extract
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# trim search at 27 C and 1.2 V for each process; writes trim/codes.csv
-# The three searches run side by side, since each circuit fault's build waits on them.
+# trim search at 27 C and 1.2 V for each process of each product; writes trim/codes.csv and
+# trim/codes_sp4t.csv. The searches run side by side, since each circuit fault's build waits on them.
 TRIM_JOBS ?= 3
+TRIM_PRODUCTS ?= doors doors_sp4t
+TRIM_TABLE_doors := trim/codes.csv
+TRIM_TABLE_doors_sp4t := trim/codes_sp4t.csv
 trim: model extract
 	mkdir -p build/trim
-	printf "tt tt\nss slow_hot\nff fast_hot\n" | xargs -L 1 -P $(TRIM_JOBS) sh -c \
-	    '$(SIGNOFF) sim signoff/doors.toml trim --corner $$1 --out build/trim/$$0 > build/trim/$$0.log'
-	$(PYTHON) -m doors.trim tt=build/trim/tt.log ss=build/trim/ss.log ff=build/trim/ff.log
-	cat trim/codes.csv
+	printf "%s\n" $(foreach config,$(TRIM_PRODUCTS),"$(config) tt tt" "$(config) ss slow_hot" "$(config) ff fast_hot") \
+	    | xargs -L 1 -P $(TRIM_JOBS) sh -c \
+	    '$(SIGNOFF) sim signoff/$$0.toml trim --corner $$2 --out build/trim/$$0/$$1 > build/trim/$$0_$$1.log'
+	$(foreach config,$(TRIM_PRODUCTS),$(PYTHON) -m doors.trim $(TRIM_TABLE_$(config)) \
+	    tt=build/trim/$(config)_tt.log ss=build/trim/$(config)_ss.log ff=build/trim/$(config)_ff.log &&) true
+	cat $(foreach config,$(TRIM_PRODUCTS),$(TRIM_TABLE_$(config)))
 
 # datasheet plots from the last signoff run of signoff/doors.toml, and the layout picture
 plots: setup layout

@@ -1,10 +1,7 @@
 import sys
 from pathlib import Path
 
-from doors import cards, fixture, hbm, spice, wrdata
-
-TOP = fixture.TOP
-DUT = fixture.DUT
+from doors import cards, hbm, product, spice, wrdata
 
 DROP_AMPS = 1e-3                # current at which a port's forward drop is taken
 WORKERS = 2                     # ngspice runs at once
@@ -32,10 +29,6 @@ UNPOWERED = """\
 vvss vss 0 dc 0
 * The chip is unpowered: vdd and the control pins float. Each has 1 Gohm to vss only so
 * that the solver finds a DC path; the discharge does not see them.
-rvdd vdd vss 1g
-rsel sel vss 1g
-rtrim0 trim0 vss 1g
-rtrim1 trim1 vss 1g
 """
 
 # JS-001's combination of one non-supply pin against all the others tied together: the
@@ -44,25 +37,26 @@ FLOATING = """\
 * The chip is unpowered and vss floats too: vss, vdd and the control pins each have 1 Gohm
 * to the tester's ground only, so that the solver finds a DC path.
 rvss vss 0 1g
-rvdd vdd 0 1g
-rsel sel 0 1g
-rtrim0 trim0 0 1g
-rtrim1 trim1 0 1g
 """
 
 RETURNS = {"vss": "vss", "pin": "the other RF ports"}     # what each zap is against
 
 
-def chip(port, against):
+def floating(switch):
+    """vdd, the control pins and the trim pins, in the top's order after vdd."""
+    return ["vdd"] + [pin for pin in switch.pins if pin not in switch.ports + product.SUPPLIES]
+
+
+def chip(switch, port, against):
     """The unpowered chip's pins for a zap on port against vss or against the other RF ports."""
     if against == "vss":
-        return (UNPOWERED + "* HBM network between the port and ground, where vss sits; the other "
-                "RF ports stay open.")
+        return (UNPOWERED + "".join(f"r{pin} {pin} vss 1g\n" for pin in floating(switch))
+                + "* HBM network between the port and ground, where vss sits; the other RF ports stay open.")
     if against not in RETURNS:
         raise ValueError(f"unknown return {against}, expected one of {', '.join(RETURNS)}")
-    ties = [f"vtie_{other} {other} 0 dc 0" for other in hbm.PORTS if other != port]
-    return (FLOATING + f"* HBM network between {port} and ground, where the other RF ports sit.\n"
-            + "\n".join(ties))
+    ties = [f"vtie_{other} {other} 0 dc 0" for other in switch.ports if other != port]
+    return (FLOATING + "".join(f"r{pin} {pin} 0 1g\n" for pin in floating(switch))
+            + f"* HBM network between {port} and ground, where the other RF ports sit.\n" + "\n".join(ties))
 
 
 def place(folder, against):
@@ -75,14 +69,14 @@ def level_name(level, against):
     return level if against == "vss" else f"{level}_{against}"
 
 
-def zap_deck(header, netlist, port, volts, nodes, setting, against="vss"):
+def zap_deck(switch, header, netlist, port, volts, nodes, setting, against="vss"):
     vectors = " ".join(f"v({node})" for node in nodes)
-    pins = chip(port, against)
+    pins = chip(switch, port, against)
     return f"""DOORS HBM zap of {volts:+.0f} V on {port} against {RETURNS[against]}
 .include {header}
 .include {netlist}
-.include {TOP}
-{DUT}
+.include {switch.top}
+{switch.dut()}
 {pins}
 * The charged capacitor is an uncharged one behind a step source, so the run starts from a
 * true operating point. The 0.1 ns step is far faster than the network's own rise.
@@ -101,19 +95,19 @@ wrdata zap.txt {vectors}
 """
 
 
-def drop_deck(header, netlist, port, sign, against="vss"):
+def drop_deck(switch, header, netlist, port, sign, against="vss"):
     """Forward drop at DROP_AMPS into one port of the top, against vss or the other RF ports.
 
     The current is ramped in a transient with the pins as in a zap, because an operating point
     of the unpowered chip with a forced current does not converge when cold.
     """
     amps = sign * DROP_AMPS
-    pins = chip(port, against)
+    pins = chip(switch, port, against)
     return f"""DOORS forward drop at {amps * 1e3:+.0f} mA into {port} against {RETURNS[against]}
 .include {header}
 .include {netlist}
-.include {TOP}
-{DUT}
+.include {switch.top}
+{switch.dut()}
 {pins}
 iport 0 {port} pwl(0 0 100n {amps})
 .option {SETTINGS[0]}
@@ -137,17 +131,17 @@ def read_drop(text):
         raise spice.SimulationError(f"forward drop run printed {' '.join(found[0])}") from err
 
 
-def drop(header, netlist, folder, port, sign, against="vss"):
+def drop(switch, header, netlist, folder, port, sign, against="vss"):
     name = f"drop_{port}_{'pos' if sign > 0 else 'neg'}"
-    return read_drop(spice.run(drop_deck(header, netlist, port, sign, against), folder / name, name))
+    return read_drop(spice.run(drop_deck(switch, header, netlist, port, sign, against), folder / name, name))
 
 
-def zap(header, netlist, folder, port, volts, found, nodes, settings=SETTINGS, against="vss"):
+def zap(switch, header, netlist, folder, port, volts, found, nodes, settings=SETTINGS, against="vss"):
     name = hbm.zap_name(port, volts)
     for attempt, setting in enumerate(settings):
         run_folder = folder / name / f"try{attempt}"
         try:
-            spice.run(zap_deck(header, netlist, port, volts, nodes, setting, against), run_folder, name)
+            spice.run(zap_deck(switch, header, netlist, port, volts, nodes, setting, against), run_folder, name)
         except spice.SimulationError as err:
             if "timestep too small" not in str(err).lower():
                 raise
@@ -167,17 +161,17 @@ def check_floor(name, worst, floor):
                                 f"forward drop {floor:.3f} V")
 
 
-def zaps(header, netlist, folder, volts, found, nodes, returns=tuple(RETURNS), drops=None):
+def zaps(switch, header, netlist, folder, volts, found, nodes, returns=tuple(RETURNS), drops=None):
     """Every port in both polarities against each return, two ngspice runs at a time; without
     drops, each case's forward drop first. The zaps against the other RF ports run in the
     folder pin. Returns the zaps and the drops by (return, polarity, port)."""
     cases = [(against, polarity, port) for against in returns for polarity in hbm.POLARITIES
-             for port in hbm.PORTS]
+             for port in switch.ports]
     calls = {} if drops is not None else {
-        ("drop", case): (drop, header, netlist, place(folder, case[0]), case[2], hbm.POLARITIES[case[1]],
-                         case[0])
+        ("drop", case): (drop, switch, header, netlist, place(folder, case[0]), case[2],
+                         hbm.POLARITIES[case[1]], case[0])
         for case in cases}
-    calls.update({("zap", case): (zap, header, netlist, place(folder, case[0]), case[2],
+    calls.update({("zap", case): (zap, switch, header, netlist, place(folder, case[0]), case[2],
                                   hbm.POLARITIES[case[1]] * volts, found, nodes, SETTINGS, case[0])
                   for case in cases})
     done = spice.run_all(calls, WORKERS)
@@ -203,12 +197,13 @@ def report(name, results, drops, against="vss"):
     return case
 
 
-def rerun(header, netlist, folder, case, volts, found, nodes, drops, name, settings=SETTINGS, label=None):
+def rerun(switch, header, netlist, folder, case, volts, found, nodes, drops, name, settings=SETTINGS,
+          label=None):
     """One zap again on a variant of the netlist, printed as vmax_NAME_v and on the line that
     label begins, by default "worst NAME zap"; returns its figure."""
     against, polarity, port = case
-    worst, setting = zap(header, netlist, folder, port, hbm.POLARITIES[polarity] * volts, found, nodes,
-                         settings, against)
+    worst, setting = zap(switch, header, netlist, folder, port, hbm.POLARITIES[polarity] * volts, found,
+                         nodes, settings, against)
     check_floor(f"zap {port} {polarity} {name}", worst, drops[case])
     print(f"vmax_{name}_v = {worst.volts:.3f}")
     print(f"{label or f'worst {name} zap'}: {port} {polarity}, {hbm.describe(worst)}, "
@@ -216,7 +211,7 @@ def rerun(header, netlist, folder, case, volts, found, nodes, drops, name, setti
     return worst
 
 
-def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
+def bench(switch, level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     """Six zaps at one level against each of returns, vss and the other RF ports. tripled is
     "every" to run them all again with every well resistance tripled, or "worst" to run the
     worst zap against each return again so; bounds names the cards on which the worst zap
@@ -230,21 +225,21 @@ def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     volts = hbm.LEVELS[level]
 
     # DEVICES, DIODES AND NODES
-    text = Path(netlist).read_text() + "\n" + TOP.read_text()
+    text = Path(netlist).read_text() + "\n" + switch.top.read_text()
     blocks = sorted(Path("blocks").glob("*.spice"))
-    found = hbm.devices(text, DUT)
-    hbm.check_count(found, hbm.expected_count(blocks, DUT))
-    diodes = hbm.groups(hbm.diodes(text, DUT))
-    hbm.check_groups(diodes, hbm.expected_groups(blocks, DUT))
+    found = hbm.devices(text, switch.dut())
+    hbm.check_count(found, hbm.expected_count(blocks, switch.dut()))
+    diodes = hbm.groups(hbm.diodes(text, switch.dut()))
+    hbm.check_groups(diodes, hbm.expected_groups(blocks, switch.dut()))
     nodes = hbm.terminal_nodes(found)
 
     # FORWARD DROPS AND THE ZAPS
-    results, drops = zaps(header, netlist, folder, volts, found, nodes, returns)
+    results, drops = zaps(switch, header, netlist, folder, volts, found, nodes, returns)
     worst = {against: report(level_name(level, against), results, drops, against) for against in returns}
 
     # BOUNDS, THE WORST ZAP AGAINST VSS ON EACH CARD
     if bounds:
-        spice.run_all({card: (rerun, header, cards.write_variant(netlist, card, folder / card), folder / card,
+        spice.run_all({card: (rerun, switch, header, cards.write_variant(netlist, card, folder / card), folder / card,
                               worst["vss"], volts, found, nodes, drops, f"{level}_{card}", BOUND_SETTINGS,
                               f"worst {level} zap on the {CARD_NAMES[card]}")
                        for card in bounds}, WORKERS)
@@ -255,11 +250,11 @@ def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     if tripled:
         tripled_netlist = cards.write_variant(netlist, cards.WELL_TRIPLED, scaled)
     if tripled == "every":
-        results, _ = zaps(header, tripled_netlist, scaled, volts, found, nodes, returns, drops)
+        results, _ = zaps(switch, header, tripled_netlist, scaled, volts, found, nodes, returns, drops)
         for against in returns:
             report(f"{level_name(level, against)}_{cards.WELL_TRIPLED}", results, drops, against)
     elif tripled == "worst":
-        spice.run_all({against: (rerun, header, tripled_netlist, place(scaled, against), worst[against], volts,
+        spice.run_all({against: (rerun, switch, header, tripled_netlist, place(scaled, against), worst[against], volts,
                                  found, nodes, drops, f"{level_name(level, against)}_{cards.WELL_TRIPLED}")
                        for against in returns}, WORKERS)
 
@@ -268,7 +263,7 @@ def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
         for polarity in hbm.POLARITIES:
             prefix = "port_drop" if against == "vss" else f"{against}_drop"
             print(f"{prefix}_{polarity}_v = "
-                  f"{min(drops[(against, polarity, port)] for port in hbm.PORTS):.3f}")
+                  f"{min(drops[(against, polarity, port)] for port in switch.ports):.3f}")
     print(f"devices = {hbm.device_count(found)}")
     for (anode, well), group in sorted(diodes.items()):
         print(f"diode {anode} to {well}: {group.fingers} fingers, {group.width_um:.0f} um, "
@@ -277,9 +272,9 @@ def bench(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
 
 def run(level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     try:
-        bench(level, tripled, bounds, returns)
+        bench(product.from_argv(), level, tripled, bounds, returns)
     except (spice.SimulationError, hbm.NetlistError, hbm.WaveformError, wrdata.WaveformError,
-            OSError) as err:
+            product.ProductError, OSError) as err:
         sys.exit(f"esd {level}: {err}")
 
 

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from doors import fixture, ladder, spice, trim
+from doors import ladder, product, spice, trim
 
 
 def printed(name, value):
@@ -15,15 +15,16 @@ def printed(name, value):
 
 
 def main():
+    switch = product.from_argv()
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
-    code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
+    code = trim.code_for(os.environ["SIGNOFF_PROCESS"], switch.trim_table)
     osdi = [path for path in spice.project_osdi() if path.stem == "doors_spdt"]
     if len(osdi) != 1:
         raise spice.SimulationError("[spice] osdi does not list the compiled doors_spdt model")
 
     # ELEMENTS FROM THE PROBES, THE CORE'S WIRING AND THE TOP
-    top_text = fixture.TOP.read_text()
+    top_text = switch.top.read_text()
     netlist_text = Path(netlist).read_text()
     ports = ladder.capacitances(netlist_text, ladder.CORE)[0]
     if ladder.core_nets(top_text) != ports:
@@ -36,8 +37,7 @@ def main():
     model, transistors = {}, {}
     for state, sel in (("rf1", 1), ("rf2", 2)):
         model[state] = ladder.model_loss(folder / "model", {"sel": sel, **values}, osdi[0], state)
-        transistors[state] = ladder.transistor_loss(folder / "transistors", header, netlist, fixture.TOP,
-                                                    state, code)
+        transistors[state] = ladder.transistor_loss(switch, folder / "transistors", header, netlist, state, code)
     at_freq, band = ladder.agreement(model, transistors)
 
     for name, value in values.items():

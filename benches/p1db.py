@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from doors import envelope, fixture, p1db, spice, trim, wrdata
+from doors import envelope, fixture, p1db, product, spice, trim, wrdata
 
 TONE_HZ = 28e9
 LEVELS_DBM = np.arange(-6.0, 16.1, 2.0)
@@ -18,48 +18,86 @@ def amplitude(dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def deck(header, netlist, code, dbm):
+def watched(switch, state):
+    """The selected port, or in all-off every throw."""
+    return list(switch.throws) if state == product.ALL_OFF else [state]
+
+
+def deck(switch, header, netlist, code, dbm, state):
+    ports = watched(switch, state)
+    title = ("DOORS all-off leakage at 28 GHz" if state == product.ALL_OFF
+             else f"DOORS compression at 28 GHz, {state} selected")
+    vectors = " ".join(f"v({port})" for port in ports)
     return "\n".join([
-        f"DOORS compression at 28 GHz, rf1 selected, {dbm:+.1f} dBm",
-        *fixture.powered(header, netlist, code, sel=1),
+        f"{title}, {dbm:+.1f} dBm",
+        *fixture.powered(switch, header, netlist, code, state),
         f"vtone tone 0 dc 0 sin(0 {amplitude(dbm):.6f} {TONE_HZ:.6e})",
-        "rsource tone rfc 50",
-        "rload1 rf1 0 50",
-        "rload2 rf2 0 50",
+        f"rsource tone {switch.common} 50",
+        *[f"rload{index} {throw} 0 50" for index, throw in enumerate(switch.throws, 1)],
         ".control",
-        "save v(rf1)",
+        f"save {vectors}",
         f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p",
-        "wrdata level.txt v(rf1)",
+        f"wrdata level.txt {vectors}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def level_run(header, netlist, code, folder, dbm):
-    """Power delivered to rf1 (dBm) in one level's own run."""
-    spice.run(deck(header, netlist, code, dbm), folder, "p1db")
-    time, waves = wrdata.read(folder / "level.txt", ["rf1"])
-    load = envelope.tone_amplitude(time, waves["rf1"], TONE_HZ, SETTLE_NS * 1e-9, (STOP_NS - 0.05) * 1e-9)
-    return 10 * np.log10(load ** 2 / (2 * 50) / 1e-3)
+def level_run(switch, header, netlist, code, folder, dbm, state):
+    """Power delivered to each watched port (dBm) in one level's own run."""
+    spice.run(deck(switch, header, netlist, code, dbm, state), folder, "p1db")
+    ports = watched(switch, state)
+    time, waves = wrdata.read(folder / "level.txt", ports)
+    delivered = {}
+    for port in ports:
+        load = envelope.tone_amplitude(time, waves[port], TONE_HZ, SETTLE_NS * 1e-9, (STOP_NS - 0.05) * 1e-9)
+        delivered[port] = 10 * np.log10(load ** 2 / (2 * 50) / 1e-3)
+    return delivered
+
+
+def sweep(switch, header, netlist, code, folder, state):
+    """Each level in its own run; the highest levels take the most time steps, so they start
+    first. Returns the delivered power (dBm) by port, one value a level."""
+    done = spice.run_all({index: (level_run, switch, header, netlist, code, folder / f"level{index}", level,
+                                  state)
+                          for index, level in reversed(list(enumerate(LEVELS_DBM)))}, WORKERS)
+    return {port: np.array([done[index][port] for index in range(len(LEVELS_DBM))])
+            for port in watched(switch, state)}
+
+
+def label(level):
+    return f"{'m' if level < 0 else 'p'}{abs(level):.0f}"
 
 
 def main():
+    switch = product.from_argv()
     header, netlist = spice.corner_files()
     folder = spice.work_dir() / "p1db"
-    code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
+    code = trim.code_for(os.environ["SIGNOFF_PROCESS"], switch.trim_table)
 
-    # The highest levels take the most time steps, so they are started first.
-    done = spice.run_all({index: (level_run, header, netlist, code, folder / f"level{index}", level)
-                          for index, level in reversed(list(enumerate(LEVELS_DBM)))}, WORKERS)
-    delivered = np.array([done[index] for index in range(len(LEVELS_DBM))])
-
+    # COMPRESSION, SELECTED PORT
+    delivered = sweep(switch, header, netlist, code, folder, switch.p1db_state)[switch.p1db_state]
     for level, out in zip(LEVELS_DBM, delivered):
-        print(f"pout_{'m' if level < 0 else 'p'}{abs(level):.0f}_dbm = {out:.3f}")
+        print(f"pout_{label(level)}_dbm = {out:.3f}")
     try:
         print(f"input_p1db_dbm = {p1db.input_p1db(LEVELS_DBM, delivered):.3f}")
     except p1db.NoCompressionError as err:
         sys.exit(f"p1db: no 1 dB compression up to {err.largest_dbm:.1f} dBm; widen the sweep")
+
+    # ALL-OFF ISOLATION AT THE SAME LEVELS
+    # J swings more than the incident wave in all-off, so the leak is swept as the through path is.
+    if switch.has_all_off:
+        leaks = sweep(switch, header, netlist, code, folder / "all_off", product.ALL_OFF)
+        worst = np.max(np.array(list(leaks.values())), axis=0)
+        for level, out in zip(LEVELS_DBM, worst):
+            print(f"iso_all_off_{label(level)}_db = {level - out:.3f}")
+        moved = p1db.first_move(LEVELS_DBM, worst)
+        if moved is None:
+            print(f"all-off isolation stays within {p1db.COMPRESSION_DB:g} dB of its small-signal value "
+                  f"up to {LEVELS_DBM[-1]:+.0f} dBm")
+        else:
+            print(f"iso_all_off_1db_dbm = {moved:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,34 +3,65 @@ import sys
 
 import numpy as np
 
-from doors import fixture, route, spice, trim, wrdata
+from doors import product, route, spice, trim, wrdata
+from doors.fixture import powered
 
 SOURCE_DBM = 0.0
-EDGE_PS = 100           # logic edge at the sel pin
-SEL_OHM = 1000          # output resistance of the logic that drives sel
+EDGE_PS = 100           # logic edge at a control pin
+SEL_OHM = 1000          # output resistance of the logic that drives the control pins
 STEP_PS = 1
 WORKERS = 2             # one ngspice run for each edge
 
 
-def deck(header, netlist, code, port):
-    """One control edge that selects port, with sel settled at its old level from the start."""
+def kind(edge):
+    before, after = edge
+    if after == product.ALL_OFF:
+        return "into_all_off"
+    if before == product.ALL_OFF:
+        return "out_of_all_off"
+    return "select"
+
+
+def name(edge):
+    """The edge's folder and figure suffix: the newly selected port, or into_all_off and
+    out_of_all_off."""
+    return edge[1] if kind(edge) == "select" else kind(edge)
+
+
+def watched(edge):
+    """The port whose tone the edge's run records: the newly selected one, or on the way into
+    all-off the previously selected one."""
+    return edge[0] if kind(edge) == "into_all_off" else edge[1]
+
+
+def deck(switch, header, netlist, code, edge):
+    """One control edge, with the pins settled at the old state from the start. The pins that
+    change are driven through SEL_OHM with EDGE_PS edges."""
     amplitude = 2 * np.sqrt(2 * 50 * 10 ** (SOURCE_DBM / 10) * 1e-3)
-    before, after = route.SEL[port]
-    edge = route.EDGE_NS
-    wave = (f"pwl(0 {{{before}*vdd}} {edge}n {{{before}*vdd}} "
-            f"{edge + EDGE_PS * 1e-3}n {{{after}*vdd}})")
+    before, after = (switch.states[state] for state in edge)
+    port = watched(edge)
+    stop = route.OFF_STOP_NS if kind(edge) == "into_all_off" else route.STOP_NS
+    start = route.EDGE_NS
+    title = (f"DOORS routing of a 28 GHz tone to {port}" if kind(edge) != "into_all_off"
+             else f"DOORS 28 GHz tone at {port} into all-off")
+    pins = []
+    for pin in switch.controls:
+        if before[pin] == after[pin]:
+            pins.append(f"v{pin} {pin} 0 dc {{{before[pin]}*vdd}}")
+            continue
+        wave = (f"pwl(0 {{{before[pin]}*vdd}} {start}n {{{before[pin]}*vdd}} "
+                f"{start + EDGE_PS * 1e-3}n {{{after[pin]}*vdd}})")
+        pins += [f"v{pin} {pin}src 0 {wave}", f"r{pin} {pin}src {pin} {SEL_OHM}"]
     return "\n".join([
-        f"DOORS routing of a 28 GHz tone to {port}",
-        *fixture.powered(header, netlist, code),
-        f"vsel selsrc 0 {wave}",
-        f"rsel selsrc sel {SEL_OHM}",
+        title,
+        *powered(switch, header, netlist, code),
+        *pins,
         f"vtone tone 0 dc 0 sin(0 {amplitude:.6f} {route.TONE_HZ:.6e})",
-        "rsource tone rfc 50",
-        "rload1 rf1 0 50",
-        "rload2 rf2 0 50",
+        f"rsource tone {switch.common} 50",
+        *[f"rload{index} {throw} 0 50" for index, throw in enumerate(switch.throws, 1)],
         ".control",
         f"save v({port})",
-        f"tran {STEP_PS}p {route.STOP_NS}n 0 {STEP_PS}p",
+        f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
         f"wrdata route.txt v({port})",
         ".endc",
         ".end",
@@ -38,28 +69,38 @@ def deck(header, netlist, code, port):
     ]), amplitude
 
 
-def edge_run(header, netlist, code, folder, port):
-    text, amplitude = deck(header, netlist, code, port)
-    spice.run(text, folder / port, "route")
-    time, waves = wrdata.read(folder / port / "route.txt", [port])
+def edge_run(switch, header, netlist, code, folder, edge):
+    text, amplitude = deck(switch, header, netlist, code, edge)
+    spice.run(text, folder / name(edge), "route")
+    port = watched(edge)
+    time, waves = wrdata.read(folder / name(edge) / "route.txt", [port])
     try:
+        if kind(edge) == "into_all_off":
+            return route.falling(time, waves[port])
         return route.delivered(time, waves[port], amplitude)
     except ValueError as err:
-        raise ValueError(f"{port}: {err}") from err
+        raise ValueError(f"{name(edge)}: {err}") from err
 
 
 def main():
+    switch = product.from_argv()
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
-    code = trim.code_for(os.environ["SIGNOFF_PROCESS"])
-    results = spice.run_all({port: (edge_run, header, netlist, code, folder, port) for port in route.SEL},
-                            WORKERS)
+    code = trim.code_for(os.environ["SIGNOFF_PROCESS"], switch.trim_table)
+    results = spice.run_all({edge: (edge_run, switch, header, netlist, code, folder, edge)
+                             for edge in switch.edges}, WORKERS)
 
-    for port, (settle, delivered) in results.items():
-        print(f"switch_time_{port}_ns = {settle * 1e9:.3f}")
-        print(f"delivered_{port}_db = {delivered:.3f}")
-    print(f"switch_time_ns = {max(settle for settle, _ in results.values()) * 1e9:.3f}")
-    print(f"delivered_db = {min(delivered for _, delivered in results.values()):.3f}")
+    for edge, (time, level) in results.items():
+        if kind(edge) == "into_all_off":
+            print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")
+            print(f"depth_{name(edge)}_db = {level:.3f}")
+        else:
+            print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")
+            print(f"delivered_{name(edge)}_db = {level:.3f}")
+    selects = [result for edge, result in results.items() if kind(edge) == "select"]
+    delivering = [level for edge, (_, level) in results.items() if kind(edge) != "into_all_off"]
+    print(f"switch_time_ns = {max(time for time, _ in selects) * 1e9:.3f}")
+    print(f"delivered_db = {min(delivering):.3f}")
 
 
 if __name__ == "__main__":

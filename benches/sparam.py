@@ -1,18 +1,17 @@
 import math
 import os
+import re
 import sys
 
-from doors import cards, figures, fixture, losses, spice, trim
-
-TOP = str(fixture.TOP)
+from doors import cards, figures, losses, product, spice, trim
 
 
-def groups(shares, state):
+def groups(switch, shares, state):
     """Dissipation at the top's terminals gathered by the contribution it stands for.
 
     The core counts by port: j and n1 of the selected arm hold the series switch with the
     junctions at J and the first shunt, n2 and n3 the other two off shunts."""
-    arm, other = ("a1", "a2") if state == "rf1" else ("a2", "a1")
+    arm = f"a{switch.index(state)}"
     gathered = {}
     for (instance, node), share in shares.items():
         if instance == "xcore":
@@ -20,7 +19,7 @@ def groups(shares, state):
                 key = "series_switch"
             elif node in (f"{arm}n2", f"{arm}n3"):
                 key = "off_shunts"
-            elif node.startswith(other):
+            elif re.fullmatch(r"a\d+n\d+", node):
                 key = "off_arm"
             elif node == "rfc" or node in ("t0", "t1"):
                 key = "trim_bank"
@@ -40,16 +39,16 @@ def groups(shares, state):
     return gathered
 
 
-def breakdown(folder, header, netlist, state, code, network, freq_hz):
+def breakdown(switch, folder, header, netlist, state, code, network, freq_hz):
     index = int(abs(network.f - freq_hz).argmin())
     freq_hz = network.f[index]
-    common, selected, unselected = (0, 1, 2) if state == "rf1" else (0, 2, 1)
+    common, selected = switch.index(switch.common), switch.index(state)
     s = network.s[index]
     through = abs(s[selected, common]) ** 2
     reflected = abs(s[common, common]) ** 2
-    leaked = abs(s[unselected, common]) ** 2
-    shares = losses.dissipation(folder / f"loss_{state}", header, netlist, state, code, freq_hz)
-    gathered = groups(shares, state)
+    leaked = sum(abs(s[switch.index(port), common]) ** 2 for port in switch.throws if port != state)
+    shares = losses.dissipation(switch, folder / f"loss_{state}", header, netlist, state, code, freq_hz)
+    gathered = groups(switch, shares, state)
     lost = 1 - through
     total_db = -10 * math.log10(through)
     parts = dict(gathered, mismatch=reflected, unselected_port=leaked)
@@ -62,10 +61,11 @@ def breakdown(folder, header, netlist, state, code, network, freq_hz):
 
 
 def main():
+    switch = product.from_argv()
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     process = os.environ["SIGNOFF_PROCESS"]
-    code = trim.code_for(process)
+    code = trim.code_for(process, switch.trim_table)
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     held = os.environ.get("SIGNOFF_HELD_CODE") == "1"
 
@@ -74,13 +74,13 @@ def main():
         print("trim code held from the table at a crossing of process with the other res and "
               "cap corner; the table is not searched again there")
     elif not mismatch:
-        best, worst = trim.search(folder / "search", trim.search_header(header, folder), netlist, TOP)
+        best, worst = trim.search(switch, folder / "search", trim.search_header(header, folder), netlist)
         trim.check_table(process, code, best, worst)
 
-    networks = trim.measure(folder / "trimmed", header, netlist, TOP, code)
-    trimmed = figures.band_worst(networks)
-    untrimmed = figures.band_worst(trim.measure(folder / "untrimmed", header, netlist, TOP,
-                                                trim.NOMINAL_CODE))
+    networks = trim.measure(switch, folder / "trimmed", header, netlist, code)
+    trimmed = figures.band_worst(networks, ports=switch.ports)
+    untrimmed = figures.band_worst(trim.measure(switch, folder / "untrimmed", header, netlist,
+                                                trim.NOMINAL_CODE), ports=switch.ports)
     print(f"il_db = {trimmed['il_db']:.3f}")
     print(f"iso_db = {trimmed['iso_db']:.3f}")
     print(f"rl_db = {trimmed['rl_db']:.3f}")
@@ -90,11 +90,19 @@ def main():
     print(f"iso_at_ghz = {trimmed['iso_at_ghz']:.2f}")
     print(f"rl_at_ghz = {trimmed['rl_at_ghz']:.2f}")
 
+    # all-off, at the trimmed code
+    if switch.has_all_off:
+        off = trim.measure(switch, folder / "trimmed", header, netlist, code, states=[product.ALL_OFF])
+        worst = figures.all_off_worst(off[product.ALL_OFF], ports=switch.ports)
+        print(f"iso_all_off_db = {worst['iso_db']:.3f}")
+        print(f"iso_all_off_at_ghz = {worst['iso_at_ghz']:.2f}")
+        print(f"all-off isolation is worst to {worst['iso_port']}")
+
     # loss by contribution, at the worst frequency and state
     state = trimmed["il_state"]
-    breakdown(folder, header, netlist, state, code, networks[state], trimmed["il_at_ghz"] * 1e9)
-    bound = cards.rfcard_string_loss(folder / "loss_rfcard", header, netlist, state, code, networks[state],
-                                     trimmed["il_at_ghz"] * 1e9, groups)
+    breakdown(switch, folder, header, netlist, state, code, networks[state], trimmed["il_at_ghz"] * 1e9)
+    bound = cards.rfcard_string_loss(switch, folder / "loss_rfcard", header, netlist, state, code,
+                                     networks[state], trimmed["il_at_ghz"] * 1e9, groups)
     print(f"loss_esd_strings_rfcard_db = {bound:.3f}")
 
 

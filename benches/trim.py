@@ -1,14 +1,13 @@
 import sys
 
-from doors import fixture, spice, trim
-
-TOP = str(fixture.TOP)
+from doors import product, spice, trim
 
 
 def main():
+    switch = product.from_argv()
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
-    best, worst = trim.search(folder, trim.search_header(header, folder), netlist, TOP)
+    best, worst = trim.search(switch, folder, trim.search_header(header, folder), netlist)
     for code, value in worst.items():
         print(f"trim_rl_code{code}_db = {value:.3f}")
     print(f"trim_code = {best}")

@@ -101,18 +101,17 @@ def write_variant(netlist, card, folder):
     return path
 
 
-def rfcard_string_loss(folder, header, netlist, state, code, network, freq_hz, groups):
+def rfcard_string_loss(switch, folder, header, netlist, state, code, network, freq_hz, groups):
     """Loss of the ESD strings with their diodes on the RF card, at one frequency and state, from
     one dissipation run. groups gathers the dissipation by contribution, as the sparam bench does.
 
     The share of the strings is scaled as the bench scales every contribution, total loss in dB
     over lost power, so the figure reads against the plain-card loss of the strings."""
     index = int(abs(network.f - freq_hz).argmin())
-    selected = 1 if state == "rf1" else 2
-    through = abs(network.s[index][selected, 0]) ** 2
+    through = abs(network.s[index][switch.index(state), switch.index(switch.common)]) ** 2
     rfcard = write_variant(netlist, "rfcard", folder)
-    shares = losses.dissipation(Path(folder) / "power", header, rfcard, state, code, network.f[index])
-    gathered = groups(shares, state)
+    shares = losses.dissipation(switch, Path(folder) / "power", header, rfcard, state, code, network.f[index])
+    gathered = groups(switch, shares, state)
     if "esd_strings" not in gathered:
         raise ValueError("the RF-card dissipation run gathered nothing under esd_strings")
     return -10 * math.log10(through) * gathered["esd_strings"] / (1 - through)

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from doors import envelope, figures, fixture, hbm, plot, route, wrdata
+from doors import envelope, figures, hbm, plot, product, route, wrdata
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "doors.limits.toml"
 DPI = 80
@@ -20,6 +20,8 @@ PRINTED_NS = 0.0015             # the route bench prints its times to 1 ps
 
 # The pad itself is not saved in a zap, so the pad's own ESD cell, one wire resistor
 # inside, stands for it.
+SPDT = product.load(product.SPDT)
+SEL = {after: (SPDT.states[before]["sel"], SPDT.states[after]["sel"]) for before, after in SPDT.edges}
 PAD_NODES = {"rfc": "xdut.esdc", "rf1": "xdut.esd1", "rf2": "xdut.esd2"}
 
 
@@ -91,7 +93,7 @@ def switching(run, corners):
         folder = run / "spec" / "route" / corner
         extracted(folder)
         records, settles = {}, {}
-        for port in route.SEL:
+        for port in SEL:
             path = folder / port / "route.txt"
             time, waves = wrdata.read(path, [port])
             whole(path, time, route.STOP_NS * 1e-9)
@@ -113,7 +115,7 @@ def switching(run, corners):
 def zap_pick(log):
     """Largest pair voltage, port and polarity of a corner's worst zap, as its log prints them."""
     volts = float(printed(log, f"vmax_{LEVEL}_v =", rf"vmax_{LEVEL}_v = ({NUMBER})").group(1))
-    ports, polarities = "|".join(hbm.PORTS), "|".join(hbm.POLARITIES)
+    ports, polarities = "|".join(SPDT.ports), "|".join(hbm.POLARITIES)
     worst = printed(log, f"worst {LEVEL} zap:", rf"worst {LEVEL} zap: ({ports}) ({polarities}), (.+)")
     return volts, *worst.groups()
 
@@ -133,7 +135,7 @@ def worst_zap(run, corners):
     path = zap_folder / f"try{max(tries)}" / "zap.txt"
 
     try:
-        found = hbm.devices(cells.read_text() + "\n" + fixture.TOP.read_text(), fixture.DUT)
+        found = hbm.devices(cells.read_text() + "\n" + SPDT.top.read_text(), SPDT.dut())
         time, waves = wrdata.read(path, hbm.terminal_nodes(found))
         whole(path, time, hbm.STOP_S)
         worst = hbm.largest_pair(found, time, waves)
@@ -177,7 +179,7 @@ def plot_switching(corner, records, settles, limits, out):
         t_env, amplitude = envelope.envelope(time, wave, route.TONE_HZ)
         level_db = 20 * np.log10(np.maximum(amplitude, 1e-9))
         highest = max(highest, level_db.max())
-        edge = "sel rises" if route.SEL[port][1] else "sel falls"
+        edge = "sel rises" if SEL[port][1] else "sel falls"
         axis.plot(t_env * 1e9 - route.EDGE_NS, level_db, color=color, label=f"{port} envelope, {edge}")
         settled = settles[port] * 1e9
         axis.axvline(settled, color=color, linestyle=":", linewidth=1.5)

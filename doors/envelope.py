@@ -91,6 +91,40 @@ def settling_time(t, v, f0, t_edge, tol_db=1.0, final_s=2e-9):
     return float(crossing - t_edge)
 
 
+def falling_time(t, v, f0, t_edge, on_amplitude, drop_db=20.0, final_s=2e-9):
+    """Time from t_edge until the envelope falls drop_db below on_amplitude and stays there, and
+    the mean depth (dB, negative) of the envelope over the last final_s of the record."""
+    t_env, amplitude = envelope(t, v, f0)
+    if not (np.isfinite(on_amplitude) and on_amplitude > 0):
+        raise ValueError(f"on amplitude {on_amplitude} must be finite and positive")
+    if not (np.isfinite(drop_db) and drop_db > 0):
+        raise ValueError(f"drop {drop_db} dB must be finite and positive")
+    if not (np.isfinite(t_edge) and t_env[0] <= t_edge <= t_env[-1]):
+        raise ValueError(f"edge at {t_edge * 1e9:.4g} ns is outside the record "
+                         f"({t_env[0] * 1e9:.4g} to {t_env[-1] * 1e9:.4g} ns of envelope)")
+    final_start = t_env[-1] - final_s
+    if final_start <= t_edge:
+        raise ValueError(f"final window of {final_s * 1e9:.4g} ns reaches back past the edge")
+    level_db = 20 * np.log10(np.maximum(amplitude, ZERO_LEVEL * on_amplitude) / on_amplitude)
+
+    # the envelope must end below the threshold
+    in_final = t_env >= final_start
+    if level_db[in_final].max() > -drop_db:
+        raise ValueError(f"envelope never falls {drop_db:g} dB below its on level: "
+                         f"{level_db[in_final].max():.2f} dB in the final window")
+    depth_db = float(20 * np.log10(max(amplitude[in_final].mean(), ZERO_LEVEL * on_amplitude) / on_amplitude))
+    if level_db[np.searchsorted(t_env, t_edge)] <= -drop_db:
+        raise ValueError(f"envelope at the edge is already {drop_db:g} dB below its on level, "
+                         "so no switching is seen")
+
+    # last time above the threshold
+    above = np.flatnonzero((level_db > -drop_db) & (t_env >= t_edge))
+    last = above[-1]
+    before, after = level_db[last], level_db[last + 1]
+    crossing = t_env[last] + (before + drop_db) / (before - after) * (t_env[last + 1] - t_env[last])
+    return float(crossing - t_edge), depth_db
+
+
 def tone_amplitude(t, v, f0, t_start, t_stop):
     """Peak amplitude of the f0 component over a whole number of periods from t_start."""
     t, v = _trace(t, v, f0)

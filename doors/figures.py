@@ -51,8 +51,9 @@ def _db(value):
 def band_worst(states, band=BAND, ports=PORTS):
     """Worst insertion loss, isolation and common-port return loss over band and states.
 
-    states maps the selected port name to a network with ports (rfc, rf1, rf2).
-    Losses are positive dB, rl_db is 20 log10 |S11| (negative for a good match).
+    states maps the selected port name to a network with ports in the order of ports, common
+    first. Isolation is taken to every unselected port. Losses are positive dB, rl_db is
+    20 log10 |S11| (negative for a good match).
     """
     common, *throws = ports
     if sorted(states) != sorted(throws):
@@ -62,14 +63,13 @@ def band_worst(states, band=BAND, ports=PORTS):
     candidates = {"il": [], "iso": [], "rl": []}
     for selected, network in states.items():
         _checked(network, ports)
-        unselected = next(name for name in throws if name != selected)
         inside = _in_band(network.f, band)
         freq_hz = network.f[inside]
         s = network.s[inside]
-        rfc, on, off = (list(ports).index(name) for name in (common, selected, unselected))
-        for key, values in (("il", -_db(s[:, on, rfc])),
-                            ("iso", -_db(s[:, off, rfc])),
-                            ("rl", _db(s[:, rfc, rfc]))):
+        rfc, on = (list(ports).index(name) for name in (common, selected))
+        rows = [("il", -_db(s[:, on, rfc])), ("rl", _db(s[:, rfc, rfc]))]
+        rows += [("iso", -_db(s[:, list(ports).index(name), rfc])) for name in throws if name != selected]
+        for key, values in rows:
             candidates[key].extend(zip(values, freq_hz, [selected] * freq_hz.size))
 
     # worst picks
@@ -80,6 +80,23 @@ def band_worst(states, band=BAND, ports=PORTS):
         result[f"{key}_at_ghz"] = float(freq_hz / 1e9)
         result[f"{key}_state"] = selected
     return result
+
+
+def all_off_worst(network, band=BAND, ports=PORTS):
+    """Worst isolation from the common port to any throw over band, with every throw off: the
+    figure, its frequency and its throw."""
+    common, *throws = ports
+    _checked(network, ports)
+    inside = _in_band(network.f, band)
+    freq_hz = network.f[inside]
+    s = network.s[inside]
+    rfc = list(ports).index(common)
+    candidates = []
+    for name in throws:
+        values = -_db(s[:, list(ports).index(name), rfc])
+        candidates.extend(zip(values, freq_hz, [name] * freq_hz.size))
+    value, freq_hz, throw = min(candidates, key=lambda item: item[0])
+    return {"iso_db": float(value), "iso_at_ghz": float(freq_hz / 1e9), "iso_port": throw}
 
 
 def at_frequency(network, f_hz, out_port, in_port):

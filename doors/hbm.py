@@ -10,7 +10,6 @@ TERMINALS = ("d", "g", "s", "b")
 GROUND = ("0", "gnd")
 
 # ZAPS
-PORTS = ("rfc", "rf1", "rf2")
 LEVELS = {"500v": 500.0, "1kv": 1000.0}
 POLARITIES = {"positive": 1, "negative": -1}
 HBM_FARAD = 100e-12

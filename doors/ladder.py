@@ -312,7 +312,7 @@ def model_deck(osdi_card, values, freq_hz):
     lines = ["DOORS ladder model, insertion loss",
              f".model ladder {osdi_card} {card}",
              "nladder rfc rf1 rf2 0 ladder"]
-    for index, port in enumerate(sparam.PORTS, 1):
+    for index, port in enumerate(("rfc", "rf1", "rf2"), 1):
         lines += [f"vp{index} s{index} 0 dc 0 ac {1 if index == 1 else 0}", f"rp{index} s{index} {port} {sparam.Z0}"]
     lines += [".control", f"ac lin {len(freq_hz)} {freq_hz[0]:.6e} {freq_hz[-1]:.6e}",
               "wrdata out.txt real(v(rf1)) imag(v(rf1)) real(v(rf2)) imag(v(rf2))", ".endc", ".end", ""]
@@ -332,11 +332,10 @@ def model_loss(folder, values, osdi, state, freq_hz=BAND_HZ):
     return -20 * np.log10(np.abs(through))
 
 
-def transistor_loss(folder, header, netlist, top, state, code, freq_hz=BAND_HZ):
+def transistor_loss(switch, folder, header, netlist, state, code, freq_hz=BAND_HZ):
     """Insertion loss in dB of the switch on transistors, at each frequency."""
-    s = sparam.simulate(folder, header, netlist, top, freq_hz, state, code)
-    selected = sparam.PORTS.index(state)
-    return -20 * np.log10(np.abs(s[:, selected, 0]))
+    s = sparam.simulate(switch, folder, header, netlist, freq_hz, state, code)
+    return -20 * np.log10(np.abs(s[:, switch.index(state), switch.index(switch.common)]))
 
 
 def agreement(model, transistors, freq_hz=BAND_HZ):

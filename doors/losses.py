@@ -2,9 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
-from doors import fixture, sparam, spice, wrdata
+from doors import fixture, spice, wrdata
 
-PROBED = ("doors_spdt", "doors_arm")
 GROUND = ("0", "vss", "vdd")
 
 
@@ -24,7 +23,7 @@ def _nodes(tokens):
     return plain[:-1]
 
 
-def probe(text, name="doors_spdt"):
+def probe(text, name):
     """Copy of a netlist with a 0 V source in each signal terminal of every instance inside
     the named subcircuit. Returns the text and {instance: [(node, tap, source)]}."""
     out, probes, inside = [], None, False
@@ -55,7 +54,7 @@ def probe(text, name="doors_spdt"):
     return "\n".join(out) + "\n", probes
 
 
-def dissipation(folder, header, netlist, state, code, freq_hz, top=fixture.TOP):
+def dissipation(switch, folder, header, netlist, state, code, freq_hz):
     """Power taken at each terminal of every instance of the top at one frequency, as a
     share of the available source power, with rfc driven. Keys are (instance, node).
 
@@ -63,7 +62,7 @@ def dissipation(folder, header, netlist, state, code, freq_hz, top=fixture.TOP):
     its extraction, whose devices are renumbered."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    upper, probes = probe(Path(top).read_text())
+    upper, probes = probe(switch.top.read_text(), switch.name)
     (folder / "probed_top.spice").write_text(upper)
 
     vectors, terms = [], []
@@ -74,8 +73,9 @@ def dissipation(folder, header, netlist, state, code, freq_hz, top=fixture.TOP):
                             f"real(i(v.xdut.{source}))", f"imag(i(v.xdut.{source}))"])
 
     lines = [f"DOORS dissipation, {state} selected, code {code}"]
-    lines += fixture.powered(header, netlist, code, sparam.STATES[state], folder / "probed_top.spice")
-    lines += ["vp1 s1 0 dc 0 ac 1", "rp1 s1 rfc 50", "rp2 rf1 0 50", "rp3 rf2 0 50"]
+    lines += fixture.powered(switch, header, netlist, code, state, folder / "probed_top.spice")
+    lines += ["vp1 s1 0 dc 0 ac 1", f"rp1 s1 {switch.common} 50"]
+    lines += [f"rp{index} {port} 0 50" for index, port in enumerate(switch.throws, 2)]
     lines += [".control", f"ac lin 1 {freq_hz:.6e} {freq_hz:.6e}",
               f"wrdata power.txt {' '.join(vectors)}", ".endc", ".end", ""]
     spice.run("\n".join(lines), folder, "power")

@@ -7,17 +7,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from doors import figures, sparam, touchstone
+from doors import figures, product, sparam, touchstone
 
 
 def load(folder):
+    """The trimmed networks of the SPDT's selected states in a sparam run's folder."""
+    switch = product.load(product.SPDT)
     folder = Path(folder) / "trimmed"
     networks = {}
-    for state in sparam.STATES:
+    for state in switch.selected_states:
         found = sorted(folder.glob(f"{state}_code*.s3p"))
         if len(found) != 1:
             raise touchstone.TouchstoneError(f"{folder}: expected one {state}_code*.s3p, found {len(found)}")
-        networks[state] = touchstone.read(found[0], sparam.PORTS, sparam.sweep())
+        networks[state] = touchstone.read(found[0], switch.ports, sparam.sweep())
     return networks
 
 

@@ -13,7 +13,8 @@ STOP_NS = 11.0
 FINAL_NS = (STOP_NS - 3.1, STOP_NS - 0.1)      # window of the delivered tone
 STEADY_NS = (0.2, 0.6, EDGE_NS)                # two windows of the tone ahead of the edge
 STEADY_DB = 0.1
-SEL = {"rf1": (0, 1), "rf2": (1, 0)}          # sel before and after the edge that selects each port
+OFF_STOP_NS = 6.0                              # an edge into all-off only needs its fall
+OFF_DROP_DB = 20.0
 
 
 def settling(time, wave):
@@ -47,3 +48,11 @@ def delivered(time, wave, source_amplitude):
                          f"from {FINAL_NS[0]:.4g} ns")
     final = envelope.tone_amplitude(time, wave, TONE_HZ, FINAL_NS[0] * 1e-9, FINAL_NS[1] * 1e-9)
     return settle, envelope.delivered_db(final, source_amplitude)
+
+
+def falling(time, wave):
+    """Time for the previously selected port's tone to fall OFF_DROP_DB below its level ahead of
+    the edge, and the depth it ends at (dB, negative), in one edge's run into all-off."""
+    steady(time, wave)
+    on = envelope.tone_amplitude(time, wave, TONE_HZ, STEADY_NS[1] * 1e-9, EDGE_NS * 1e-9)
+    return envelope.falling_time(time, wave, TONE_HZ, EDGE_NS * 1e-9, on, OFF_DROP_DB)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from doors.envelope import delivered_db, envelope, settling_time, tone_amplitude
+from doors.envelope import delivered_db, envelope, falling_time, settling_time, tone_amplitude
 
 F0 = 28e9
 TAU = 1e-9
@@ -97,3 +97,22 @@ def test_tone_amplitude_and_delivered_power():
         tone_amplitude(t, v, F0, 5.2e-9, 11e-9)
     with pytest.raises(ValueError, match="finite and positive"):
         delivered_db(0.0, 1.0)
+
+
+@pytest.mark.parametrize("tau", [TAU, 2 * TAU])
+def test_fall_by_twenty_db(tau):
+    # 0.8 to 0.002 falls 20 dB below 0.8 at tau ln(0.798 / (0.08 - 0.002))
+    t, v = record(lambda t: falling(t, final=0.002, tau=tau), stop=T_EDGE + 15 * tau)
+    time, depth = falling_time(t, v, F0, T_EDGE, 0.8)
+    assert time == pytest.approx(tau * np.log(0.798 / 0.078), abs=10e-12)
+    assert depth == pytest.approx(20 * np.log10(0.002 / 0.8), abs=0.05)
+
+
+@pytest.mark.parametrize("on, message", [
+    (0.8, "never falls 20 dB"),
+    (100.0, "already 20 dB below"),
+])
+def test_fall_that_is_not_seen_fails(on, message):
+    t, v = record(lambda t: falling(t, final=0.1), stop=T_EDGE + 15 * TAU)
+    with pytest.raises(ValueError, match=message):
+        falling_time(t, v, F0, T_EDGE, on)

@@ -1,10 +1,14 @@
 import pytest
 
 from benches import esd
+from doors import product
+
+SPDT = product.load(product.SPDT)
 
 
 def deck(against):
-    return esd.zap_deck("header.spice", "cells.spice", "rf1", 500.0, ["xdut.j", "vss"], esd.SETTINGS[0], against)
+    return esd.zap_deck(SPDT, "header.spice", "cells.spice", "rf1", 500.0, ["xdut.j", "vss"], esd.SETTINGS[0],
+                        against)
 
 
 def test_zap_against_vss_holds_vss_at_ground_and_leaves_the_other_ports_open():
@@ -26,7 +30,7 @@ def test_pin_to_pin_zap_ties_the_other_rf_ports_and_floats_the_supplies():
 
 
 def test_drop_against_the_other_ports_uses_the_same_pins():
-    text = esd.drop_deck("header.spice", "cells.spice", "rfc", 1, "pin")
+    text = esd.drop_deck(SPDT, "header.spice", "cells.spice", "rfc", 1, "pin")
     assert "vtie_rf1 rf1 0 dc 0" in text and "vtie_rf2 rf2 0 dc 0" in text
     assert "vvss" not in text
 
@@ -47,4 +51,4 @@ def test_level_names():
 ])
 def test_bad_bench_arguments_are_refused(kwargs, message):
     with pytest.raises(ValueError, match=message):
-        esd.bench("500v", **kwargs)
+        esd.bench(SPDT, "500v", **kwargs)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
-from doors.figures import at_frequency, band_worst
+from doors.figures import all_off_worst, at_frequency, band_worst
 
 FREQ_HZ = np.array([20e9, 24.25e9, 26e9, 28e9, 29.5e9, 32e9])
 OUTSIDE = [0, 5]
@@ -88,3 +88,39 @@ def test_at_frequency():
     assert at_frequency(network, 28e9, 2, 0) == pytest.approx(-30.0, abs=1e-9)
     with pytest.raises(ValueError, match="not a sweep point"):
         at_frequency(network, 27.9e9, "rf1", "rfc")
+
+
+FIVE = ("rfc", "rf1", "rf2", "rf3", "rf4")
+
+
+def five_port(leaks_db, selected=None):
+    """Four-throw switch with a given isolation to each throw, one throw selected at 3 dB or none."""
+    s = np.full((FREQ_HZ.size, 5, 5), 0.01, dtype=complex)
+    for index, leak in enumerate(leaks_db, 1):
+        s[:, index, 0] = s[:, 0, index] = 10 ** (-np.asarray(leak) / 20)
+    if selected is not None:
+        s[:, FIVE.index(selected), 0] = 10 ** (-3 / 20)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQ_HZ, unit="Hz"), s=s, z0=50)
+    network.port_names = list(FIVE)
+    return network
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_isolation_over_every_unselected_throw(order):
+    leaks = [flat(30.0), flat(30.0, 24.0, 3), flat(27.0), flat(28.0)]
+    leaks = [leaks[index] for index in order]
+    states = {throw: five_port(leaks, throw) for throw in FIVE[1:]}
+    result = band_worst(states, ports=FIVE)
+    assert result["iso_db"] == pytest.approx(24.0)
+    assert result["iso_at_ghz"] == pytest.approx(28.0)
+    assert result["il_db"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_all_off_worst_throw(order):
+    leaks = [flat(25.0), flat(25.0, 21.0, 2), flat(23.0, outside=10.0), flat(24.0)]
+    leaks = [leaks[index] for index in order]
+    result = all_off_worst(five_port(leaks), ports=FIVE)
+    assert result["iso_db"] == pytest.approx(21.0)
+    assert result["iso_at_ghz"] == pytest.approx(26.0)
+    assert result["iso_port"] == FIVE[1 + order.index(1)]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from doors.p1db import NoCompressionError, input_p1db
+from doors.p1db import NoCompressionError, first_move, input_p1db
 
 GAIN_DB = -3.0
 SMOOTHNESS = 2.0
@@ -43,3 +43,10 @@ def test_sweep_that_never_compresses():
 def test_garbled_sweep(pin, pout, message):
     with pytest.raises(ValueError, match=message):
         input_p1db(pin, pout)
+
+
+def test_leak_that_rises_moves_either_way():
+    pin = np.array([-6.0, -4.0, -2.0, 0.0, 2.0])
+    assert first_move(pin, pin - 25 + np.array([0.0, 0.0, 0.5, 1.5, 3.0])) == pytest.approx(-1.0, abs=1e-9)
+    assert first_move(pin, pin - 25 - np.array([0.0, 0.0, 0.5, 1.5, 3.0])) == pytest.approx(-1.0, abs=1e-9)
+    assert first_move(pin, pin - 25 + np.array([0.0, 0.2, -0.3, 0.5, 0.9])) is None
