@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from doors import product, route, spice, trim, wrdata
+from doors import envelope, product, route, spice, trim, wrdata
 from doors.fixture import powered
 
 SOURCE_DBM = 0.0
@@ -78,6 +78,10 @@ def edge_run(switch, header, netlist, code, folder, edge):
         if kind(edge) == "into_all_off":
             return route.falling(time, waves[port])
         return route.delivered(time, waves[port], amplitude)
+    except envelope.NeverFalls as err:
+        # printed without its time, so that its row fails
+        print(f"{name(edge)}: {err}")
+        return None, err.depth_db
     except ValueError as err:
         raise ValueError(f"{name(edge)}: {err}") from err
 
@@ -92,7 +96,8 @@ def main():
 
     for edge, (time, level) in results.items():
         if kind(edge) == "into_all_off":
-            print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")
+            if time is not None:
+                print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")
             print(f"depth_{name(edge)}_db = {level:.3f}")
         else:
             print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")

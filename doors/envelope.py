@@ -7,6 +7,14 @@ MINIMUM_TONE_PERIODS = 10
 ZERO_LEVEL = 1e-9  # relative to the largest envelope value
 
 
+class NeverFalls(ValueError):
+    """The envelope ends above the threshold; depth_db is where it ends."""
+
+    def __init__(self, message, depth_db):
+        super().__init__(message)
+        self.depth_db = depth_db
+
+
 def _trace(t, v, f0):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -109,10 +117,10 @@ def falling_time(t, v, f0, t_edge, on_amplitude, drop_db=20.0, final_s=2e-9):
 
     # the envelope must end below the threshold
     in_final = t_env >= final_start
-    if level_db[in_final].max() > -drop_db:
-        raise ValueError(f"envelope never falls {drop_db:g} dB below its on level: "
-                         f"{level_db[in_final].max():.2f} dB in the final window")
     depth_db = float(20 * np.log10(max(amplitude[in_final].mean(), ZERO_LEVEL * on_amplitude) / on_amplitude))
+    if level_db[in_final].max() > -drop_db:
+        raise NeverFalls(f"envelope never falls {drop_db:g} dB below its on level: "
+                         f"{level_db[in_final].max():.2f} dB in the final window", depth_db)
     if level_db[np.searchsorted(t_env, t_edge)] <= -drop_db:
         raise ValueError(f"envelope at the edge is already {drop_db:g} dB below its on level, "
                          "so no switching is seen")
