@@ -34,12 +34,14 @@ TRIM_JOBS ?= 3
 TRIM_PRODUCTS ?= doors doors_sp4t
 TRIM_TABLE_doors := trim/codes.csv
 TRIM_TABLE_doors_sp4t := trim/codes_sp4t.csv
+TRIM_SOURCE_doors := extracted core
+TRIM_SOURCE_doors_sp4t := schematic core with estimated wire loads
 trim: model extract
 	mkdir -p build/trim
 	printf "%s\n" $(foreach config,$(TRIM_PRODUCTS),"$(config) tt tt" "$(config) ss slow_hot" "$(config) ff fast_hot") \
 	    | xargs -L 1 -P $(TRIM_JOBS) sh -c \
 	    '$(SIGNOFF) sim signoff/$$0.toml trim --corner $$2 --out build/trim/$$0/$$1 > build/trim/$$0_$$1.log'
-	$(foreach config,$(TRIM_PRODUCTS),$(PYTHON) -m doors.trim $(TRIM_TABLE_$(config)) \
+	$(foreach config,$(TRIM_PRODUCTS),$(PYTHON) -m doors.trim $(TRIM_TABLE_$(config)) "$(TRIM_SOURCE_$(config))" \
 	    tt=build/trim/$(config)_tt.log ss=build/trim/$(config)_ss.log ff=build/trim/$(config)_ff.log &&) true
 	cat $(foreach config,$(TRIM_PRODUCTS),$(TRIM_TABLE_$(config)))
 
