@@ -97,7 +97,10 @@ def main():
             print(f"all-off isolation stays within {p1db.COMPRESSION_DB:g} dB of its small-signal value "
                   f"up to {LEVELS_DBM[-1]:+.0f} dBm")
         else:
+            direction = "rises" if worst[-1] < LEVELS_DBM[-1] - (LEVELS_DBM[0] - worst[0]) else "falls"
             print(f"iso_all_off_1db_dbm = {moved:.3f}")
+            print(f"all-off isolation first moves {p1db.COMPRESSION_DB:g} dB from its small-signal value at "
+                  f"{moved:+.1f} dBm, and {direction} with drive up to {LEVELS_DBM[-1]:+.0f} dBm")
 
 
 if __name__ == "__main__":

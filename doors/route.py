@@ -13,7 +13,7 @@ STOP_NS = 11.0
 FINAL_NS = (STOP_NS - 3.1, STOP_NS - 0.1)      # window of the delivered tone
 STEADY_NS = (0.2, 0.6, EDGE_NS)                # two windows of the tone ahead of the edge
 STEADY_DB = 0.1
-OFF_STOP_NS = 6.0                              # an edge into all-off only needs its fall
+OFF_STOP_NS = 8.0                              # an edge into all-off needs its fall alone
 OFF_DROP_DB = 20.0
 
 
