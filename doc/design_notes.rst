@@ -376,6 +376,34 @@ Before this core the first circuit's loss at slow_hot (schematic, single 100-fin
 devices) was 1.25 dB for the series switch, 0.90 dB for the strings on the RF card,
 0.56 dB for the inductors and 0.18 dB for estimated wire resistance, 3.27 dB in all.
 
+The rest of the gap is the junction geometry. The kit's MOS model draws 0.34 um of
+diffusion on both sides of an ng = 1 finger when no areas are given, about 1.7 times the
+drawn area and twice the perimeter. We gave the SPDT's schematic arm the areas and
+perimeters of its extracted fingers, and then also the SP4T top's wire-load estimates
+(SP4T below), in side runs of the schematic core at slow_hot on 20ca11f, trim code 1.
+
+.. list-table:: SPDT at slow_hot, code 1, worst over the band
+   :header-rows: 1
+
+   * - Netlist
+     - Loss (dB)
+     - Isolation (dB)
+   * - schematic, the kit's default junctions
+     - 3.98
+     - 31.2
+   * - schematic, drawn junction areas
+     - 2.83
+     - 31.6
+   * - the same with the wire loads of the SP4T top
+     - 2.98
+     - 29.0
+   * - extracted core, ``.ci/run`` on 0fdf437
+     - 3.06
+     - 28.6
+
+Drawn junction areas with those wire loads come within 0.1 dB of loss and 0.4 dB of
+isolation of the extraction. The SP4T is estimated this way until its core is drawn.
+
 Present design
 ~~~~~~~~~~~~~~
 
@@ -2017,6 +2045,275 @@ crossings' configuration has no ``esd_1kv`` bench, so the 1 kV zap was not run t
 The crossings were not run again for the port shunts at 0.6 nH and the retuned line of
 0fdf437, so the table above is the design of b428767. The crossings' ``esd`` bench now
 runs the pin-to-pin zaps as well.
+
+Benches for both products
+-------------------------
+
+The benches are written once. Each reads a small description of its product from the file
+that its configuration names in ``[vars]`` (``benches/products/doors_spdt.toml`` and
+``doors_sp4t.toml``): the top and its pins, the RF ports with the common port first, the
+driver outputs inside the top, the trim table, the states with the level of each control
+pin, the route edges and the selected state of the compression sweep. A state named
+``off`` is the all-off mode. ``doors/product.py`` refuses a description whose pins differ
+from the top's ``.subckt`` line, whose states do not cover every throw or share their
+levels, or whose edges join unknown states.
+
+The idle deck became a command bench, since its state sequence depends on the product.
+It steps through the states in the order of their pin levels read as a binary number,
+sweeps the four trim codes up in one state and down in the next, returns to the first
+state, and takes the driver delay and the control current from one transient as the deck
+did.
+
+The SPDT's benches were run at tt before the change (c3d8816) and after it (8586af3),
+each with ``signoff sim signoff/doors.toml BENCH --corner tt --samples 0`` on the
+extracted core.
+
+.. list-table:: SPDT figures at tt before and after the benches read the product
+   :header-rows: 1
+
+   * - Bench
+     - Figures compared
+     - Result
+   * - esd
+     - the whole log, 51 lines (every zap, drop and figure)
+     - identical
+   * - esd_1kv
+     - the whole log
+     - identical
+   * - sparam
+     - 19 figures
+     - identical
+   * - trim
+     - 6 figures
+     - identical
+   * - route
+     - 6 figures
+     - identical
+   * - p1db
+     - 13 figures
+     - identical
+   * - model
+     - 46 figures
+     - identical
+   * - idle
+     - 9 state currents and control_current_ua
+     - identical
+   * - idle, driver_delay_ps
+     - 187.1 before, 187.084 after
+     - the same delay, now printed to six digits
+
+The deck's ``echo`` printed the delay to four digits. A ``meas`` of the same crossings in
+the new deck gives 187.1 ps, and the Python reading of the same points gives 187.084 ps.
+
+SP4T
+----
+
+The SP4T joins rfc to one of four throws. It shares the SPDT's ESD cell, trim bank,
+inductor block and n-well junction, and adds three blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Content
+   * - arm
+     - ``blocks/doors_sp4t_arm.spice``
+     - the SPDT's arm with a 30 um first shunt, written with the drawn arm's junction areas
+   * - core
+     - ``blocks/doors_sp4t_core.spice``
+     - four arms around J, five ESD cells each on its own ground, the trim bank
+   * - driver
+     - ``blocks/doors_sp4t_driver.spice``
+     - 2-to-4 decoder with enable in CMOS gates, inverter chains to on1 to on4 and off1 to
+       off4, the SPDT's trim buffers
+   * - top
+     - ``blocks/doors_sp4t.spice``
+     - core, driver, lc, lj, la, lb, lo on each arm, lsh, lp on each throw, n-well
+       junctions, estimated path resistances and wire loads
+
+Until the core is drawn, the top carries the SPDT's drawn path resistances per arm and per
+port and wire loads taken net by net from the SPDT core's extraction: J's landing doubled
+for four arms, 5.2 fF of strip coupling across each off series switch, and each pad's
+coupling to its inner wells. The arm carries the junction areas and perimeters that the
+SPDT's drawn fingers extract to. The SPDT done the same way reads within 0.1 dB of loss of
+its extraction (Schematic against extracted core).
+
+SP4T driver
+~~~~~~~~~~~
+
+Each of ``sel1``, ``sel0`` and ``en`` drives one 1/2.5 um inverter, so the logic sees 5 fF
+as on the SPDT's ``sel``. A second inverter makes each true select literal, and a 3/7.5 um
+inverter makes the enable that feeds all four decoder gates. Each arm has a three-input
+NAND with its stack NMOS at 3 um, so it pulls down like a 1 um inverter, and its output is
+low on the selected arm. The enable is on the stack transistor next to the output, so the
+stack below is already discharged when ``en`` rises. ``off_k`` follows the NAND through
+two inverters and ``on_k`` through three at a fan-out of two, so a pair crosses within
+25 ps. The 4/10 um output stages (172 and 205 ohm at tt) are under 2 % of the gate
+resistors they drive. The trim buffers are those of ``doors_driver``.
+
+.. list-table:: Decoder
+   :header-rows: 1
+
+   * - ``en``
+     - ``sel1 sel0``
+     - Selected (``on_k`` high, ``off_k`` low)
+   * - 0
+     - any
+     - none, all-off
+   * - 1
+     - 00
+     - rf1
+   * - 1
+     - 01
+     - rf2
+   * - 1
+     - 10
+     - rf3
+   * - 1
+     - 11
+     - rf4
+
+The block was first run alone in schematic (scratch testbench on f86bd3f) with four
+``doors_arm`` loads, the trim bank, 30 fF of estimated wire on every output and each pin
+driven through 1 kohm with 100 ps edges. Every input combination settles within 0.1 % of
+the rails at tt, slow_cold, slow_hot and fast_hot.
+
+.. list-table:: Driver alone, pin to output at half supply, worst output (ps), schematic
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - rf1 to rf4
+     - 299
+     - 461
+     - 459
+     - 222
+   * - rf4 to rf1
+     - 263
+     - 397
+     - 399
+     - 192
+   * - ``en`` falls, rf1 selected
+     - 262
+     - 401
+     - 401
+     - 190
+   * - ``en`` rises, ``sel`` = 11
+     - 252
+     - 388
+     - 386
+     - 188
+
+The extra 110 ps against the SPDT's driver is the true select literal and the NAND. The
+series gate of the newly selected arm reaches 90 % of its swing 3.8 ns after the pin at tt
+and 5.2 ns at slow_cold, so the driver is 8 to 11 % of the turn-on. On a move from 11 to 00
+the complement literals switch one stage ahead of the true ones, and the NANDs of arms 2
+and 3 dip to 0.82 V at fast_hot for about one inverter delay. The next inverter rejects
+it (``on2`` moves 0.4 mV). A skew between the pins is different, because the code then
+passes through a real intermediate state: with ``sel0`` 100 ps ahead of ``sel1`` at
+fast_hot, ``on3`` carries a full 124 ps pulse and arm 3's series gate rises to 233 mV, and
+at 300 ps it reaches 465 mV, near the switch's threshold. The logic that drives the pins
+should hold their skew under 100 ps. The control current in the five states, with the
+trim pins at 0 and at vdd, is 0.016 to 0.025 uA at tt.
+
+SP4T line
+~~~~~~~~~
+
+J carries four series switches, so J's capacitance and lc cut the band without help. A
+shunt inductor lj from J to vss (0.33 nH, about 98 fF at 28 GHz) restores it, and it is also
+a DC path from J to vss in a discharge. The line was first searched with the kit's default
+junctions in the arm (grids and a pattern search over lc, lj, la, lb, lo and lsh at tt and
+slow_hot, scratch AC decks with an ideal decoder, on c3d8816):
+
+.. list-table:: Sizing with the kit's default junctions, schematic, worst over the band, trimmed
+   :header-rows: 1
+
+   * - Arm (series / shunts, um), line
+     - tt loss (dB)
+     - slow_hot loss (dB)
+     - slow_hot all-off (dB)
+   * - 70 / 20, 20, 20, no lj, lc 270 pH
+     - 5.25
+     - 5.99
+     - 27.8
+   * - 70 / 20, 20, 20, lj 0.40 nH, lc 200 pH
+     - 4.17
+     - 4.93
+     - 26.1
+   * - 50 / 20, 10, 10, lc 190 pH, lj 0.33 nH
+     - 3.62
+     - 4.34
+     - 24.0
+   * - 50 / 30, 10, 10, the same line
+     - 3.66
+     - 4.39
+     - 25.6
+   * - 60 / 20, 10, 10, the same line
+     - 3.73
+     - 4.51
+     - 23.7
+
+That left 0.11 dB under the row at slow_hot, set by the junction loss of four drains at J.
+Since the kit's default junctions overstate that loss (Schematic against extracted core),
+the arm was given the drawn junction areas, and the SPDT's widths came back as the better
+choice (side runs at slow_hot on 20ca11f's blocks, code 0):
+
+.. list-table:: Sizing with drawn junction areas, schematic, slow_hot, code 0
+   :header-rows: 1
+
+   * - Arm (series / shunts, um), line
+     - Loss (dB)
+     - Isolation (dB)
+     - All-off (dB)
+   * - 70 / 20, 20, 20, lj 0.40 nH, lc 200 pH
+     - 3.39
+     - 29.4
+     - 25.1
+   * - 70 / 30, 20, 20, the same line
+     - 3.41
+     - 30.8
+     - 26.4
+   * - 50 / 30, 10, 10, lc 190 pH, lj 0.33 nH
+     - 3.55
+     - 29.9
+     - 25.6
+   * - 70 / 30, 20, 20, lc 190 pH, lj 0.33 nH, lsh 0.58 nH
+     - 3.38
+     - 30.9
+     - 26.4
+
+The 30 um first shunt buys 1.3 dB of all-off isolation for 0.02 dB of loss. lsh was then
+moved from 0.58 to 0.5 nH (3.39 dB, 30.9 dB and 26.2 dB), so that the trim search picks
+code 2 at tt. The line is
+lc 190 pH, lj 0.33 nH, la 45 pH, lb 73 pH, lo 75 pH, lsh 0.5 nH, with lp 0.6 nH on every
+throw as the pin-to-pin discharge sets it. ``make trim`` on 2cfa84a picks code 2 at tt,
+0 at ss and 3 at ff (-21.8, -20.7 and -19.1 dB). The optimum moves about three steps between
+ss and ff, so only tt has room both ways, but every code stays below -17 dB at every
+process.
+
+All-off
+~~~~~~~
+
+With every series switch off, lc and J's net capacitance sit near series resonance, so
+all-off is the weakest isolation state. It is its own state of the sparam bench, and the
+project row ``isolation_all_off`` holds the isolation from rfc to every throw to 20 dB at
+every corner. The four throws see the same isolation in schematic, worst at 29.5 GHz.
+
+J swings above the incident wave in all-off, so the p1db bench sweeps the all-off state at
+its own levels at tt. The isolation does not compress: it rises with drive, from 29.1 dB
+at -6 dBm to 32.6 dB at +16 dBm, and first moves 1 dB at +6.4 dBm (p1db at tt on
+20ca11f, schematic). Why the leak falls with drive was not traced.
+
+The route bench times four edges, each as its own run: rf1 to rf4 and rf4 to rf1 (the
+farthest arms, both select bits moving, the locked switching row), ``en`` falling with rf1
+selected (into all-off: rf1's tone falling 20 dB below its level before the edge, for
+good), and ``en`` rising with code 00 (out of all-off: rf1 within 1 dB of its final
+value). Both all-off edges are held by project rows at the locked row's 10 ns. The edge
+into all-off ends 7 ns after the edge, since it needs only its fall.
 
 Design failures
 ---------------
