@@ -52,14 +52,8 @@ def envelope(t, v, f0):
     return t_env, amplitude
 
 
-def settling_time(t, v, f0, t_edge, tol_db=1.0, final_s=2e-9):
-    """Time from t_edge until the envelope enters and stays within tol_db of its final value.
-
-    The final value is the mean envelope over the last final_s of the record.
-    """
-    t_env, amplitude = envelope(t, v, f0)
-    if not (np.isfinite(tol_db) and tol_db > 0):
-        raise ValueError(f"tolerance {tol_db} dB must be finite and positive")
+def _final_window(t_env, f0, t_edge, final_s):
+    """Start of the final window, which must follow an edge inside the record."""
     if not (np.isfinite(final_s) and final_s >= MINIMUM_FINAL_PERIODS / f0):
         raise ValueError(f"final window of {final_s * 1e9:.4g} ns is shorter than "
                          f"{MINIMUM_FINAL_PERIODS} periods")
@@ -69,6 +63,18 @@ def settling_time(t, v, f0, t_edge, tol_db=1.0, final_s=2e-9):
     final_start = t_env[-1] - final_s
     if final_start <= t_edge:
         raise ValueError(f"final window of {final_s * 1e9:.4g} ns reaches back past the edge")
+    return final_start
+
+
+def settling_time(t, v, f0, t_edge, tol_db=1.0, final_s=2e-9):
+    """Time from t_edge until the envelope enters and stays within tol_db of its final value.
+
+    The final value is the mean envelope over the last final_s of the record.
+    """
+    t_env, amplitude = envelope(t, v, f0)
+    if not (np.isfinite(tol_db) and tol_db > 0):
+        raise ValueError(f"tolerance {tol_db} dB must be finite and positive")
+    final_start = _final_window(t_env, f0, t_edge, final_s)
 
     # final value
     in_final = t_env >= final_start
@@ -107,12 +113,7 @@ def falling_time(t, v, f0, t_edge, on_amplitude, drop_db=20.0, final_s=2e-9):
         raise ValueError(f"on amplitude {on_amplitude} must be finite and positive")
     if not (np.isfinite(drop_db) and drop_db > 0):
         raise ValueError(f"drop {drop_db} dB must be finite and positive")
-    if not (np.isfinite(t_edge) and t_env[0] <= t_edge <= t_env[-1]):
-        raise ValueError(f"edge at {t_edge * 1e9:.4g} ns is outside the record "
-                         f"({t_env[0] * 1e9:.4g} to {t_env[-1] * 1e9:.4g} ns of envelope)")
-    final_start = t_env[-1] - final_s
-    if final_start <= t_edge:
-        raise ValueError(f"final window of {final_s * 1e9:.4g} ns reaches back past the edge")
+    final_start = _final_window(t_env, f0, t_edge, final_s)
     level_db = 20 * np.log10(np.maximum(amplitude, ZERO_LEVEL * on_amplitude) / on_amplitude)
 
     # the envelope must end below the threshold
