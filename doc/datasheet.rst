@@ -630,7 +630,8 @@ gave SIGNOFF PASS: every row above at the four corners, the ten mismatch samples
 rows of the project and both circuit faults caught. ``signoff run
 signoff/doors_core.toml`` in the same run gave SIGNOFF PASS (DRC and LVS of the core and the four probes, the core's pad capacitance, the
 current density of its ESD wiring and the two layout faults). Neither was a release run.
-``signoff/pending`` lists only the SP4T, which is not built yet. The planted faults are:
+``signoff/pending`` lists only what the SP4T still lacks: its model, its drawn core and
+driver, and its layout fault. The SP4T's rows are in the README. The planted faults are:
 
 .. list-table::
    :header-rows: 1

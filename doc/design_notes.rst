@@ -782,6 +782,9 @@ timed on an idle machine:
    * - the same on d958192 (documents and reasons changed only)
      - 7 min 30 s
      - 49.6
+   * - the same on 8a81db3, with the SP4T's configuration
+     - 15 min 55 s
+     - 106.8
 
 The pin-to-pin zaps (Pin-to-pin discharges) add, a corner, six drops and six zaps to each
 of ``esd`` and ``esd_1kv``, six tripled-law zaps to ``esd`` and two tripled-law reruns to
@@ -831,9 +834,50 @@ clone took 8 min 39 s and 56.2 core-minutes of user time on 0fdf437, and 7 min 3
 about as much as the new zaps cost, which by their file times, long under load, come to
 about a fifth of the run.
 
-The route runs still carry most of the work. The SP4T's route, with four edges a corner
-on a netlist 1.7 times larger, comes to about 73 core-min by the same measure, and both
-products to about 180 of the 240.
+With the SP4T, ``.ci/run`` runs three configurations one after another. On a clean clone
+of 8a81db3 with HOME empty it took 15 min 55 s and 106.8 core-minutes of user time
+(``/usr/bin/time``), within the 30 minutes and 240 core-minutes aimed at. The file
+times of each bench's ngspice runs in that run add up as below. Every bench of a
+configuration runs side by side, so each run took longer than alone, and the file times
+sum to more than the CPU time.
+
+.. list-table:: Bench file times in ``.ci/run`` on 8a81db3, four corners (and ten samples for sparam), core-min
+   :header-rows: 1
+
+   * - Bench
+     - SPDT, extracted core
+     - SP4T, schematic core
+   * - route
+     - 42.4 (8 runs)
+     - 42.4 (16 runs)
+   * - esd
+     - 12.3
+     - 13.3
+   * - p1db, tt
+     - 12.1 (12 levels)
+     - 12.0 (12 levels, and 12 in all-off)
+   * - esd_1kv
+     - 7.6
+     - 7.8
+   * - sparam
+     - 4.0
+     - 5.2
+   * - idle, tt
+     - 1.3
+     - 1.4
+   * - model
+     - 0.3
+     - not built
+   * - total
+     - 80.1
+     - 82.1
+
+Each SP4T route run took half as long as an SPDT one. Its schematic core writes each
+switch as one device with m fingers and carries a few dozen wire-load capacitors, where
+the SPDT's extraction has a device for every finger and 266 capacitors. The spec groups took 398 s (SPDT) and 399 s
+(SP4T) of wall time, and the faults 46 s and 66 s. The SP4T's drawn core has not been
+run: if its extraction slows the route as the SPDT's does, the design review's estimate
+of about 73 core-minutes for that bench is the figure to plan with.
 
 ESD margin
 ----------
@@ -2315,6 +2359,115 @@ good), and ``en`` rising with code 00 (out of all-off: rf1 within 1 dB of its fi
 value). Both all-off edges are held by project rows at the locked row's 10 ns. The edge
 into all-off ends 7 ns after the edge, since it needs only its fall.
 
+SP4T results
+~~~~~~~~~~~~
+
+The ``signoff run signoff/doors_sp4t.toml`` of ``.ci/run`` on 8a81db3 ran every bench on
+the schematic core and driver with the estimated wire loads. It gave SIGNOFF OPEN, with
+only the model's agreement pending, and the decoder fault failed the insertion loss.
+
+.. list-table:: SP4T rows by corner, schematic, ``.ci/run`` on 8a81db3
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - trim code
+     -
+     - 2
+     - 0
+     - 0
+     - 3
+   * - insertion loss (dB)
+     - at most 4.5
+     - 2.87
+     - 2.93
+     - 3.39
+     - 2.93
+   * - isolation (dB)
+     - at least 20
+     - 33.7
+     - 32.3
+     - 30.9
+     - 33.4
+   * - all-off isolation (dB)
+     - at least 20
+     - 28.9
+     - 27.4
+     - 26.2
+     - 28.7
+   * - return loss after trim (dB)
+     - at most -9
+     - -21.8
+     - -20.0
+     - -20.2
+     - -21.3
+   * - return loss at code 2, stretch (dB)
+     - at most -9
+     - -21.8
+     - -20.0
+     - -18.7
+     - -20.3
+   * - switching time, rf1 and rf4 (ns)
+     - at most 10
+     - 2.18
+     - 3.00
+     - 2.41
+     - 1.82
+   * - out of all-off (ns)
+     - at most 10
+     - 2.00
+     - 2.88
+     - 2.27
+     - 1.64
+   * - into all-off (ns)
+     - at most 10
+     - 2.03
+     - 3.37
+     - 2.76
+     - 1.63
+   * - depth reached into all-off (dB)
+     -
+     - -26.0
+     - -23.4
+     - -22.7
+     - -26.2
+   * - tone delivered (dB)
+     - at least -4.5
+     - -2.84
+     - -2.94
+     - -3.35
+     - -2.90
+   * - 500 V against vss, as drawn / law tripled (V)
+     - at most 4.0
+     - 1.94 / 1.97
+     - 1.98 / 2.01
+     - 1.85 / 1.91
+     - 1.86 / 1.92
+   * - 500 V pin to pin, as drawn / law tripled (V)
+     - at most 4.0
+     - 2.12 / 2.15
+     - 2.18 / 2.20
+     - 2.05 / 2.10
+     - 2.06 / 2.11
+   * - 1 kV against vss / pin to pin, stretch (V)
+     - at most 4.0
+     - 2.66 / 2.98
+     - 2.63 / 2.98
+     - 2.64 / 2.98
+     - 2.66 / 3.00
+
+Mismatch over ten samples at tt gave a worst return loss of -21.7 dB. The control current
+is 0.023 uA at tt, and the input P1dB 12.1 dBm at tt. Every worst zap pin to pin is rf4
+positive across arm 4's series switch. The pin-to-pin figures sit 0.6 V under the SPDT's
+extracted ones, probably because the return is shared by four pad wells and lj. No probe
+deck was run to show the split.
+The into-all-off row needs the all-off isolation to exceed the loss by 20 dB at 28 GHz,
+and slow_hot keeps 2.7 dB of that.
+
 Design failures
 ---------------
 
@@ -2445,3 +2598,18 @@ Design failures
    * - The ladder test of the top's values failed after the retune.
      - It holds the inductor values that the top carries.
      - The test reads the new values.
+   * - The SP4T with the SPDT's arm and line lost 5.25 dB at tt and 5.99 dB at slow_hot,
+       with -7.7 dB of return loss.
+     - Four series switches at J with lc cut the band.
+     - lj from J to vss (0.33 nH) and lc 190 pH.
+   * - With lj the SP4T still lost 4.39 dB at slow_hot after a search over the arm and the
+       line, 0.11 dB under the row.
+     - The arm used the kit's default junction areas, about 1.7 times those drawn, and
+       four drains at J carried that excess loss.
+     - The arm carries the drawn arm's junction areas and perimeters. The SPDT done so
+       reads within 0.1 dB of its extraction, and the SP4T loses 3.39 dB at slow_hot.
+   * - The edge into all-off printed no time at slow_cold.
+     - Its run ended 5 ns after the edge, and the last 2 ns, from which the bench takes
+       the settled level, began while rf1's tone was still 19 dB down.
+     - The run ends 7 ns after the edge, and an edge that never falls 20 dB is printed
+       without its time, so its row fails.

@@ -297,8 +297,13 @@ well law scaled, and the plan's part after the specification was reviewed once m
    * - R25
      - The SP4T's all-off state is its weakest isolation state.
      - serious
-     - Open: the SP4T is not built yet.
-     - not yet covered
+     - All-off is a state of the sparam bench, held to 20 dB at every corner by a project
+       row (26.2 dB at slow_hot in schematic, ``.ci/run`` on 8a81db3), with a 30 um first
+       shunt. The route bench times the edges into and out of all-off as their own runs,
+       each held to 10 ns by a project row (3.37 and 2.88 ns at slow_cold). The p1db bench
+       sweeps all-off at its levels at tt, where the isolation rises with drive.
+     - rows ``isolation_all_off``, ``switching_time_into_all_off`` and
+       ``switching_time_out_of_all_off`` of ``signoff/doors_sp4t.toml``
    * - R26
      - The lumped inductor keeps its 28 GHz resistance at DC, so in a zap the model's
        shunt inductors carry about half the peak, while a drawn spiral carries nearly
@@ -316,7 +321,8 @@ well law scaled, and the plan's part after the specification was reviewed once m
        the truncation error holds the step under 1 ps. The RF-card bound moved to
        ``make esd-bounds``. The design notes keep a table of core-minutes by bench.
        ``signoff run signoff/doors.toml`` took 6 min 47 s on 8 cores on b428767, against
-       15 min 53 s on 7eb5b3b.
+       15 min 53 s on 7eb5b3b. With the SP4T on its schematic core, ``.ci/run`` took
+       15 min 55 s and 106.8 core-minutes on 8a81db3.
      - CI time on a clean clone; design notes, CI time
    * - R28
      - A zap from an RF port to vdd with vss floating is not simulated.

@@ -63,6 +63,8 @@ Every row runs on the extracted core inside the top. The figures are from the
 four corners (tt; slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff,
 1.32 V, 85 C), which gave SIGNOFF PASS with both circuit faults caught.
 `signoff/doors_core.toml` gave SIGNOFF PASS in the same run. Neither was a release run.
+The `.ci/run` on 8a81db3, after the benches were rewritten for both products, gave the same
+figures and verdicts.
 The worst corner is named.
 `doc/design_notes.rst` compares the schematic with the extraction on an earlier design.
 
@@ -115,10 +117,99 @@ port shunts lp (0.6 nH) hold it under 4.0 V at 1 kV. The failure density of the 
 adiabatic computation for aluminium, and contacts and vias are held to the limit of the
 metal above them. The shunt inductors carry part of every zap, and the datasheet rates
 them at the full peak.
-`signoff/pending` lists only the SP4T, which is not built yet. `doc/datasheet.rst` is the
-datasheet.
+`signoff/pending` lists what the SP4T still lacks (below). `doc/datasheet.rst` is the
+datasheet of the SPDT.
 
 ![S-parameters at tt, extracted core, make sparam on 0fdf437](doc/sparam_tt.png)
+
+## SP4T
+
+The SP4T joins rfc to one of four throws (rf1 to rf4), or to none in its all-off mode. It
+is a second product beside the SPDT, from the same ESD cell, trim bank, inductor block
+and n-well junction. Its arm is the SPDT's with a 30 um first shunt. J carries four
+series switches, so a shunt inductor lj from J to vss cancels about 98 fF of their
+junctions at 28 GHz. Until its core and driver are drawn, it runs on their schematics,
+with the junction areas of the SPDT's drawn arm and the SPDT's drawn wire loads and path
+resistances estimated in its top.
+
+```
+                  lc                 la..lo
+ rfc ──┬────────/\/\───┬── J ─[M1]─ arm 1 ── rf1      each arm as in the SPDT, with a
+       │               ├──── [M1]─ arm 2 ── rf2      30 um first shunt; each throw with
+  esd, trim,           ├──── [M1]─ arm 3 ── rf3      its ESD cell and lp
+     lsh               ├──── [M1]─ arm 4 ── rf4
+       │               lj
+      vss             vss
+
+ sel1 sel0 en ─► decoder and drivers ─► on1..on4, off1..off4 ─► gate resistors of each arm
+ trim1, trim0 ─► drivers ─► t1, t0 ─► trim bank switches
+```
+
+| Pin | Function |
+|---|---|
+| rfc | common RF port |
+| rf1, rf2, rf3, rf4 | throws |
+| sel1, sel0 | arm code |
+| en | enable; low for all-off |
+| trim1, trim0 | trim code, from `trim/codes_sp4t.csv` |
+| vdd, vss | 1.2 V supply and ground |
+
+| en | sel1 sel0 | Selected |
+|---|---|---|
+| 0 | any | none (all-off: every series switch off, every shunt on) |
+| 1 | 00 | rf1 |
+| 1 | 01 | rf2 |
+| 1 | 10 | rf3 |
+| 1 | 11 | rf4 |
+
+The logic that drives sel1 and sel0 should hold their skew under 100 ps, because a code
+that passes through another arm's code for longer turns that arm's series switch on in
+part (design notes, SP4T driver).
+
+| Block | File | Ports |
+|---|---|---|
+| SP4T arm | `blocks/doors_sp4t_arm.spice` | j n1 n2 n3 on off vss |
+| SP4T core: four arms, five ESD cells, trim bank | `blocks/doors_sp4t_core.spice` | j, a1n1 to a4n3, rfc, esdc, esd1 to esd4, their fmid and rmid, esdgc, esdg1 to esdg4, on1 to on4, off1 to off4, t0 t1 vss |
+| SP4T driver | `blocks/doors_sp4t_driver.spice` | sel1 sel0 en trim0 trim1 on1 on2 on3 on4 off1 off2 off3 off4 t0 t1 vdd vss |
+| SP4T top | `blocks/doors_sp4t.spice` | rfc rf1 rf2 rf3 rf4 sel1 sel0 en trim1 trim0 vdd vss |
+
+The figures are from the `signoff run signoff/doors_sp4t.toml` of `.ci/run` on a clean
+clone of commit 8a81db3, on the schematic core and driver with the estimated wire loads,
+at the same four corners as the SPDT. It gave SIGNOFF OPEN: every row is met except the
+model's agreement, which is pending because the SP4T's model is not built yet, and the
+decoder fault was caught. It was not a release run. The worst corner is named.
+
+| Row | Limit | Schematic | Status |
+|---|---|---|---|
+| insertion loss, 24.25 to 29.5 GHz, each selected state, after trim | at most 4.5 dB | 3.39 dB, slow_hot | met |
+| isolation to every unselected throw | at least 20 dB | 30.9 dB, slow_hot | met |
+| isolation to every throw in all-off (project row) | at least 20 dB | 26.2 dB, slow_hot | met |
+| common-port return loss, after trim | at most -9 dB | -20.0 dB, slow_cold | met |
+| same, at the nominal trim code (stretch) | at most -9 dB | -18.7 dB, slow_hot | met |
+| same, 10 mismatch samples | at most -9 dB | -21.7 dB, tt | met |
+| switching time, rf1 to rf4 and back | at most 10 ns | 3.00 ns, slow_cold | met |
+| switching time out of all-off, en rising (project row) | at most 10 ns | 2.88 ns, slow_cold | met |
+| switching time into all-off, rf1 20 dB down (project row) | at most 10 ns | 3.37 ns, slow_cold | met |
+| 28 GHz tone delivered, typical | at least -4.5 dB | -2.84 dB, tt | met |
+| 28 GHz tone delivered | at least -4.5 dB | -3.35 dB, slow_hot | met |
+| largest terminal voltage, 500 V HBM against vss (estimate) | at most 4.0 V | 1.98 V, slow_cold | met |
+| same, every well resistance tripled (project row) | at most 4.0 V | 2.01 V, slow_cold | met |
+| same, 1 kV (stretch) | at most 4.0 V | 2.66 V, tt | met |
+| 500 V HBM pin to pin, each RF port against the other four (project row) | at most 4.0 V | 2.18 V, slow_cold | met |
+| same, every well resistance tripled (project row) | at most 4.0 V | 2.20 V, slow_cold | met |
+| same, 1 kV (project row, stretch) | at most 4.0 V | 3.00 V, fast_hot | met |
+| 1 kV, worst zap with every well resistance tripled, against vss / pin to pin (no row) | none | 3.01 V, tt / 3.30 V, fast_hot | printed |
+| static control current | at most 2 uA | 0.023 uA, tt | met |
+| input P1dB (stretch) | at least 3 dBm | 12.1 dBm, tt | met |
+| model agreement | at most 0.5 dB | not built | pending |
+
+All-off isolation at the compression sweep's levels at tt rises with drive, from 29.1 dB at
+-6 dBm to 32.6 dB at +16 dBm, so it does not compress within the sweep. The trim search
+picks code 2 at tt, 0 at ss and 3 at ff.
+
+`signoff/pending` lists what the SP4T still lacks: its Verilog-A model (and so the
+model's agreement row), its drawn and extracted core, its drawn driver, and the layout
+fault of its core.
 
 ## Commands
 
@@ -132,6 +223,10 @@ The tests run the pytest suite and then `signoff run` on each configuration in
 
     make test
 
+The benches are written once for both products. Each reads its product's description
+(top, pins, RF ports, states with their pin levels, route edges, trim table) from
+`benches/products/NAME.toml`, which its configuration names in `[vars]`.
+
 Both install the Python packages they use from `requirements.txt`. They need ngspice,
 OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the
 project needs for its sign-off and does not contain. Only a `SIGNOFF PASS` verdict is
@@ -144,7 +239,7 @@ Netgen. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make trim` | repeats the trim search at 27 C and 1.2 V for each process on the extracted core and rewrites `trim/codes.csv` |
+| `make trim` | repeats the trim search at 27 C and 1.2 V for each process of each product and rewrites `trim/codes.csv` (extracted core) and `trim/codes_sp4t.csv` (schematic core); `TRIM_PRODUCTS=doors` or `doors_sp4t` runs one |
 | `make views` | writes the integrator's views to `build/views/`: Touchstone files of each corner and state, the core's GDS, the extracted switch netlist and the compiled model |
 | `make plots` | redraws the datasheet's plots from the last `signoff run signoff/doors.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings beyond the signed-off corners (`crossings/doors_crossings.toml`), outside CI |
@@ -154,10 +249,12 @@ Netgen. Other targets:
 
 | Check | Where | What it holds |
 |---|---|---|
-| measurement and reader tests | pytest | the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope, settling and compression measurements; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin, its elements from known block admittances and its reader of the probes' wiring; the current-density table and its reader; the datasheet plots' input checks |
+| measurement and reader tests | pytest | the product descriptions that the benches read; the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope, settling, 20 dB fall and compression measurements; the worst isolation over four throws and in all-off; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin, its elements from known block admittances and its reader of the probes' wiring; the current-density table and its reader; the datasheet plots' input checks |
 | rows of the specification | `signoff run signoff/doors.toml` | every row at the four corners (and ten mismatch samples where the row asks) on the extracted core, with the model's agreement |
 | project rows | same | the 500 V figure with every well resistance tripled; the 500 V pin-to-pin figure, as drawn and with every well resistance tripled; the 1 kV pin-to-pin figure (stretch); and the model's series path resistance, at every corner |
 | circuit faults | same | the top's ctl_b pin tied to ctl must fail isolation; the series switch at a third of its width, in the core and its probe, must fail the model's series path resistance |
+| SP4T rows | `signoff run signoff/doors_sp4t.toml` | every locked row at the four corners (and ten mismatch samples where the row asks) on the schematic core and driver with estimated wire loads; the all-off isolation, the edges into and out of all-off, and the SPDT's three pin-to-pin rows and tripled-law row on five ports, as project rows |
+| SP4T circuit fault | same | the decoder's on3 and on4 outputs swapped must fail the insertion loss |
 | drawn core and probes | `signoff run signoff/doors_core.toml` | DRC, LVS of the core and the four probes, the core's pad capacitance and the current density of its ESD wiring at the 1 kV peak; d1 drawn one finger short must fail LVS, and d1's taps drawn back at 0.16 um of Metal1 must fail the current density |
 
 DOORS has no synthesised logic: the trim code is a pin and the drivers are transistor
