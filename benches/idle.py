@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from doors import product, spice, trim, wrdata
+from doors import fixture, product, spice, trim, wrdata
 
 STATE_NS = 100
 QUIET_NS = 20
@@ -23,12 +23,23 @@ def sequence(switch):
     return slots + [(states[0], slots[-1][1])]
 
 
+def driven(switch):
+    return list(switch.controls) + list(product.TRIM_PINS)
+
+
 def levels(switch, slots):
     """Each driven pin's level (0 or 1) in each slot."""
     pins = {pin: [switch.states[state][pin] for state, _ in slots] for pin in switch.controls}
-    pins["trim0"] = [code % 2 for _, code in slots]
-    pins["trim1"] = [code // 2 for _, code in slots]
+    for pin in product.TRIM_PINS:
+        pins[pin] = [fixture.trim_levels(code)[pin] for _, code in slots]
     return pins
+
+
+def vectors(switch):
+    """What the deck saves and writes, in the order of its columns."""
+    return (["v(vdd)"] + [f"v({pin})" for pin in switch.controls]
+            + [f"v(xdut.{node})" for node in switch.driver_outputs]
+            + ["i(vvdd)"] + [f"i(v{pin})" for pin in driven(switch)])
 
 
 def pwl(values):
@@ -44,19 +55,16 @@ def pwl(values):
 
 def deck(switch, header, netlist, slots):
     pins = levels(switch, slots)
-    driven = list(switch.controls) + ["trim0", "trim1"]
-    outputs = " ".join(f"v(xdut.{node})" for node in switch.driver_outputs)
-    currents = " ".join(f"i(v{pin})" for pin in driven)
+    saved = " ".join(vectors(switch))
     lines = [f"DOORS idle current and driver delay, {len(slots)} states",
              f".include {header}", f".include {netlist}", f".include {switch.top}", switch.dut(),
              "vvdd vdd 0 dc {vdd}", "vvss vss 0 dc 0"]
     lines += [f"r{port} {port} 0 50" for port in switch.ports]
-    lines += [f"v{pin} {pin}_in 0 {pwl(pins[pin])}" for pin in driven]
-    lines += [f"r{pin} {pin}_in {pin} {PIN_OHM}" for pin in driven]
-    signals = " ".join(f"v({pin})" for pin in switch.controls)
-    lines += [".control", f"save v(vdd) {signals} {outputs} i(vvdd) {currents}",
+    lines += [f"v{pin} {pin}_in 0 {pwl(pins[pin])}" for pin in driven(switch)]
+    lines += [f"r{pin} {pin}_in {pin} {PIN_OHM}" for pin in driven(switch)]
+    lines += [".control", f"save {saved}",
               f"tran {STEP_NS}n {len(slots) * STATE_NS}n",
-              f"wrdata idle.txt v(vdd) {signals} {outputs} i(vvdd) {currents}",
+              f"wrdata idle.txt {saved}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -109,10 +117,7 @@ def main():
     slots = sequence(switch)
     spice.run(deck(switch, header, netlist, slots), folder / "idle", "idle")
 
-    driven = list(switch.controls) + ["trim0", "trim1"]
-    names = (["v(vdd)"] + [f"v({pin})" for pin in switch.controls]
-             + [f"v(xdut.{node})" for node in switch.driver_outputs] + ["i(vvdd)"] + [f"i(v{pin})" for pin in driven])
-    time, waves = wrdata.read(folder / "idle" / "idle.txt", names)
+    time, waves = wrdata.read(folder / "idle" / "idle.txt", vectors(switch))
     half = waves["v(vdd)"][0] / 2
     print(f"driver_delay_ps = {driver_delay(switch, slots, time, waves, half) * 1e12:.6g}")
 
@@ -124,7 +129,7 @@ def main():
         stop = (slot + 1) * STATE_NS * 1e-9
         start = stop - QUIET_NS * 1e-9
         current = -average(time, waves["i(vvdd)"], start, stop)
-        current += sum(abs(average(time, waves[f"i(v{pin})"], start, stop)) for pin in driven)
+        current += sum(abs(average(time, waves[f"i(v{pin})"], start, stop)) for pin in driven(switch))
         print(f"state {slot} ({state}, code {code}) current {current * 1e6:.6g} uA")
         worst = max(worst, current * 1e6)
     print(f"control_current_ua = {worst:.6g}")

@@ -90,14 +90,15 @@ def main():
     if switch.has_all_off:
         leaks = sweep(switch, header, netlist, code, folder / "all_off", product.ALL_OFF)
         worst = np.max(np.array(list(leaks.values())), axis=0)
-        for level, out in zip(LEVELS_DBM, worst):
-            print(f"iso_all_off_{label(level)}_db = {level - out:.3f}")
+        isolation = LEVELS_DBM - worst
+        for level, value in zip(LEVELS_DBM, isolation):
+            print(f"iso_all_off_{label(level)}_db = {value:.3f}")
         moved = p1db.first_move(LEVELS_DBM, worst)
         if moved is None:
             print(f"all-off isolation stays within {p1db.COMPRESSION_DB:g} dB of its small-signal value "
                   f"up to {LEVELS_DBM[-1]:+.0f} dBm")
         else:
-            direction = "rises" if worst[-1] < LEVELS_DBM[-1] - (LEVELS_DBM[0] - worst[0]) else "falls"
+            direction = "rises" if isolation[-1] > isolation[0] else "falls"
             print(f"iso_all_off_1db_dbm = {moved:.3f}")
             print(f"all-off isolation first moves {p1db.COMPRESSION_DB:g} dB from its small-signal value at "
                   f"{moved:+.1f} dBm, and {direction} with drive up to {LEVELS_DBM[-1]:+.0f} dBm")

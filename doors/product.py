@@ -37,8 +37,7 @@ class Product:
 
     @property
     def controls(self):
-        """Logic pins that set the state, in the top's order."""
-        return tuple(pin for pin in self.pins if pin not in self.ports + SUPPLIES + TRIM_PINS)
+        return _controls(self.pins, self.ports)
 
     @property
     def selected_states(self):
@@ -53,6 +52,11 @@ class Product:
 
     def index(self, port):
         return self.ports.index(port)
+
+
+def _controls(pins, ports):
+    """Logic pins that set the state, in the top's order."""
+    return tuple(pin for pin in pins if pin not in ports + SUPPLIES + TRIM_PINS)
 
 
 def _subckt_ports(top, name):
@@ -93,7 +97,7 @@ def load(path):
     if len(ports) < 3 or not set(ports) <= set(pins) or not set(SUPPLIES + TRIM_PINS) <= set(pins):
         raise ProductError(f"{path}: needs a common port, two throws or more, the supplies and the "
                            "trim pins among its pins")
-    controls = [pin for pin in pins if pin not in ports + SUPPLIES + TRIM_PINS]
+    controls = _controls(pins, ports)
 
     # STATES
     states = {}
@@ -101,7 +105,7 @@ def load(path):
         if state not in ports[1:] + (ALL_OFF,):
             raise ProductError(f"{path}: state {state} is neither a throw nor {ALL_OFF}")
         if sorted(levels) != sorted(controls) or any(level not in (0, 1) for level in levels.values()):
-            raise ProductError(f"{path}: state {state} must set each of {controls} to 0 or 1")
+            raise ProductError(f"{path}: state {state} must set each of {list(controls)} to 0 or 1")
         states[state] = {pin: levels[pin] for pin in controls}
     if set(ports[1:]) - set(states):
         raise ProductError(f"{path}: no state for {sorted(set(ports[1:]) - set(states))}")
