@@ -4,7 +4,7 @@ OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup model sparam test trim views plots crossings esd-bounds clean
+.PHONY: setup model sparam test trim views plots crossings esd-bounds solver-check clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -85,6 +85,25 @@ esd-bounds: model extract
 	        --out build/esd_bounds/$$corner > build/esd_bounds/$$corner.log || exit 1; \
 	done
 	grep "^vmax_500v_rfcard_v\|^worst 500v zap on" build/esd_bounds/*/spec/esd_bounds/*/command.log
+
+# Each transient bench at its sign-off settings beside its reference decks, at every corner of
+# both products where its rows run; prints each figure's difference against its tolerance.
+SOLVER_CONFIGS := doors doors_sp4t
+SOLVER_CORNERS := tt,slow_cold,slow_hot,fast_hot
+SOLVER_BENCHES := route esd esd_1kv
+SOLVER_BENCHES_TT := p1db idle
+SOLVER_JOBS ?= 4
+solver-check: model extract
+	for config in $(SOLVER_CONFIGS); do \
+	    $(SIGNOFF) sim signoff/$$config.toml $(SOLVER_BENCHES) $(SOLVER_BENCHES:=_reference) -j $(SOLVER_JOBS) \
+	        --corner $(SOLVER_CORNERS) --samples 0 --out build/solver_check/$$config/corners \
+	        > build/solver_check_$$config.log 2>&1 || exit 1; \
+	    $(SIGNOFF) sim signoff/$$config.toml $(SOLVER_BENCHES_TT) $(SOLVER_BENCHES_TT:=_reference) -j $(SOLVER_JOBS) \
+	        --corner tt --samples 0 --out build/solver_check/$$config/tt \
+	        >> build/solver_check_$$config.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m doors.solver_check $(foreach config,$(SOLVER_CONFIGS),build/solver_check/$(config)/corners \
+	    build/solver_check/$(config)/tt) > build/solver_check.txt; status=$$?; cat build/solver_check.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -9,10 +9,16 @@ CARD_NAMES = {"plain": "plain card", "rfcard": "RF card"}
 
 # The discharge drives every junction far past its fitted range. There the charge
 # tolerance of 1e-14 C holds the step near 1 ps for minutes, and reltol=1e-4 stalls it;
-# reltol=1e-3 with chgtol=1e-11 moves the peaks by under 0.1 % and runs in seconds. A zap
-# that still stops with "timestep too small" is run again with the next setting.
-SETTINGS = ("reltol=1e-3 chgtol=1e-11", "reltol=1e-3 chgtol=1e-11 trtol=20", "reltol=1e-3",
-            "reltol=1e-3 trtol=20", "reltol=1e-3 method=trap", "reltol=2e-3")
+# reltol=1e-3 with chgtol=1e-11 moves the peaks by under 0.1 % and runs in seconds. The
+# reference keeps the default charge tolerance and a 0.2 ns step, tighter than the sign-off,
+# so that a peak both miss would show (make solver-check). A zap that still stops with
+# "timestep too small" is run again at the reference, then with each fallback in turn.
+SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11", 2000)
+REFERENCE = spice.Solver("reltol=1e-3", 200)
+FALLBACKS = tuple(spice.Solver(options, 1000) for options in (
+    "reltol=1e-3 chgtol=1e-11 trtol=20", "reltol=1e-3 trtol=20", "reltol=1e-3 method=trap", "reltol=2e-3"))
+DROP_SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11", 10000)      # a 100 ns ramp, read at 190 ns
+DROP_REFERENCE = spice.Solver("reltol=1e-3 chgtol=1e-11", 2000)
 
 # On the RF card at slow_cold every setting above stops near 9 ns on a floating net of the
 # unpowered chip (a switch gate or a driver node). 1 Mohm from every node to ground gets it
@@ -21,9 +27,9 @@ SETTINGS = ("reltol=1e-3 chgtol=1e-11", "reltol=1e-3 chgtol=1e-11 trtol=20", "re
 # zap on the RF card still stops near 130 ns, in the pad well's junction, unless gear
 # integration and a looser charge tolerance are added too, and at slow_cold only with
 # reltol=5e-3 and 100 kohm; that last one moved the slow_hot bound by 1.3 %.
-BOUND_SETTINGS = SETTINGS + ("reltol=1e-3 chgtol=1e-11 rshunt=1e6",
-                             "reltol=2e-3 chgtol=1e-10 method=gear rshunt=1e6",
-                             "reltol=5e-3 chgtol=1e-10 method=gear rshunt=1e5")
+BOUND_FALLBACKS = FALLBACKS + tuple(spice.Solver(options, 1000) for options in (
+    "reltol=1e-3 chgtol=1e-11 rshunt=1e6", "reltol=2e-3 chgtol=1e-10 method=gear rshunt=1e6",
+    "reltol=5e-3 chgtol=1e-10 method=gear rshunt=1e5"))
 
 UNPOWERED = """\
 vvss vss 0 dc 0
@@ -69,7 +75,7 @@ def level_name(level, against):
     return level if against == "vss" else f"{level}_{against}"
 
 
-def zap_deck(switch, header, netlist, port, volts, nodes, setting, against="vss"):
+def zap_deck(switch, header, netlist, port, volts, nodes, solver, against="vss"):
     vectors = " ".join(f"v({node})" for node in nodes)
     pins = chip(switch, port, against)
     return f"""DOORS HBM zap of {volts:+.0f} V on {port} against {RETURNS[against]}
@@ -85,17 +91,17 @@ chbm step charge {hbm.HBM_FARAD}
 rhbm charge coil {hbm.HBM_OHM}
 lhbm coil {port} {hbm.HBM_HENRY}
 
-.option {setting}
+.option {solver.options}
 .control
 save {vectors}
-tran 0.2n {hbm.STOP_S} 0 1n
+tran 0.2n {hbm.STOP_S} 0 {solver.step_ps:g}p
 wrdata zap.txt {vectors}
 .endc
 .end
 """
 
 
-def drop_deck(switch, header, netlist, port, sign, against="vss"):
+def drop_deck(switch, header, netlist, port, sign, solver, against="vss"):
     """Forward drop at DROP_AMPS into one port of the top, against vss or the other RF ports.
 
     The current is ramped in a transient with the pins as in a zap, because an operating point
@@ -110,9 +116,9 @@ def drop_deck(switch, header, netlist, port, sign, against="vss"):
 {switch.dut()}
 {pins}
 iport 0 {port} pwl(0 0 100n {amps})
-.option {SETTINGS[0]}
+.option {solver.options}
 .control
-tran 1n 200n 0 2n
+tran 1n 200n 0 {solver.step_ps:g}p
 meas tran vport find v({port}) at=190n
 echo "drop $&vport"
 .endc
@@ -131,26 +137,26 @@ def read_drop(text):
         raise spice.SimulationError(f"forward drop run printed {' '.join(found[0])}") from err
 
 
-def drop(switch, header, netlist, folder, port, sign, against="vss"):
+def drop(switch, header, netlist, folder, port, sign, settings, against="vss"):
+    """A port's forward drop and the solver that made it."""
     name = f"drop_{port}_{'pos' if sign > 0 else 'neg'}"
-    return read_drop(spice.run(drop_deck(switch, header, netlist, port, sign, against), folder / name, name))
+
+    def write(solver):
+        return drop_deck(switch, header, netlist, port, sign, solver, against)
+
+    run_folder, solver = spice.run_first(write, folder / name, name, settings)
+    return read_drop((run_folder / f"{name}.log").read_text()), solver
 
 
-def zap(switch, header, netlist, folder, port, volts, found, nodes, settings=SETTINGS, against="vss"):
+def zap(switch, header, netlist, folder, port, volts, found, nodes, settings, against="vss"):
     name = hbm.zap_name(port, volts)
-    for attempt, setting in enumerate(settings):
-        run_folder = folder / name / f"try{attempt}"
-        try:
-            spice.run(zap_deck(switch, header, netlist, port, volts, nodes, setting, against), run_folder, name)
-        except spice.SimulationError as err:
-            if "timestep too small" not in str(err).lower():
-                raise
-            if attempt == len(settings) - 1:
-                raise spice.SimulationError(f"{name}: every one of {len(settings)} solver settings "
-                                            f"stopped, the last with: {err}") from err
-            continue
-        time, waves = wrdata.read(run_folder / "zap.txt", nodes)
-        return hbm.largest_pair(found, time, waves), setting
+
+    def write(solver):
+        return zap_deck(switch, header, netlist, port, volts, nodes, solver, against)
+
+    run_folder, solver = spice.run_first(write, folder / name, name, settings)
+    time, waves = wrdata.read(run_folder / "zap.txt", nodes)
+    return hbm.largest_pair(found, time, waves), solver
 
 
 def check_floor(name, worst, floor):
@@ -161,26 +167,31 @@ def check_floor(name, worst, floor):
                                 f"forward drop {floor:.3f} V")
 
 
-def zaps(switch, header, netlist, folder, volts, found, nodes, returns=tuple(RETURNS), drops=None):
+def zaps(switch, header, netlist, folder, volts, found, nodes, settings, returns=tuple(RETURNS), drops=None,
+         drop_settings=None):
     """Every port in both polarities against each return, two ngspice runs at a time; without
-    drops, each case's forward drop first. The zaps against the other RF ports run in the
-    folder pin. Returns the zaps and the drops by (return, polarity, port)."""
+    drops, each case's forward drop first, with the solvers it printed. The zaps against the
+    other RF ports run in the folder pin. Returns the zaps and the drops by (return, polarity,
+    port)."""
     cases = [(against, polarity, port) for against in returns for polarity in hbm.POLARITIES
              for port in switch.ports]
     calls = {} if drops is not None else {
         ("drop", case): (drop, switch, header, netlist, place(folder, case[0]), case[2],
-                         hbm.POLARITIES[case[1]], case[0])
+                         hbm.POLARITIES[case[1]], drop_settings, case[0])
         for case in cases}
     calls.update({("zap", case): (zap, switch, header, netlist, place(folder, case[0]), case[2],
-                                  hbm.POLARITIES[case[1]] * volts, found, nodes, SETTINGS, case[0])
+                                  hbm.POLARITIES[case[1]] * volts, found, nodes, settings, case[0])
                   for case in cases})
     done = spice.run_all(calls, WORKERS)
     if drops is None:
-        drops = {case: done[("drop", case)] for case in cases}
+        for case in cases:
+            print(spice.solver_line(f"drop {case[2]} {case[1]} against {case[0]}", done[("drop", case)][1],
+                                    drop_settings))
+        drops = {case: done[("drop", case)][0] for case in cases}
     return {case: done[("zap", case)] for case in cases}, drops
 
 
-def report(name, results, drops, against="vss"):
+def report(name, results, drops, settings, against="vss"):
     """Each zap's line against one return, then the figure and the worst zap; returns the worst
     (return, polarity, port)."""
     mine = {case: result for case, result in results.items() if case[0] == against}
@@ -188,7 +199,7 @@ def report(name, results, drops, against="vss"):
         raise hbm.WaveformError(f"no zap against {against} to report")
     for (_, polarity, port), (worst, setting) in mine.items():
         print(f"zap {port} {polarity} {name}: {worst.volts:.2f} V across {hbm.describe(worst)}, "
-              f"solver {setting.replace('=', ' ')}")
+              f"{spice.solver_text(setting, settings)}")
         check_floor(f"zap {port} {polarity} {name}", worst, drops[(against, polarity, port)])
     case = max(mine, key=lambda case: mine[case][0].volts)
     worst = mine[case][0]
@@ -197,8 +208,7 @@ def report(name, results, drops, against="vss"):
     return case
 
 
-def rerun(switch, header, netlist, folder, case, volts, found, nodes, drops, name, settings=SETTINGS,
-          label=None):
+def rerun(switch, header, netlist, folder, case, volts, found, nodes, drops, name, settings, label=None):
     """One zap again on a variant of the netlist, printed as vmax_NAME_v and on the line that
     label begins, by default "worst NAME zap"; returns its figure."""
     against, polarity, port = case
@@ -207,7 +217,7 @@ def rerun(switch, header, netlist, folder, case, volts, found, nodes, drops, nam
     check_floor(f"zap {port} {polarity} {name}", worst, drops[case])
     print(f"vmax_{name}_v = {worst.volts:.3f}")
     print(f"{label or f'worst {name} zap'}: {port} {polarity}, {hbm.describe(worst)}, "
-          f"solver {setting.replace('=', ' ')}")
+          f"{spice.solver_text(setting, settings)}")
     return worst
 
 
@@ -223,6 +233,9 @@ def bench(switch, level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     volts = hbm.LEVELS[level]
+    settings = spice.solvers(SOLVER, REFERENCE, FALLBACKS)
+    bound_settings = spice.solvers(SOLVER, REFERENCE, BOUND_FALLBACKS)
+    drop_settings = spice.solvers(DROP_SOLVER, DROP_REFERENCE)
 
     # DEVICES, DIODES AND NODES
     text = Path(netlist).read_text() + "\n" + switch.top.read_text()
@@ -234,13 +247,15 @@ def bench(switch, level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     nodes = hbm.terminal_nodes(found)
 
     # FORWARD DROPS AND THE ZAPS
-    results, drops = zaps(switch, header, netlist, folder, volts, found, nodes, returns)
-    worst = {against: report(level_name(level, against), results, drops, against) for against in returns}
+    results, drops = zaps(switch, header, netlist, folder, volts, found, nodes, settings, returns,
+                          drop_settings=drop_settings)
+    worst = {against: report(level_name(level, against), results, drops, settings, against)
+             for against in returns}
 
     # BOUNDS, THE WORST ZAP AGAINST VSS ON EACH CARD
     if bounds:
         spice.run_all({card: (rerun, switch, header, cards.write_variant(netlist, card, folder / card), folder / card,
-                              worst["vss"], volts, found, nodes, drops, f"{level}_{card}", BOUND_SETTINGS,
+                              worst["vss"], volts, found, nodes, drops, f"{level}_{card}", bound_settings,
                               f"worst {level} zap on the {CARD_NAMES[card]}")
                        for card in bounds}, WORKERS)
 
@@ -250,12 +265,13 @@ def bench(switch, level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     if tripled:
         tripled_netlist = cards.write_variant(netlist, cards.WELL_TRIPLED, scaled)
     if tripled == "every":
-        results, _ = zaps(switch, header, tripled_netlist, scaled, volts, found, nodes, returns, drops)
+        results, _ = zaps(switch, header, tripled_netlist, scaled, volts, found, nodes, settings, returns, drops)
         for against in returns:
-            report(f"{level_name(level, against)}_{cards.WELL_TRIPLED}", results, drops, against)
+            report(f"{level_name(level, against)}_{cards.WELL_TRIPLED}", results, drops, settings, against)
     elif tripled == "worst":
         spice.run_all({against: (rerun, switch, header, tripled_netlist, place(scaled, against), worst[against], volts,
-                                 found, nodes, drops, f"{level_name(level, against)}_{cards.WELL_TRIPLED}")
+                                 found, nodes, drops, f"{level_name(level, against)}_{cards.WELL_TRIPLED}",
+                                 settings)
                        for against in returns}, WORKERS)
 
     # NETLIST AS READ
@@ -268,6 +284,7 @@ def bench(switch, level, tripled=None, bounds=(), returns=tuple(RETURNS)):
     for (anode, well), group in sorted(diodes.items()):
         print(f"diode {anode} to {well}: {group.fingers} fingers, {group.width_um:.0f} um, "
               f"well {group.well_ohm:.2f} ohm")
+    spice.print_cpu()
 
 
 def run(level, tripled=None, bounds=(), returns=tuple(RETURNS)):

@@ -6,9 +6,14 @@ from doors import fixture, product, spice, trim, wrdata
 
 STATE_NS = 100
 QUIET_NS = 20
-STEP_NS = 0.1
 EDGE_NS = 0.1
 PIN_OHM = "1k"
+
+# Each state is held 100 ns and read over its last 20 ns, so a 1 ns largest step serves: the
+# truncation error still shortens the step at every edge. make solver-check compares it with
+# the reference's 0.1 ns.
+SOLVER = spice.Solver("method=gear reltol=1e-4", 1000)
+REFERENCE = spice.Solver("method=gear reltol=1e-4", 100)
 
 
 def sequence(switch):
@@ -53,7 +58,7 @@ def pwl(values):
     return f"pwl({' '.join(points)})"
 
 
-def deck(switch, header, netlist, slots):
+def deck(switch, header, netlist, slots, solver=SOLVER):
     pins = levels(switch, slots)
     saved = " ".join(vectors(switch))
     lines = [f"DOORS idle current and driver delay, {len(slots)} states",
@@ -62,8 +67,8 @@ def deck(switch, header, netlist, slots):
     lines += [f"r{port} {port} 0 50" for port in switch.ports]
     lines += [f"v{pin} {pin}_in 0 {pwl(pins[pin])}" for pin in driven(switch)]
     lines += [f"r{pin} {pin}_in {pin} {PIN_OHM}" for pin in driven(switch)]
-    lines += [".control", f"save {saved}",
-              f"tran {STEP_NS}n {len(slots) * STATE_NS}n",
+    lines += [f".option {solver.options}", ".control", f"save {saved}",
+              f"tran {solver.step_ps:g}p {len(slots) * STATE_NS}n 0 {solver.step_ps:g}p",
               f"wrdata idle.txt {saved}",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -115,9 +120,12 @@ def main():
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     slots = sequence(switch)
-    spice.run(deck(switch, header, netlist, slots), folder / "idle", "idle")
+    settings = spice.solvers(SOLVER, REFERENCE)
+    run_folder, solver = spice.run_first(lambda setting: deck(switch, header, netlist, slots, setting),
+                                         folder / "idle", "idle", settings)
+    print(spice.solver_line("idle", solver, settings))
 
-    time, waves = wrdata.read(folder / "idle" / "idle.txt", vectors(switch))
+    time, waves = wrdata.read(run_folder / "idle.txt", vectors(switch))
     half = waves["v(vdd)"][0] / 2
     print(f"driver_delay_ps = {driver_delay(switch, slots, time, waves, half) * 1e12:.6g}")
 
@@ -133,6 +141,7 @@ def main():
         print(f"state {slot} ({state}, code {code}) current {current * 1e6:.6g} uA")
         worst = max(worst, current * 1e6)
     print(f"control_current_ua = {worst:.6g}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -55,6 +55,7 @@ def main():
     print(f"ron_ohm = {values['ron'] + values['rj'] + max(values['rn1'], values['rn2']):.3f}")
     print(f"il_error_band_db = {band:.3f}")
     print(f"il_error_db = {at_freq:.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

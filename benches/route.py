@@ -7,10 +7,16 @@ from doors import envelope, product, route, spice, trim, wrdata
 from doors.fixture import powered
 
 SOURCE_DBM = 0.0
+AMPLITUDE = 2 * np.sqrt(2 * 50 * 10 ** (SOURCE_DBM / 10) * 1e-3)     # open-circuit peak (V)
 EDGE_PS = 100           # logic edge at a control pin
 SEL_OHM = 1000          # output resistance of the logic that drives the control pins
-STEP_PS = 1
 WORKERS = 2             # one ngspice run for each edge
+
+# The kit's gear at reltol 1e-4 holds the step near 0.43 ps on the 28 GHz tone, and at 1e-3 it
+# damps the tone by about 0.03 dB. Trap at a looser tolerance keeps both figures for less than
+# half the time points; make solver-check compares it with the reference at every corner.
+SOLVER = spice.Solver("method=trap reltol=1e-3", 2)
+REFERENCE = spice.Solver("method=gear reltol=1e-4", 1)
 
 
 def kind(edge):
@@ -34,10 +40,9 @@ def watched(edge):
     return edge[0] if kind(edge) == "into_all_off" else edge[1]
 
 
-def deck(switch, header, netlist, code, edge):
+def deck(switch, header, netlist, code, edge, solver=SOLVER):
     """One control edge, with the pins settled at the old state from the start. The pins that
     change are driven through SEL_OHM with EDGE_PS edges."""
-    amplitude = 2 * np.sqrt(2 * 50 * 10 ** (SOURCE_DBM / 10) * 1e-3)
     before, after = (switch.states[state] for state in edge)
     port = watched(edge)
     stop = route.OFF_STOP_NS if kind(edge) == "into_all_off" else route.STOP_NS
@@ -56,32 +61,36 @@ def deck(switch, header, netlist, code, edge):
         title,
         *powered(switch, header, netlist, code),
         *pins,
-        f"vtone tone 0 dc 0 sin(0 {amplitude:.6f} {route.TONE_HZ:.6e})",
+        f"vtone tone 0 dc 0 sin(0 {AMPLITUDE:.6f} {route.TONE_HZ:.6e})",
         f"rsource tone {switch.common} 50",
         *[f"rload{index} {throw} 0 50" for index, throw in enumerate(switch.throws, 1)],
+        f".option {solver.options}",
         ".control",
         f"save v({port})",
-        f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
+        f"tran {solver.step_ps:g}p {stop}n 0 {solver.step_ps:g}p",
         f"wrdata route.txt v({port})",
         ".endc",
         ".end",
         "",
-    ]), amplitude
+    ]), AMPLITUDE
 
 
-def edge_run(switch, header, netlist, code, folder, edge):
-    text, amplitude = deck(switch, header, netlist, code, edge)
-    spice.run(text, folder / name(edge), "route")
+def edge_run(switch, header, netlist, code, folder, edge, settings):
+    """Switching time and tone level of one edge, and the solver that made them."""
+    def write(solver):
+        return deck(switch, header, netlist, code, edge, solver)[0]
+
+    run_folder, solver = spice.run_first(write, folder / name(edge), "route", settings)
     port = watched(edge)
-    time, waves = wrdata.read(folder / name(edge) / "route.txt", [port])
+    time, waves = wrdata.read(run_folder / "route.txt", [port])
     try:
         if kind(edge) == "into_all_off":
-            return route.falling(time, waves[port])
-        return route.delivered(time, waves[port], amplitude)
+            return route.falling(time, waves[port]) + (solver,)
+        return route.delivered(time, waves[port], AMPLITUDE) + (solver,)
     except envelope.NeverFalls as err:
         # printed without its time, so that its row fails
         print(f"{name(edge)}: {err}")
-        return None, err.depth_db
+        return None, err.depth_db, solver
     except ValueError as err:
         raise ValueError(f"{name(edge)}: {err}") from err
 
@@ -91,10 +100,12 @@ def main():
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     code = trim.code_for(os.environ["SIGNOFF_PROCESS"], switch.trim_table)
-    results = spice.run_all({edge: (edge_run, switch, header, netlist, code, folder, edge)
+    settings = spice.solvers(SOLVER, REFERENCE)
+    results = spice.run_all({edge: (edge_run, switch, header, netlist, code, folder, edge, settings)
                              for edge in switch.edges}, WORKERS)
 
-    for edge, (time, level) in results.items():
+    for edge, (time, level, solver) in results.items():
+        print(spice.solver_line(name(edge), solver, settings))
         if kind(edge) == "into_all_off":
             if time is not None:
                 print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")
@@ -102,10 +113,11 @@ def main():
         else:
             print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")
             print(f"delivered_{name(edge)}_db = {level:.3f}")
-    selects = [result for edge, result in results.items() if kind(edge) == "select"]
-    delivering = [level for edge, (_, level) in results.items() if kind(edge) != "into_all_off"]
-    print(f"switch_time_ns = {max(time for time, _ in selects) * 1e9:.3f}")
+    selects = [time for edge, (time, _, _) in results.items() if kind(edge) == "select"]
+    delivering = [level for edge, (_, level, _) in results.items() if kind(edge) != "into_all_off"]
+    print(f"switch_time_ns = {max(selects) * 1e9:.3f}")
     print(f"delivered_db = {min(delivering):.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -104,6 +104,7 @@ def main():
     bound = cards.rfcard_string_loss(switch, folder / "loss_rfcard", header, netlist, state, code,
                                      networks[state], trimmed["il_at_ghz"] * 1e9, groups)
     print(f"loss_esd_strings_rfcard_db = {bound:.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

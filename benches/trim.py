@@ -12,6 +12,7 @@ def main():
         print(f"trim_rl_code{code}_db = {value:.3f}")
     print(f"trim_code = {best}")
     print(f"trim_rl_db = {worst[best]:.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

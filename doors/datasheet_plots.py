@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from doors import envelope, figures, hbm, plot, product, route, wrdata
+from doors import envelope, figures, hbm, plot, product, route, spice, wrdata
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "doors.limits.toml"
 DPI = 80
@@ -94,7 +94,7 @@ def switching(run, corners):
         extracted(folder)
         records, settles = {}, {}
         for port in SEL:
-            path = folder / port / "route.txt"
+            path = _finished(folder / port) / "route.txt"
             time, waves = wrdata.read(path, [port])
             whole(path, time, route.STOP_NS * 1e-9)
             try:
@@ -112,6 +112,15 @@ def switching(run, corners):
     return corner, *measured[corner]
 
 
+def _finished(folder):
+    """The try folder of a run: a bench moves on to the next try only when ngspice stops, so
+    the last try holds the figure."""
+    try:
+        return spice.finished(folder)
+    except spice.SimulationError as err:
+        raise RunError(str(err)) from err
+
+
 def zap_pick(log):
     """Largest pair voltage, port and polarity of a corner's worst zap, as its log prints them."""
     volts = float(printed(log, f"vmax_{LEVEL}_v =", rf"vmax_{LEVEL}_v = ({NUMBER})").group(1))
@@ -127,12 +136,8 @@ def worst_zap(run, corners):
     folder = run / "spec" / "esd" / corner
     cells = extracted(folder)
 
-    # The bench moves on to the next try only when ngspice stops, so the last try holds the zap.
     zap_folder = folder / hbm.zap_name(port, hbm.POLARITIES[polarity] * hbm.LEVELS[LEVEL])
-    tries = [int(path.name[3:]) for path in zap_folder.glob("try*") if path.name[3:].isdigit()]
-    if not tries:
-        raise RunError(f"{zap_folder}: no try folder")
-    path = zap_folder / f"try{max(tries)}" / "zap.txt"
+    path = _finished(zap_folder) / "zap.txt"
 
     try:
         found = hbm.devices(cells.read_text() + "\n" + SPDT.top.read_text(), SPDT.dut())

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from doors import hbm, sparam, spice, wrdata
-from layout.doors_core import GATE_RESISTORS, RESISTOR_WIDTH
+from doors.sizes import GATE_RESISTORS, RESISTOR_WIDTH
 
 FREQ_HZ = 28e9
 OMEGA = 2 * math.pi * FREQ_HZ

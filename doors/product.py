@@ -124,8 +124,9 @@ def load(path):
 
 
 def from_argv(argv=None):
-    """The product named on a bench's command line, as its configuration writes it."""
-    argv = sys.argv[1:] if argv is None else argv
+    """The product named on a bench's command line, as its configuration writes it; options
+    (--reference) are the bench's own."""
+    argv = [arg for arg in (sys.argv[1:] if argv is None else argv) if not arg.startswith("--")]
     if len(argv) != 1:
         raise ProductError("name the product's description, as the configuration's benches do "
                            "(python3 -m benches.BENCH benches/products/NAME.toml)")

@@ -1,11 +1,15 @@
 import os
+import resource
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CONFIG = Path("signoff/doors.toml")
+REFERENCE_FLAG = "--reference"
 
 
 class SimulationError(RuntimeError):
@@ -80,6 +84,73 @@ def run(deck_text, folder, name, timeout=1200, osdi=()):
         raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): "
                               + "; ".join(bad[:3]) + f" (log {log})")
     return text
+
+
+@dataclass(frozen=True)
+class Solver:
+    """Transient settings: one .option line and the largest time step."""
+    options: str
+    step_ps: float = None
+
+    def __str__(self):
+        text = self.options.replace("=", " ")
+        return text if self.step_ps is None else f"{text}, step {self.step_ps:g} ps"
+
+
+def solvers(signoff, reference, fallbacks=(), argv=None):
+    """The settings a transient bench tries in turn: its sign-off setting, then after a
+    'timestep too small' the reference and each fallback; with --reference on its command
+    line, the sign-off setting is left out."""
+    argv = sys.argv[1:] if argv is None else argv
+    flags = [arg for arg in argv if arg.startswith("--")]
+    if set(flags) - {REFERENCE_FLAG}:
+        raise SimulationError(f"unknown option {', '.join(sorted(set(flags) - {REFERENCE_FLAG}))}, "
+                              f"expected only {REFERENCE_FLAG}")
+    tried = (reference,) + tuple(fallbacks)
+    return tried if REFERENCE_FLAG in flags else (signoff,) + tried
+
+
+def run_first(write, folder, name, settings, timeout=1200, osdi=()):
+    """Run the deck that write(setting) returns with each of settings in turn, each in its own
+    folder tryN, until one does not stop with 'timestep too small'. Returns the folder of the
+    run that finished and its setting."""
+    for attempt, setting in enumerate(settings):
+        run_folder = Path(folder) / f"try{attempt}"
+        try:
+            run(write(setting), run_folder, name, timeout, osdi)
+        except SimulationError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            if attempt == len(settings) - 1:
+                raise SimulationError(f"{name}: every one of {len(settings)} solver settings "
+                                      f"stopped, the last with: {err}") from err
+            continue
+        return run_folder, setting
+
+
+def finished(folder):
+    """The last tryN folder of a run_first call, the one whose run finished."""
+    tries = [int(path.name[3:]) for path in Path(folder).glob("try*") if path.name[3:].isdigit()]
+    if not tries:
+        raise SimulationError(f"{folder}: no try folder")
+    return Path(folder) / f"try{max(tries)}"
+
+
+def solver_text(setting, settings):
+    """The solver that made a figure, as a bench prints it, and whether it was retried."""
+    if setting == settings[0]:
+        return f"solver {setting}"
+    return f"solver {setting}, retried after {settings[0]} stopped with timestep too small"
+
+
+def solver_line(label, setting, settings):
+    return f"{label}: {solver_text(setting, settings)}"
+
+
+def print_cpu():
+    """CPU seconds, user and system, of the ngspice runs this bench started and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 def run_all(calls, workers):

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 # klayout -r runs this file on its own, without the repository on the module path
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from doors.sizes import GATE_RESISTORS, RESISTOR_WIDTH  # noqa: E402
 from layout import current_density  # noqa: E402
 from layout.wire_resistance import CUT, SHEET, Path, edge_shares, split  # noqa: E402
 
@@ -13,8 +14,6 @@ from layout.wire_resistance import CUT, SHEET, Path, edge_shares, split  # noqa:
 LENGTH = 0.13
 SERIES = (10.0, 7)                      # finger width, fingers
 SHUNT = (10.0, 2)
-RESISTOR_WIDTH = 0.5                    # every rhigh
-GATE_RESISTORS = (3.6, 12.3)            # rhigh length, series and shunts
 DIODE_RESISTOR = 3.6                    # shorter than the shortest finger, beside its well
 TRIM_WIDTH = 2.0
 TRIM_FINGERS = (8, 16)                  # LSB, MSB

@@ -53,9 +53,9 @@ def route_run(folder, taus, printed=None):
     after = np.clip(t - route.EDGE_NS * 1e-9, 0, None)
     lines = []
     for port, tau in taus.items():
-        (folder / port).mkdir()
+        (folder / port / "try0").mkdir(parents=True)
         wave = (0.8 - 0.75 * np.exp(-after / tau)) * np.sin(2 * np.pi * route.TONE_HZ * t)
-        np.savetxt(folder / port / "route.txt", np.column_stack((t, wave)))
+        np.savetxt(folder / port / "try0" / "route.txt", np.column_stack((t, wave)))
         settle = route.settling(t, wave)
         lines.append(f"switch_time_{port}_ns = {(printed or settle * 1e9):.3f}")
     (folder / "command.log").write_text("\n".join(lines) + "\n")
@@ -80,5 +80,5 @@ def test_edge_run_that_disagrees_with_the_log_is_refused(tmp_path):
 
 def test_missing_edge_run_names_its_file(tmp_path):
     route_run(tmp_path / "spec" / "route" / "tt", {"rf1": 0.5e-9})
-    with pytest.raises(ValueError, match=r"tt/rf2/route.txt: missing"):
+    with pytest.raises(ValueError, match=r"tt/rf2: no try folder"):
         datasheet_plots.switching(tmp_path, ["tt"])

@@ -7,7 +7,7 @@ SPDT = product.load(product.SPDT)
 
 
 def deck(against):
-    return esd.zap_deck(SPDT, "header.spice", "cells.spice", "rf1", 500.0, ["xdut.j", "vss"], esd.SETTINGS[0],
+    return esd.zap_deck(SPDT, "header.spice", "cells.spice", "rf1", 500.0, ["xdut.j", "vss"], esd.SOLVER,
                         against)
 
 
@@ -30,7 +30,7 @@ def test_pin_to_pin_zap_ties_the_other_rf_ports_and_floats_the_supplies():
 
 
 def test_drop_against_the_other_ports_uses_the_same_pins():
-    text = esd.drop_deck(SPDT, "header.spice", "cells.spice", "rfc", 1, "pin")
+    text = esd.drop_deck(SPDT, "header.spice", "cells.spice", "rfc", 1, esd.DROP_SOLVER, "pin")
     assert "vtie_rf1 rf1 0 dc 0" in text and "vtie_rf2 rf2 0 dc 0" in text
     assert "vvss" not in text
 
@@ -52,3 +52,11 @@ def test_level_names():
 def test_bad_bench_arguments_are_refused(kwargs, message):
     with pytest.raises(ValueError, match=message):
         esd.bench(SPDT, "500v", **kwargs)
+
+
+def test_zap_deck_carries_its_solver():
+    lines = deck("vss").splitlines()
+    assert f".option {esd.SOLVER.options}" in lines
+    assert f"tran 0.2n 4e-07 0 {esd.SOLVER.step_ps:g}p" in lines
+    reference = esd.zap_deck(SPDT, "header.spice", "cells.spice", "rf1", 500.0, ["vss"], esd.REFERENCE).splitlines()
+    assert ".option reltol=1e-3" in reference and "tran 0.2n 4e-07 0 200p" in reference
