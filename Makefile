@@ -86,24 +86,26 @@ esd-bounds: model extract
 	done
 	grep "^vmax_500v_rfcard_v\|^worst 500v zap on" build/esd_bounds/*/spec/esd_bounds/*/command.log
 
-# Each transient bench at its sign-off settings beside its reference decks, at every corner of
-# both products where its rows run; prints each figure's difference against its tolerance.
+# Each transient bench at its sign-off settings beside its reference decks, and sparam beside
+# its whole sweep, at every corner of both products where their rows run; prints each figure's
+# difference against its tolerance.
 SOLVER_CONFIGS := doors doors_sp4t
 SOLVER_CORNERS := tt,slow_cold,slow_hot,fast_hot
-SOLVER_BENCHES := route esd esd_1kv
+SOLVER_BENCHES := route esd esd_1kv sparam
 SOLVER_BENCHES_TT := p1db idle
-SOLVER_JOBS ?= 4
+SOLVER_JOBS ?= 3
 solver-check: model extract
-	for config in $(SOLVER_CONFIGS); do \
-	    $(SIGNOFF) sim signoff/$$config.toml $(SOLVER_BENCHES) $(SOLVER_BENCHES:=_reference) -j $(SOLVER_JOBS) \
-	        --corner $(SOLVER_CORNERS) --samples 0 --out build/solver_check/$$config/corners \
-	        > build/solver_check_$$config.log 2>&1 || exit 1; \
-	    $(SIGNOFF) sim signoff/$$config.toml $(SOLVER_BENCHES_TT) $(SOLVER_BENCHES_TT:=_reference) -j $(SOLVER_JOBS) \
-	        --corner tt --samples 0 --out build/solver_check/$$config/tt \
-	        >> build/solver_check_$$config.log 2>&1 || exit 1; \
-	done
+	mkdir -p build/solver_check
+	printf "%s\n" $(SOLVER_CONFIGS) | xargs -I CONFIG -P 2 sh -c \
+	    '$(SIGNOFF) sim signoff/CONFIG.toml $(SOLVER_BENCHES) $(SOLVER_BENCHES:=_reference) -j $(SOLVER_JOBS) \
+	        --corner $(SOLVER_CORNERS) --samples 0 --out build/solver_check/CONFIG/corners \
+	        > build/solver_check/CONFIG.log 2>&1 \
+	    && $(SIGNOFF) sim signoff/CONFIG.toml $(SOLVER_BENCHES_TT) $(SOLVER_BENCHES_TT:=_reference) -j $(SOLVER_JOBS) \
+	        --corner tt --samples 0 --out build/solver_check/CONFIG/tt >> build/solver_check/CONFIG.log 2>&1 \
+	    || { echo "solver check: signoff sim of CONFIG failed, see build/solver_check/CONFIG.log"; exit 1; }'
 	$(PYTHON) -m doors.solver_check $(foreach config,$(SOLVER_CONFIGS),build/solver_check/$(config)/corners \
-	    build/solver_check/$(config)/tt) > build/solver_check.txt; status=$$?; cat build/solver_check.txt; exit $$status
+	    build/solver_check/$(config)/tt) > build/solver_check/table.txt; status=$$?; cat build/solver_check/table.txt; \
+	    exit $$status
 
 clean:
 	rm -rf build

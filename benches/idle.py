@@ -9,10 +9,10 @@ QUIET_NS = 20
 EDGE_NS = 0.1
 PIN_OHM = "1k"
 
-# Each state is held 100 ns and read over its last 20 ns, so a 1 ns largest step serves: the
-# truncation error still shortens the step at every edge. make solver-check compares it with
-# the reference's 0.1 ns.
-SOLVER = spice.Solver("method=gear reltol=1e-4", 1000)
+# Each state is held 100 ns and read over its last 20 ns, so a 0.5 ns largest step serves: the
+# truncation error still shortens the step at every edge. At 1 ns the SP4T stopped with
+# timestep too small at J. make solver-check compares it with the reference's 0.1 ns.
+SOLVER = spice.Solver("method=gear reltol=1e-4", 500)
 REFERENCE = spice.Solver("method=gear reltol=1e-4", 100)
 
 

@@ -16,6 +16,8 @@ TOLERANCES = (
     ("esd.*", r".*", 0.02, False),
     ("p1db", r".*", 0.1, False),
     ("idle", r".*", 0.01, True),
+    ("sparam", r".*_db", 0.005, False),
+    ("sparam", r"trim_code|.*_at_ghz", 0, False),
 )
 NOT_COMPARED = {"cpu_s"}
 

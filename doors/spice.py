@@ -97,17 +97,22 @@ class Solver:
         return text if self.step_ps is None else f"{text}, step {self.step_ps:g} ps"
 
 
-def solvers(signoff, reference, fallbacks=(), argv=None):
-    """The settings a transient bench tries in turn: its sign-off setting, then after a
-    'timestep too small' the reference and each fallback; with --reference on its command
-    line, the sign-off setting is left out."""
+def reference_run(argv=None):
+    """Whether the bench's command line asks for its reference decks (--reference)."""
     argv = sys.argv[1:] if argv is None else argv
     flags = [arg for arg in argv if arg.startswith("--")]
     if set(flags) - {REFERENCE_FLAG}:
         raise SimulationError(f"unknown option {', '.join(sorted(set(flags) - {REFERENCE_FLAG}))}, "
                               f"expected only {REFERENCE_FLAG}")
+    return REFERENCE_FLAG in flags
+
+
+def solvers(signoff, reference, fallbacks=(), argv=None):
+    """The settings a transient bench tries in turn: its sign-off setting, then after a
+    'timestep too small' the reference and each fallback; with --reference on its command
+    line, the sign-off setting is left out."""
     tried = (reference,) + tuple(fallbacks)
-    return tried if REFERENCE_FLAG in flags else (signoff,) + tried
+    return tried if reference_run(argv) else (signoff,) + tried
 
 
 def run_first(write, folder, name, settings, timeout=1200, osdi=()):

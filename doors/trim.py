@@ -66,12 +66,12 @@ def measure(switch, folder, header, netlist, code, freq_hz=None, states=None):
     return networks
 
 
-def search(switch, folder, header, netlist):
+def search(switch, folder, header, netlist, freq_hz=None):
     """Worst in-band common-port return loss of the selected states for each code; the best
     code first."""
     worst = {}
     for code in CODES:
-        networks = measure(switch, folder, header, netlist, code)
+        networks = measure(switch, folder, header, netlist, code, freq_hz)
         worst[code] = figures.band_worst(networks, ports=switch.ports)["rl_db"]
     best = min(CODES, key=lambda code: (worst[code], code))
     return best, worst

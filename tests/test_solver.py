@@ -56,3 +56,10 @@ def test_finished_run_is_the_last_try(tmp_path):
     assert spice.finished(tmp_path) == tmp_path / "try10"
     with pytest.raises(spice.SimulationError, match="no try folder"):
         spice.finished(tmp_path / "try0")
+
+
+def test_reference_run_reads_the_flag():
+    assert spice.reference_run(["x.toml", "--reference"]) is True
+    assert spice.reference_run(["x.toml"]) is False
+    with pytest.raises(spice.SimulationError, match="unknown option"):
+        spice.reference_run(["x.toml", "--wide"])

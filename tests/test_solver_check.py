@@ -102,8 +102,10 @@ def test_garbled_missing_and_empty_logs_are_errors(tmp_path):
 def test_idle_current_held_to_one_percent():
     assert solver_check.tolerance("idle", "control_current_ua") == (0.01, True)
     assert solver_check.tolerance("esd_1kv", "vmax_1kv_v") == (0.02, False)
+    assert solver_check.tolerance("sparam", "il_db") == (0.005, False)
+    assert solver_check.tolerance("sparam", "trim_code") == (0, False)
     with pytest.raises(solver_check.CheckError, match="no tolerance"):
-        solver_check.tolerance("sparam", "il_db")
+        solver_check.tolerance("model", "il_error_db")
 
 
 def worst_line(log, tmp_path, zap, pair):

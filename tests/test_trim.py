@@ -2,9 +2,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from doors import trim
+from doors import sparam, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -65,3 +66,9 @@ def test_stale_table_fails_the_sparam_bench(tmp_path):
     said = done.stdout + done.stderr
     assert "trim table is stale for tt" in said, said[-2000:]
     assert "il_db=" not in said
+
+
+def test_band_sweep_keeps_the_sweep_points_inside_the_band():
+    band, wide = sparam.band_sweep(), sparam.sweep()
+    assert band[0] == 24.25e9 and band[-1] == 29.5e9 and len(band) == 22
+    assert np.all(np.isin(band, wide))
