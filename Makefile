@@ -91,21 +91,22 @@ esd-bounds: model extract
 # difference against its tolerance.
 SOLVER_CONFIGS := doors doors_sp4t
 SOLVER_CORNERS := tt,slow_cold,slow_hot,fast_hot
-SOLVER_BENCHES := route esd esd_1kv sparam
-SOLVER_BENCHES_TT := p1db idle
+SOLVER_BENCHES ?= route esd esd_1kv sparam
+SOLVER_BENCHES_TT ?= p1db
 SOLVER_JOBS ?= 3
+SOLVER_OUT ?= build/solver_check
 solver-check: model extract
-	mkdir -p build/solver_check
+	mkdir -p $(SOLVER_OUT)
 	printf "%s\n" $(SOLVER_CONFIGS) | xargs -I CONFIG -P 2 sh -c \
 	    '$(SIGNOFF) sim signoff/CONFIG.toml $(SOLVER_BENCHES) $(SOLVER_BENCHES:=_reference) -j $(SOLVER_JOBS) \
-	        --corner $(SOLVER_CORNERS) --samples 0 --out build/solver_check/CONFIG/corners \
-	        > build/solver_check/CONFIG.log 2>&1 \
-	    && $(SIGNOFF) sim signoff/CONFIG.toml $(SOLVER_BENCHES_TT) $(SOLVER_BENCHES_TT:=_reference) -j $(SOLVER_JOBS) \
-	        --corner tt --samples 0 --out build/solver_check/CONFIG/tt >> build/solver_check/CONFIG.log 2>&1 \
-	    || { echo "solver check: signoff sim of CONFIG failed, see build/solver_check/CONFIG.log"; exit 1; }'
-	$(PYTHON) -m doors.solver_check $(foreach config,$(SOLVER_CONFIGS),build/solver_check/$(config)/corners \
-	    build/solver_check/$(config)/tt) > build/solver_check/table.txt; status=$$?; cat build/solver_check/table.txt; \
-	    exit $$status
+	        --corner $(SOLVER_CORNERS) --samples 0 --out $(SOLVER_OUT)/CONFIG/corners \
+	        > $(SOLVER_OUT)/CONFIG.log 2>&1 \
+	    $(if $(SOLVER_BENCHES_TT),&& $(SIGNOFF) sim signoff/CONFIG.toml $(SOLVER_BENCHES_TT) $(SOLVER_BENCHES_TT:=_reference) \
+	        -j $(SOLVER_JOBS) --corner tt --samples 0 --out $(SOLVER_OUT)/CONFIG/tt >> $(SOLVER_OUT)/CONFIG.log 2>&1) \
+	    || { echo "solver check: signoff sim of CONFIG failed, see $(SOLVER_OUT)/CONFIG.log"; exit 1; }'
+	$(PYTHON) -m doors.solver_check $(foreach config,$(SOLVER_CONFIGS),$(SOLVER_OUT)/$(config)/corners \
+	    $(if $(SOLVER_BENCHES_TT),$(SOLVER_OUT)/$(config)/tt)) > $(SOLVER_OUT)/table.txt; status=$$?; \
+	    cat $(SOLVER_OUT)/table.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -9,11 +9,11 @@ QUIET_NS = 20
 EDGE_NS = 0.1
 PIN_OHM = "1k"
 
-# Each state is held 100 ns and read over its last 20 ns, so a 0.5 ns largest step serves: the
-# truncation error still shortens the step at every edge. At 1 ns the SP4T stopped with
-# timestep too small at J. make solver-check compares it with the reference's 0.1 ns.
-SOLVER = spice.Solver("method=gear reltol=1e-4", 500)
-REFERENCE = spice.Solver("method=gear reltol=1e-4", 100)
+# A largest step over 0.1 ns stops with timestep too small just after a control or trim
+# edge: 0.5 ns at 601 ns on the SPDT's t1, 1 ns at 801 ns on the SP4T's J. The sign-off keeps
+# the reference's step.
+SOLVER = spice.Solver("method=gear reltol=1e-4", 100)
+REFERENCE = SOLVER
 
 
 def sequence(switch):

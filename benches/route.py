@@ -13,9 +13,12 @@ SEL_OHM = 1000          # output resistance of the logic that drives the control
 WORKERS = 2             # one ngspice run for each edge
 
 # The kit's gear at reltol 1e-4 holds the step near 0.43 ps on the 28 GHz tone, and at 1e-3 it
-# damps the tone by about 0.03 dB. Trap at a looser tolerance keeps both figures for less than
-# half the time points; make solver-check compares it with the reference at every corner.
+# damps the tone by about 0.03 dB. Trap at a looser tolerance keeps both figures for a third of
+# the time points; make solver-check compares it with the reference at every corner. The edge
+# into all-off reads a tone 20 dB down, whose fall time and depth moved by 0.016 ns and 0.04 dB
+# at a 2 ps step, so it runs at 1 ps.
 SOLVER = spice.Solver("method=trap reltol=1e-3", 2)
+FALL_SOLVER = spice.Solver("method=trap reltol=1e-3", 1)
 REFERENCE = spice.Solver("method=gear reltol=1e-4", 1)
 
 
@@ -100,12 +103,13 @@ def main():
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
     code = trim.code_for(os.environ["SIGNOFF_PROCESS"], switch.trim_table)
-    settings = spice.solvers(SOLVER, REFERENCE)
-    results = spice.run_all({edge: (edge_run, switch, header, netlist, code, folder, edge, settings)
+    settings = {edge: spice.solvers(FALL_SOLVER if kind(edge) == "into_all_off" else SOLVER, REFERENCE)
+                for edge in switch.edges}
+    results = spice.run_all({edge: (edge_run, switch, header, netlist, code, folder, edge, settings[edge])
                              for edge in switch.edges}, WORKERS)
 
     for edge, (time, level, solver) in results.items():
-        print(spice.solver_line(name(edge), solver, settings))
+        print(spice.solver_line(name(edge), solver, settings[edge]))
         if kind(edge) == "into_all_off":
             if time is not None:
                 print(f"switch_time_{name(edge)}_ns = {time * 1e9:.3f}")

@@ -392,3 +392,76 @@ The switch with ESD margin was zapped pin to pin, with a deck outside the projec
        fix, 3.03 V at slow_cold now). It does the same for its worst pin-to-pin zap,
        ``vmax_1kv_pin_wellx3_v`` (3.97 V at slow_hot).
      - figures ``vmax_1kv_wellx3_v`` and ``vmax_1kv_pin_wellx3_v`` of esd_1kv; README
+
+Sixth review
+------------
+
+Both products were run from a clean clone of 6f27451 with an empty HOME on eight cores of a
+2.0 GHz Xeon, and the whole ``.ci/run`` was timed, once more pinned to two cores. The plan to
+cut the sign-off's CPU was then read for ways the cut could hide a failure (R36 to R40). The
+runs after the fix are in the design notes, Sign-off CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R33
+     - ``.ci/run`` on 6f27451 took 216 core-minutes on eight cores, and pinned to two cores
+       it ran past CI's 120 minutes with route stopped by its time-out at every SPDT corner.
+     - serious
+     - The transient benches run at cheaper solver settings, each checked against its
+       reference decks, and the S-parameters come from ngspice's own analysis with one
+       operating point for every column. Every command bench prints ``cpu_s``.
+     - ``cpu_s`` of every command bench; design notes, Sign-off CPU; the two-core run
+   * - R34
+     - ``doors/ladder.py`` imported the layout script for the gate resistor sizes.
+     - minor
+     - The sizes are written once in ``doors/sizes.py``, which the layout script and the
+       ladder read.
+     - reading the imports
+   * - R35
+     - The SP4T's select pins pass through a real intermediate code when they skew.
+     - moderate
+     - The README states the 100 ps limit under the SP4T's truth table. The datasheet's
+       SP4T section is written with the drawn SP4T and states it there.
+     - README; datasheet, with the drawn SP4T
+   * - R36
+     - The cheaper settings would be checked once, on today's netlists; a figure that
+       drifts but stays inside its limit would pass.
+     - serious
+     - ``make solver-check`` runs each transient bench beside its reference decks
+       (``--reference``) at every corner of both products where its rows run, and sparam
+       beside its whole sweep, and prints every figure's difference against its tolerance.
+       It runs again whenever a netlist, a window or a corner list changes.
+     - ``make solver-check``; ``tests/test_solver_check.py``
+   * - R37
+     - A loose run that stops and retries at the reference prints the reference's figure,
+       so a table would show no difference where the setting never finished.
+     - serious
+     - Every run prints the solver that made its figure, and a retried one says so. The
+       check refuses a retried run as a validation.
+     - the benches' solver lines; ``tests/test_solver.py``
+   * - R38
+     - Half of the core-minutes would not leave room for the drawn SP4T.
+     - serious
+     - The design notes estimate the drawn SP4T bench by bench against the 60 % that
+       every later head is held to.
+     - design notes, Sign-off CPU
+   * - R39
+     - Core-minutes differ by a factor of two between machines.
+     - moderate
+     - Every budget is a ratio measured on one machine, with its ``lscpu`` beside it.
+     - design notes, Sign-off CPU
+   * - R40
+     - The plan still named two cuts that the project's runs had refused: the tripled-law
+       zaps at the hot corners only, and route windows of about 8 ns.
+     - serious
+     - Both stay refused. The tripled zaps run at every corner, and route reads its tone 7
+       to 10 ns after the edge and 7 ns into all-off, in the sign-off and the reference
+       alike.
+     - the rows' corners in ``signoff/``; ``doors/route.py``

@@ -23,11 +23,13 @@ NOT_COMPARED = {"cpu_s"}
 
 # LINES
 # Every line a bench prints, once its solver is cut off, is one of these. v is the value held to
-# the tolerance, t is printed and not compared (the peak's time), every other group must agree.
+# the tolerance. The groups that begin with an underscore are printed and not compared: a zap's
+# time, and the pair of a zap that is not the worst, which may pass between two terminal pairs
+# a few millivolts apart. Every other group must agree.
 LINES = (
     re.compile(rf"^(?P<name>\w+) = (?P<v>{NUMBER})$"),
-    re.compile(rf"^zap (?P<name>\w+ \w+ \w+): (?P<v>{NUMBER}) V across (?P<pair>.+) at (?P<t>{NUMBER}) ns$"),
-    re.compile(rf"^(?P<name>worst .+?): (?P<zap>\w+ \w+), (?P<pair>.+) at (?P<t>{NUMBER}) ns$"),
+    re.compile(rf"^zap (?P<name>\w+ \w+ \w+): (?P<v>{NUMBER}) V across (?P<_pair>.+) at (?P<_t>{NUMBER}) ns$"),
+    re.compile(rf"^(?P<name>worst .+?): (?P<zap>\w+ \w+), (?P<pair>.+) at (?P<_t>{NUMBER}) ns$"),
     re.compile(rf"^state (?P<name>\d+ \(.+\)) current (?P<v>{NUMBER}) uA$"),
     re.compile(r"^(?P<name>diode .+)$"),
     re.compile(r"^(?P<name>(?:all-off isolation|rf\d|rfc|into_all_off|out_of_all_off|off)[: ].*)$"),
@@ -40,11 +42,12 @@ class CheckError(ValueError):
 
 @dataclass
 class Record:
-    """One printed line: its name, the value held to a tolerance, the text that must agree."""
+    """One printed line: its name, the value held to a tolerance, the text that must agree, and
+    what is printed beside them."""
     name: str
     value: float
     text: tuple
-    time: str
+    shown: dict
 
 
 def tolerance(bench, name):
@@ -82,8 +85,9 @@ def read(log):
         if groups["name"] in records:
             raise CheckError(f"{path}: {groups['name']} printed twice")
         value = float(groups["v"]) if groups.get("v") is not None else None
-        text = tuple(value for key, value in sorted(groups.items()) if key not in ("name", "v", "t"))
-        records[groups["name"]] = Record(groups["name"], value, text, groups.get("t"))
+        text = tuple(item for key, item in sorted(groups.items()) if key not in ("name", "v") and key[0] != "_")
+        shown = {key[1:]: item for key, item in groups.items() if key[0] == "_"}
+        records[groups["name"]] = Record(groups["name"], value, text, shown)
     if not records:
         raise CheckError(f"{path}: no figure")
     if cpu is None:
@@ -105,8 +109,9 @@ def tied(bench, name, ours, reference):
     """Whether a worst zap that differs from the reference's ties with it there: the SPDT's arms
     are mirror images, so rf1 and rf2 zaps agree to a millivolt and either may come out worst.
     The zap picked here must lie within the zap tolerance of the reference's worst, at its own
-    level with the same pair, or for a rerun of the worst zap at the level it was picked from."""
-    level = re.fullmatch(r"worst (\w+) zap", name)
+    level with the pair the reference printed for it, or for a rerun of the worst zap (tripled
+    law, another card) at the level it was picked from."""
+    level = re.fullmatch(r"worst (\w+) zap( on the .+)?", name)
     if not level:
         return False
     pair, zap = ours.text
@@ -115,7 +120,8 @@ def tied(bench, name, ours, reference):
         line, worst = reference.get(f"{zap} {picked}"), reference.get(f"vmax_{picked}_v")
         if line is None or worst is None:
             continue
-        if abs(line.value - worst.value) <= limit and (picked != level[1] or line.text == (pair,)):
+        rerun = picked != level[1] or level[2] is not None
+        if abs(line.value - worst.value) <= limit and (rerun or line.shown["pair"] == pair):
             return True
     return False
 

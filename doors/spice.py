@@ -110,9 +110,9 @@ def reference_run(argv=None):
 def solvers(signoff, reference, fallbacks=(), argv=None):
     """The settings a transient bench tries in turn: its sign-off setting, then after a
     'timestep too small' the reference and each fallback; with --reference on its command
-    line, the sign-off setting is left out."""
+    line, or where the two are the same, the sign-off setting is left out."""
     tried = (reference,) + tuple(fallbacks)
-    return tried if reference_run(argv) else (signoff,) + tried
+    return tried if reference_run(argv) or signoff == reference else (signoff,) + tried
 
 
 def run_first(write, folder, name, settings, timeout=1200, osdi=()):

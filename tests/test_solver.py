@@ -11,6 +11,7 @@ def test_signoff_tries_its_own_setting_first_and_the_reference_alone_with_the_fl
     assert spice.solvers(LOOSE, TIGHT, argv=["benches/products/doors_spdt.toml"]) == (LOOSE, TIGHT)
     assert spice.solvers(LOOSE, TIGHT, (LAST,), argv=["x.toml"]) == (LOOSE, TIGHT, LAST)
     assert spice.solvers(LOOSE, TIGHT, (LAST,), argv=["x.toml", "--reference"]) == (TIGHT, LAST)
+    assert spice.solvers(TIGHT, TIGHT, argv=["x.toml"]) == (TIGHT,)
     with pytest.raises(spice.SimulationError, match="unknown option --fast"):
         spice.solvers(LOOSE, TIGHT, argv=["x.toml", "--fast"])
 

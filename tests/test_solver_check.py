@@ -124,8 +124,8 @@ def test_a_mirror_twin_picked_worst_ties_only_within_the_zap_tolerance(tmp_path)
     assert rows["worst 500v zap"].verdict == "differs"
 
     close = dict(reference)
-    close["rfc positive 500v"] = solver_check.Record("rfc positive 500v", 2.03, ("xdut.xcore.X3 d-b (xdut.j, vss)",),
-                                                    "12.3")
+    close["rfc positive 500v"] = solver_check.Record("rfc positive 500v", 2.03, (),
+                                                    {"pair": "xdut.xcore.X3 d-b (xdut.j, vss)", "t": "12.3"})
     rows = {row.name: row for row in solver_check.compare("esd", far, close)}
     assert rows["worst 500v zap"].verdict == "tie"
 
@@ -133,3 +133,17 @@ def test_a_mirror_twin_picked_worst_ties_only_within_the_zap_tolerance(tmp_path)
     other = worst_line("esd_signoff.log", tmp_path, "rfc positive", "xdut.xcore.X3 d-s (xdut.j, xdut.a1n1)")
     rows = {row.name: row for row in solver_check.compare("esd", other, close)}
     assert rows["worst 500v zap"].verdict == "differs"
+
+
+def test_a_zap_that_is_not_the_worst_may_move_to_another_pair_at_the_same_voltage(tmp_path):
+    reference = solver_check.read(CASES / "esd_reference.log")[0]
+    text = (CASES / "esd_signoff.log").read_text()
+    moved = tmp_path / "moved.log"
+    moved.write_text(text.replace("zap rfc positive 500v: 1.95 V across xdut.xcore.X3 d-b",
+                                  "zap rfc positive 500v: 1.95 V across xdut.xcore.X3 g-b"))
+    rows = {row.name: row for row in solver_check.compare("esd", solver_check.read(moved)[0], reference)}
+    assert rows["rfc positive 500v"].verdict == "ok"
+    far = tmp_path / "far.log"
+    far.write_text(text.replace("zap rfc positive 500v: 1.95 V", "zap rfc positive 500v: 1.99 V"))
+    rows = {row.name: row for row in solver_check.compare("esd", solver_check.read(far)[0], reference)}
+    assert rows["rfc positive 500v"].verdict == "outside"

@@ -227,6 +227,13 @@ The benches are written once for both products. Each reads its product's descrip
 (top, pins, RF ports, states with their pin levels, route edges, trim table) from
 `benches/products/NAME.toml`, which its configuration names in `[vars]`.
 
+The transient benches run at cheaper solver settings than their reference decks: trap
+integration for the route edges and the compression levels, and a 2 ns largest step for the
+zaps. Each run prints the solver that made its figure, and a run that stops with "timestep
+too small" runs again at the reference settings and says so. Every command bench prints the
+CPU seconds of its ngspice runs as `cpu_s`, a figure with no row. `make solver-check` holds
+the settings to the reference decks (design notes, Sign-off CPU).
+
 Both install the Python packages they use from `requirements.txt`. They need ngspice,
 OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which the
 project needs for its sign-off and does not contain. Only a `SIGNOFF PASS` verdict is
@@ -244,12 +251,13 @@ Netgen. Other targets:
 | `make plots` | redraws the datasheet's plots from the last `signoff run signoff/doors.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings beyond the signed-off corners (`crossings/doors_crossings.toml`), outside CI |
 | `make esd-bounds` | runs the RF-card bound of the worst 500 V zap at the four corners, outside CI |
+| `make solver-check` | runs route, esd, esd_1kv and sparam at the four corners and p1db at tt, for both products, at the sign-off's solver settings beside their reference decks, and prints each figure's difference against its tolerance; run it again whenever a netlist, a window or a corner list changes. `SOLVER_BENCHES`, `SOLVER_BENCHES_TT` and `SOLVER_OUT` run a part of it into a folder of its own |
 
 ## Checks
 
 | Check | Where | What it holds |
 |---|---|---|
-| measurement and reader tests | pytest | the product descriptions that the benches read; the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope, settling, 20 dB fall and compression measurements; the worst isolation over four throws and in all-off; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin, its elements from known block admittances and its reader of the probes' wiring; the current-density table and its reader; the datasheet plots' input checks |
+| measurement and reader tests | pytest | the product descriptions that the benches read; the S-parameter reader on an attenuator pad, a port swap and cut files; the envelope, settling, 20 dB fall and compression measurements; the worst isolation over four throws and in all-off; the trim table and its staleness check; the netlist and waveform readers of the esd bench; the own extraction and the path resistances; the ladder model against its SPICE twin, its elements from known block admittances and its reader of the probes' wiring; the current-density table and its reader; the datasheet plots' input checks; the solver settings' retry and the reference check's comparison of two runs |
 | rows of the specification | `signoff run signoff/doors.toml` | every row at the four corners (and ten mismatch samples where the row asks) on the extracted core, with the model's agreement |
 | project rows | same | the 500 V figure with every well resistance tripled; the 500 V pin-to-pin figure, as drawn and with every well resistance tripled; the 1 kV pin-to-pin figure (stretch); and the model's series path resistance, at every corner |
 | circuit faults | same | the top's ctl_b pin tied to ctl must fail isolation; the series switch at a third of its width, in the core and its probe, must fail the model's series path resistance |
