@@ -3,7 +3,7 @@ import os
 import re
 import sys
 
-from doors import cards, figures, losses, product, sparam, spice, trim
+from doors import cards, figures, losses, product, spice, trim
 
 
 def groups(switch, shares, state):
@@ -69,24 +69,21 @@ def main():
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     held = os.environ.get("SIGNOFF_HELD_CODE") == "1"
 
-    # Every figure is taken inside the band, so only the trimmed corner runs, which the plots
-    # and views read, sweep 20 to 34 GHz; the reference sweeps it everywhere.
-    wide = sparam.sweep()
-    band = wide if spice.reference_run() else sparam.band_sweep()
-    shown = band if mismatch else wide
+    reference = spice.reference_run()
 
     # stale table check
     if held:
         print("trim code held from the table at a crossing of process with the other res and "
               "cap corner; the table is not searched again there")
     elif not mismatch:
-        best, worst = trim.search(switch, folder / "search", trim.search_header(header, folder), netlist, band)
+        best, worst = trim.search(switch, folder / "search", trim.search_header(header, folder), netlist,
+                                  reference)
         trim.check_table(process, code, best, worst)
 
-    networks = trim.measure(switch, folder / "trimmed", header, netlist, code, shown)
+    networks = trim.measure(switch, folder / "trimmed", header, netlist, code, reference=reference)
     trimmed = figures.band_worst(networks, ports=switch.ports)
     untrimmed = figures.band_worst(trim.measure(switch, folder / "untrimmed", header, netlist,
-                                                trim.NOMINAL_CODE, band), ports=switch.ports)
+                                                trim.NOMINAL_CODE, reference=reference), ports=switch.ports)
     print(f"il_db = {trimmed['il_db']:.3f}")
     print(f"iso_db = {trimmed['iso_db']:.3f}")
     print(f"rl_db = {trimmed['rl_db']:.3f}")
@@ -98,7 +95,8 @@ def main():
 
     # all-off, at the trimmed code
     if switch.has_all_off:
-        off = trim.measure(switch, folder / "trimmed", header, netlist, code, shown, states=[product.ALL_OFF])
+        off = trim.measure(switch, folder / "trimmed", header, netlist, code, states=[product.ALL_OFF],
+                           reference=reference)
         worst = figures.all_off_worst(off[product.ALL_OFF], ports=switch.ports)
         print(f"iso_all_off_db = {worst['iso_db']:.3f}")
         print(f"iso_all_off_at_ghz = {worst['iso_at_ghz']:.2f}")

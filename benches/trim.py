@@ -1,13 +1,13 @@
 import sys
 
-from doors import product, sparam, spice, trim
+from doors import product, spice, trim
 
 
 def main():
     switch = product.from_argv()
     header, netlist = spice.corner_files()
     folder = spice.work_dir()
-    best, worst = trim.search(switch, folder, trim.search_header(header, folder), netlist, sparam.band_sweep())
+    best, worst = trim.search(switch, folder, trim.search_header(header, folder), netlist)
     for code, value in worst.items():
         print(f"trim_rl_code{code}_db = {value:.3f}")
     print(f"trim_code = {best}")

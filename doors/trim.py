@@ -53,25 +53,25 @@ def search_header(header_path, folder):
     return out
 
 
-def measure(switch, folder, header, netlist, code, freq_hz=None, states=None):
+def measure(switch, folder, header, netlist, code, freq_hz=None, states=None, reference=False):
     """The selected states, or the given ones, at one code: the networks, written and read back
-    as Touchstone."""
+    as Touchstone; with reference, from the AC runs."""
     freq_hz = sparam.sweep() if freq_hz is None else freq_hz
     states = switch.selected_states if states is None else states
     networks = {}
     for state in states:
-        s = sparam.simulate(switch, folder, header, netlist, freq_hz, state, code)
+        s = sparam.simulate(switch, folder, header, netlist, freq_hz, state, code, reference=reference)
         path = touchstone.write(Path(folder) / f"{state}_code{code}", freq_hz, s, switch.ports)
         networks[state] = touchstone.read(path, switch.ports, freq_hz)
     return networks
 
 
-def search(switch, folder, header, netlist, freq_hz=None):
+def search(switch, folder, header, netlist, reference=False):
     """Worst in-band common-port return loss of the selected states for each code; the best
     code first."""
     worst = {}
     for code in CODES:
-        networks = measure(switch, folder, header, netlist, code, freq_hz)
+        networks = measure(switch, folder, header, netlist, code, reference=reference)
         worst[code] = figures.band_worst(networks, ports=switch.ports)["rl_db"]
     best = min(CODES, key=lambda code: (worst[code], code))
     return best, worst

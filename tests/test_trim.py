@@ -2,10 +2,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from doors import sparam, trim
+from doors import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -68,7 +67,16 @@ def test_stale_table_fails_the_sparam_bench(tmp_path):
     assert "il_db=" not in said
 
 
-def test_band_sweep_keeps_the_sweep_points_inside_the_band():
-    band, wide = sparam.band_sweep(), sparam.sweep()
-    assert band[0] == 24.25e9 and band[-1] == 29.5e9 and len(band) == 22
-    assert np.all(np.isin(band, wide))
+def test_sparam_decks_put_a_50_ohm_port_on_each_product_port():
+    from doors import product, sparam
+
+    switch = product.load(product.ROOT / "benches" / "products" / "doors_sp4t.toml")
+    freq = sparam.sweep()
+    lines = sparam.deck(switch, "h.spice", "c.spice", freq, "rf2", 1).splitlines()
+    assert [line for line in lines if "portnum" in line] == [
+        f"vp{index} {port} 0 dc 0 ac 1 portnum {index} z0 50" for index, port in enumerate(switch.ports, 1)]
+    assert "sp lin 57 2.000000e+10 3.400000e+10" in lines
+    reference = sparam.ac_deck(switch, "h.spice", "c.spice", freq, "rf2", 1).splitlines()
+    assert sum(line.startswith("ac lin 57") for line in reference) == len(switch.ports)
+    with pytest.raises(ValueError, match="linear"):
+        sparam.deck(switch, "h.spice", "c.spice", freq ** 1.01, "rf2", 1)
