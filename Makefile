@@ -87,8 +87,9 @@ esd-bounds: model extract
 	grep "^vmax_500v_rfcard_v\|^worst 500v zap on" build/esd_bounds/*/spec/esd_bounds/*/command.log
 
 # Each transient bench at its sign-off settings beside its reference decks, and sparam beside
-# its whole sweep, at every corner of both products where their rows run; prints each figure's
-# difference against its tolerance.
+# its AC runs, at every corner of both products where their rows run; prints each figure's
+# difference against its tolerance. SOLVER_BENCHES, SOLVER_BENCHES_TT and SOLVER_OUT run a part
+# of it into a folder of its own.
 SOLVER_CONFIGS := doors doors_sp4t
 SOLVER_CORNERS := tt,slow_cold,slow_hot,fast_hot
 SOLVER_BENCHES ?= route esd esd_1kv sparam

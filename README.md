@@ -251,7 +251,7 @@ Netgen. Other targets:
 | `make plots` | redraws the datasheet's plots from the last `signoff run signoff/doors.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings beyond the signed-off corners (`crossings/doors_crossings.toml`), outside CI |
 | `make esd-bounds` | runs the RF-card bound of the worst 500 V zap at the four corners, outside CI |
-| `make solver-check` | runs route, esd, esd_1kv and sparam at the four corners and p1db at tt, for both products, at the sign-off's solver settings beside their reference decks, and prints each figure's difference against its tolerance; run it again whenever a netlist, a window or a corner list changes. `SOLVER_BENCHES`, `SOLVER_BENCHES_TT` and `SOLVER_OUT` run a part of it into a folder of its own |
+| `make solver-check` | runs route, esd, esd_1kv and sparam at the four corners and p1db at tt, for both products, at the sign-off's solver settings beside their reference decks (sparam beside one AC run a driven port), and prints each figure's difference against its tolerance; run it again whenever a netlist, a window or a corner list changes. `SOLVER_BENCHES`, `SOLVER_BENCHES_TT` and `SOLVER_OUT` run a part of it into a folder of its own |
 
 ## Checks
 
