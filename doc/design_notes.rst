@@ -879,6 +879,353 @@ the SPDT's extraction has a device for every finger and 266 capacitors. The spec
 run: if its extraction slows the route as the SPDT's does, the design review's estimate
 of about 73 core-minutes for that bench is the figure to plan with.
 
+Sign-off CPU
+------------
+
+CI must land on a machine with two cores within its 120 minutes, and on 6f27451 a run pinned to
+two cores did not. We cut the CPU of the sign-off without cutting what it checks. Every row
+still runs at every corner where it ran, and every zap, edge, compression level and mismatch
+sample still runs. The cuts are in the transient solver settings and in the S-parameter
+analysis.
+
+Every figure below was taken on one machine, whose ``lscpu`` gives "Intel(R) Xeon(R)
+Processor @ 2.00GHz", 8 cores, one thread a core, under KVM. Core-minutes are user plus system
+time of the whole ``.ci/run`` (``/usr/bin/time``), and ``cpu_s`` is the user plus system time
+of the ngspice runs that one bench started.
+
+Settings
+~~~~~~~~
+
+.. list-table:: Solver settings, sign-off and reference (``make solver-check``)
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Runs
+     - Sign-off
+     - Reference
+     - 6f27451
+   * - route, edges to a throw and out of all-off
+     - trap, reltol 1e-3, 2 ps
+     - gear, reltol 1e-4, 1 ps
+     - gear, reltol 1e-4, 1 ps
+   * - route, edge into all-off
+     - trap, reltol 1e-3, 1 ps
+     - gear, reltol 1e-4, 1 ps
+     - gear, reltol 1e-4, 1 ps
+   * - p1db, each level
+     - trap, reltol 1e-3, 1 ps
+     - gear, reltol 1e-4, 1 ps
+     - gear, reltol 1e-4, 1 ps
+   * - esd and esd_1kv, each zap
+     - reltol 1e-3, chgtol 1e-11, 2 ns
+     - reltol 1e-3, 0.2 ns
+     - reltol 1e-3, chgtol 1e-11, 1 ns
+   * - esd and esd_1kv, forward drops
+     - reltol 1e-3, chgtol 1e-11, 10 ns
+     - reltol 1e-3, chgtol 1e-11, 2 ns
+     - reltol 1e-3, chgtol 1e-11, 2 ns
+   * - idle
+     - gear, reltol 1e-4, 0.1 ns
+     - the same
+     - the same
+   * - sparam, trim search and model bench
+     - ngspice's S-parameter analysis
+     - one AC run a driven port
+     - one AC run a driven port
+
+The windows are those of 6f27451 in both decks: route reads its tone 7 to 10 ns after the edge
+and runs 7 ns into all-off, and each zap runs 400 ns. The tripled-law zaps run at every
+corner. The zap reference keeps the default charge tolerance and a 0.2 ns step, so it is
+tighter than any setting the sign-off has run, and a peak that both missed would show.
+
+A run that stops with "timestep too small" runs again at the reference settings, then at the
+esd bench's older fallbacks, and its solver line says so.
+
+ngspice solves the operating point again for every AC run, so the S-parameter deck solved it
+once for each driven port, and that was most of its time. Its own S-parameter analysis solves
+it once for every column, and gave the same S-matrix to 1e-11 in 2.3 times less time (SP4T, tt,
+search at code 0). Sweeping only the 22 in-band points for the trim search, the untrimmed code
+and the samples saved a few percent more, within the noise of a loaded machine, so the sweep
+stays 20 to 34 GHz.
+
+Refused
+~~~~~~~
+
+.. list-table:: Settings tried and refused, one run each of a deck the bench wrote, tt unless named
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Setting
+     - Result
+     - Verdict
+   * - route, trap reltol 2e-3, 3e-3, 5e-3 at 2 ps
+     - 13 to 19 % fewer points than 1e-3, the tone 0.0025 to 0.0065 dB lower
+     - 1e-3 kept; the looser ones were not run at the other corners, where 1e-3 already
+       reads 0.017 dB high (slow_hot)
+   * - route, trap at 2 ps on the edge into all-off
+     - fall time 0.016 ns late at slow_cold, depth 0.027 to 0.042 dB high at every corner
+       (``make solver-check`` on cb2e1fc)
+     - 1 ps: 0.002 ns and 0.007 dB at the worst corner
+   * - route, trap 5e-4 at 1 or 2 ps
+     - within 0.003 ns and 0.016 dB at slow_hot, 30 to 60 % more points
+     - not needed
+   * - p1db, trap reltol 1e-3 or 2e-3 at 2 ps
+     - stopped with timestep too small at +16 dBm, on a1n3 (1e-3) and on rfc's ESD ground
+       (2e-3)
+     - 1 ps
+   * - p1db, gear reltol 1e-3 at 2 ps
+     - -0.17 dB at -6 dBm, 0.01 dB at +16 dBm, so the compression moves
+     - refused
+   * - idle, a largest step of 0.5 or 1 ns
+     - stopped with timestep too small just after a control or trim edge, at 601 ns on the
+       SPDT's t1 (0.5 ns) and at 801 ns on the SP4T's J (1 ns); where it ran, 4 times less
+       CPU
+     - 0.1 ns kept
+   * - idle, gear reltol 1e-3
+     - driver delay 1.3 % short, 20 % less CPU
+     - refused
+   * - zaps at a 5 ns step
+     - the 1 kV zap 0.013 V over the reference, against 0.006 V at 2 ns
+     - 2 ns
+   * - zaps ending at 100 ns
+     - the same peak (rf1 positive, tt), half the CPU
+     - not taken, the window stays
+
+The two earlier refusals stand: the tripled-law zaps at the hot corners only (they are worst
+cold) and route windows of about 8 ns (the tone read 0.15 dB low at slow_cold).
+
+Reference check
+~~~~~~~~~~~~~~~
+
+``make solver-check`` ran both products side by side. Its first run (cb2e1fc, 1 h 47 min on
+six cores, while the first two-core run below had the other two) held every figure of route,
+esd, esd_1kv and p1db within its tolerance except the SP4T's edge into all-off, which then
+moved to a 1 ps step. The route part ran again on 00847c7 (SP4T), and the sparam part on
+fa554f3, after sparam's reference became the AC runs. No run of the three retried. The table
+gives, for each bench, the largest difference over the corners and the figures it prints.
+
+.. list-table:: Sign-off settings against the reference decks, ``make solver-check`` on cb2e1fc, 00847c7 (SP4T route) and fa554f3 (sparam)
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - Bench
+     - Figure
+     - SPDT, extracted core
+     - SP4T, schematic core
+     - Tolerance
+   * - route
+     - switching times
+     - +0.005 ns, slow_hot
+     - +0.002 ns, slow_cold
+     - 0.01 ns
+   * - route
+     - tone delivered, depth into all-off
+     - +0.017 dB, slow_hot
+     - +0.008 dB
+     - 0.02 dB
+   * - esd
+     - every zap; the five vmax figures
+     - 0.01 V; +0.005 V, fast_hot
+     - 0.01 V; +0.006 V, tt
+     - 0.02 V
+   * - esd_1kv
+     - every zap; the four vmax figures
+     - 0.01 V; +0.011 V, fast_hot
+     - 0.01 V; +0.011 V, tt
+     - 0.02 V
+   * - p1db, tt
+     - input P1dB; each output level
+     - -0.015 dB; 0.025 dB
+     - -0.036 dB; 0.022 dB, and 0.032 dB on the all-off leak's 1 dB point
+     - 0.1 dB
+   * - sparam
+     - every printed dB figure
+     - 0.000 dB
+     - 0.000 dB
+     - 0.005 dB
+
+Zap lines print 10 mV, so a zap reads at most 0.01 V off. The worst zap and its pair agree
+at every corner, or are mirror twins that the reference puts within 10 mV of each other (rf1
+and rf2 of the SPDT, the four arms of the SP4T). The reference decks cost 3 to 20 times the
+sign-off's CPU (the zaps the most), so ``make solver-check`` takes about two hours on six
+cores. It runs again whenever a netlist, a window or a corner list changes; the SP4T's drawn
+core will be the first.
+
+.. list-table:: One deck timed alone on a pinned core, 6f27451's settings (B) against the sign-off's (A), whole process, median
+   :header-rows: 1
+
+   * - Deck (SPDT, extracted core, tt)
+     - A cpu (s)
+     - B cpu (s)
+     - A/B, median of pairs
+   * - route, rf1 edge
+     - 80.3
+     - 258.2
+     - 0.318
+   * - p1db, +16 dBm
+     - 28.4
+     - 138.0
+     - 0.197
+   * - zap, rf1 positive 500 V
+     - 2.42
+     - 3.86
+     - 0.604
+
+Cost
+~~~~
+
+The budget is a ratio to 6f27451 on this machine. A whole ``.ci/run`` of 6f27451 here was
+spoiled by side runs (Design failures), so the ratio is taken from its route bench at tt
+instead, ``signoff sim signoff/doors.toml route --corner tt`` in a worktree of 6f27451, timed
+three times as a whole process: 575, 492 and 592 CPU seconds, median 575. On the eight-core
+machine that measured 6f27451's whole run, that bench took 441 s and the run 216
+core-minutes, so 45 % of the run is 13.2 times the bench and 60 % is 17.6 times.
+
+.. list-table:: Whole runs of ``.ci/run`` on clean clones, empty HOME, CI=true, this machine
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Run
+     - Wall
+     - Core-min
+     - Against 6f27451 (route at tt, 575 s)
+   * - ed819c5, eight cores (route, p1db, esd cut; AC S-parameters)
+     - 21 min 29 s
+     - 121.7
+     - 12.7 times the bench, 43 %
+   * - cb2e1fc, pinned to two cores (``taskset -c 0,1``), S-parameter analysis
+     - 51 min 41 s
+     - 95.3
+     - 9.9 times, 34 %
+   * - e21fcfa, pinned to two cores, the sign-off as it stands
+     - 45 min 05 s
+     - 86.5
+     - 9.0 times, 31 %
+
+Each run printed SIGNOFF PASS for doors and doors_core and SIGNOFF OPEN for doors_sp4t, with
+model_agreement its only failing item (on the pending list), and caught every fault. No
+bench met its time-out, and none retried in the last. The two-core runs kept 1.84 and 1.92 of
+their two cores busy. Each bench's ``minutes`` holds the longest corner of the run on cb2e1fc
+with room for one run retried at its reference settings. On e21fcfa the longest corners were
+route 4.1 minutes (20 allowed), idle 4.0 (8), p1db 3.3 (12), esd 2.4 (6 and 7), esd_1kv 1.5
+(5) and sparam 0.7 (4 and 5).
+
+.. list-table:: ngspice CPU seconds a bench spent a corner, before (6f27451's settings) and after (the two-core run of e21fcfa)
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - ratio
+   * - SPDT route
+     - 680 / 208
+     - 754 / 220
+     - 838 / 181
+     - 811 / 161
+     - 0.25
+   * - SPDT esd
+     - 206 / 88
+     - 206 / 90
+     - 201 / 115
+     - 201 / 124
+     - 0.51
+   * - SPDT esd_1kv
+     - 134 / 83
+     - 136 / 70
+     - 131 / 57
+     - 132 / 65
+     - 0.52
+   * - SPDT sparam (and 10 samples at tt)
+     - 41 / 23 (194 / 115)
+     - 71 / 43
+     - 50 / 30
+     - 40 / 25
+     - 0.60
+   * - SPDT p1db
+     - 1200 / 290
+     -
+     -
+     -
+     - 0.24
+   * - SPDT idle
+     - 93 / 75
+     -
+     -
+     -
+     - 0.81
+   * - SPDT model
+     - 7 / 4
+     - 9 / 4
+     - 8 / 4
+     - 7 / 3
+     - 0.48
+   * - SP4T route
+     - 685 / 221
+     - 717 / 229
+     - 790 / 243
+     - 750 / 233
+     - 0.31
+   * - SP4T esd
+     - 187 / 123
+     - 195 / 123
+     - 193 / 144
+     - 189 / 138
+     - 0.69
+   * - SP4T esd_1kv
+     - 133 / 88
+     - 129 / 89
+     - 127 / 93
+     - 114 / 82
+     - 0.70
+   * - SP4T sparam (and 10 samples at tt)
+     - 91 / 29 (361 / 131)
+     - 97 / 30
+     - 99 / 32
+     - 87 / 33
+     - 0.35
+   * - SP4T p1db
+     - 1115 / 320
+     -
+     -
+     -
+     - 0.29
+   * - SP4T idle
+     - 105 / 113
+     -
+     -
+     -
+     - 1.08
+   * - faults: ctl_b, narrow series switch, SP4T decoder (each at its row's corners)
+     - 173 / 92, 31 / 14, not reached / 143
+     -
+     -
+     -
+     -
+
+The before figures come from three kinds of run, all on this machine. The SPDT's esd, esd_1kv,
+sparam, p1db, idle and model and the first two faults are the ngspice processes of the clean-clone
+``.ci/run`` of 6f27451 that was stopped, which ran with 15 to 17 processes on 8 cores. The
+SP4T's esd and esd_1kv ran on 6f27451's worktree pinned to two cores. Route and p1db of both
+products, and the SP4T's idle, are the reference decks of ``make solver-check``, which are
+6f27451's decks to the line, run with 12 to 16 processes on 6 cores. The after figures are the
+``cpu_s`` of the two-core run. Loaded runs read 10 to 25 % more CPU than the same deck alone
+(the idle bench, whose settings did not change, read 75 and 93 s, and 113 and 105 s), so the
+ratios are good to about that. The decks timed alone above give the cleaner figure of each cut.
+
+The drawn SP4T will add, by the ratio of the SPDT's extracted core to the SP4T's schematic
+per run in the runs above (route 1.9, zaps 1.65, S-parameters 1.5), about 830 CPU seconds to
+route, 570 to the two zap benches, 290 to p1db and 130 to sparam, and about 240 for its model
+bench, the driver's configuration, the core's DRC, LVS and rows and the layout fault: about 34
+core-minutes, an estimate from these ratios and not a run. That puts the whole run near 121
+core-minutes, 43 % of 6f27451 and under the 60 % that every later head is held to, and near
+63 minutes on two cores, inside CI's 120.
+
+The current-density bench of ``signoff/doors_core.toml`` computes from the drawing and starts
+no ngspice run, so it prints no ``cpu_s``.
+
 ESD margin
 ----------
 
@@ -2613,3 +2960,30 @@ Design failures
        the settled level, began while rf1's tone was still 19 dB down.
      - The run ends 7 ns after the edge, and an edge that never falls 20 dB is printed
        without its time, so its row fails.
+   * - The first whole ``.ci/run`` of 6f27451, taken for the CPU budget, failed: route
+       stopped at its 12-minute time-out at every SPDT corner.
+     - Side runs of single decks were started beside it and loaded the machine to 17
+       runnable processes on 8 cores, so each route edge had half a core.
+     - The run was stopped and is not quoted. The budget is taken from 6f27451's route bench
+       at tt on an idle machine, and every run quoted in Sign-off CPU ran alone or on cores
+       of its own.
+   * - The p1db levels at +16 dBm stopped with timestep too small under trap at a 2 ps step.
+     - Trap with a 2 ps largest step on the junctions that this swing drives hardest; the
+       runs stopped on a1n3 and on rfc's ESD ground. No deck was run to show why.
+     - A 1 ps largest step, at which every level of both products finishes.
+   * - The SPDT's idle run stopped with timestep too small at 601 ns in the two-core run of
+       cb2e1fc, and ran again at the reference step.
+     - With a 0.5 ns largest step the solver stopped 1 ns after the trim edge at 600 ns, on
+       t1; the SP4T's stopped at 1 ns, 1.6 ns after the edge at 800 ns, on J.
+     - The idle bench keeps the reference's 0.1 ns.
+   * - The edge into all-off read its fall 0.016 ns late at slow_cold and its depth up to
+       0.042 dB high against the reference, over the 0.01 ns and 0.02 dB tolerances.
+     - Trap at a 2 ps step on a tone 20 dB down.
+     - That edge runs at 1 ps: within 0.002 ns and 0.007 dB at every corner.
+   * - The reference check's first table called two SP4T 1 kV zaps and three SPDT worst
+       zaps different.
+     - A zap's largest pair passed between a diode's gate and drain, which sit on one net
+       through 20 kohm and differ by millivolts, and the SPDT's arms are mirror images whose
+       rf1 and rf2 zaps agree to a millivolt.
+     - Only the worst zap's pair is compared, and a worst zap picked among twins that the
+       reference puts within the zap tolerance of its own worst counts as the same pick.
