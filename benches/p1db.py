@@ -12,8 +12,8 @@ STOP_NS = 1.6
 WORKERS = 4             # ngspice runs at once, one level each
 
 # Trap holds the tone at a fraction of gear's time points. At a 2 ps step it stopped with
-# timestep too small at +16 dBm, where the ESD strings conduct; at 1 ps it finishes.
-# make solver-check compares it with the reference at each level.
+# timestep too small at +16 dBm; at 1 ps every level finishes. make solver-check compares it
+# with the reference at each level.
 SOLVER = spice.Solver("method=trap reltol=1e-3", 1)
 REFERENCE = spice.Solver("method=gear reltol=1e-4", 1)
 

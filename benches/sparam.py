@@ -68,7 +68,6 @@ def main():
     code = trim.code_for(process, switch.trim_table)
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     held = os.environ.get("SIGNOFF_HELD_CODE") == "1"
-
     reference = spice.reference_run()
 
     # stale table check
