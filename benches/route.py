@@ -75,13 +75,13 @@ def deck(switch, header, netlist, code, edge, solver=SOLVER):
         ".endc",
         ".end",
         "",
-    ]), AMPLITUDE
+    ])
 
 
 def edge_run(switch, header, netlist, code, folder, edge, settings):
     """Switching time and tone level of one edge, and the solver that made them."""
     def write(solver):
-        return deck(switch, header, netlist, code, edge, solver)[0]
+        return deck(switch, header, netlist, code, edge, solver)
 
     run_folder, solver = spice.run_first(write, folder / name(edge), "route", settings)
     port = watched(edge)

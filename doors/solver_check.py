@@ -26,10 +26,12 @@ NOT_COMPARED = {"cpu_s"}
 # the tolerance. The groups that begin with an underscore are printed and not compared: a zap's
 # time, and the pair of a zap that is not the worst, which may pass between two terminal pairs
 # a few millivolts apart. Every other group must agree.
+ZAP = re.compile(rf"^zap (?P<name>\w+ \w+ \w+): (?P<v>{NUMBER}) V across (?P<_pair>.+) at (?P<_t>{NUMBER}) ns$")
+WORST = re.compile(rf"^(?P<name>worst .+?): (?P<zap>\w+ \w+), (?P<pair>.+) at (?P<_t>{NUMBER}) ns$")
 LINES = (
     re.compile(rf"^(?P<name>\w+) = (?P<v>{NUMBER})$"),
-    re.compile(rf"^zap (?P<name>\w+ \w+ \w+): (?P<v>{NUMBER}) V across (?P<_pair>.+) at (?P<_t>{NUMBER}) ns$"),
-    re.compile(rf"^(?P<name>worst .+?): (?P<zap>\w+ \w+), (?P<pair>.+) at (?P<_t>{NUMBER}) ns$"),
+    ZAP,
+    WORST,
     re.compile(rf"^state (?P<name>\d+ \(.+\)) current (?P<v>{NUMBER}) uA$"),
     re.compile(r"^(?P<name>diode .+)$"),
     re.compile(r"^(?P<name>(?:all-off isolation|rf\d|rfc|into_all_off|out_of_all_off|off)[: ].*)$"),
@@ -70,7 +72,8 @@ def read(log):
         if solver:
             solvers.append(solver["solver"])
             line = solver["head"]
-            if not any(pattern.match(line) for pattern in LINES[1:3]):
+            # a zap line carries its solver at its end; every other solver line stands alone
+            if not (ZAP.match(line) or WORST.match(line)):
                 continue
         for pattern in LINES:
             found = pattern.match(line)

@@ -75,10 +75,10 @@ def test_route_edges():
     assert [route.name(edge) for edge in switch.edges] == ["rf1", "rf2"]
     assert route.kind(("rf1", "off")) == "into_all_off" and route.watched(("rf1", "off")) == "rf1"
     assert route.kind(("off", "rf1")) == "out_of_all_off" and route.name(("off", "rf1")) == "out_of_all_off"
-    text, _ = route.deck(switch, "header.spice", "cells.spice", 1, ("rf2", "rf1"))
+    text = route.deck(switch, "header.spice", "cells.spice", 1, ("rf2", "rf1"))
     assert "vsel selsrc 0 pwl(0 {0*vdd} 1.0n {0*vdd} 1.1n {1*vdd})" in text
     assert "rsel selsrc sel 1000" in text and "rload2 rf2 0 50" in text
     assert f".option {route.SOLVER.options}" in text.splitlines()
     assert f"tran {route.SOLVER.step_ps:g}p 11.0n 0 {route.SOLVER.step_ps:g}p" in text.splitlines()
-    text, _ = route.deck(switch, "header.spice", "cells.spice", 1, ("rf2", "rf1"), route.REFERENCE)
+    text = route.deck(switch, "header.spice", "cells.spice", 1, ("rf2", "rf1"), route.REFERENCE)
     assert ".option method=gear reltol=1e-4" in text.splitlines() and "tran 1p 11.0n 0 1p" in text.splitlines()
