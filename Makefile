@@ -9,12 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# ladder model, compiled from source; every simulation loads it ([spice] osdi)
-model: build/model/doors_spdt.osdi
+# ladder models, compiled from source; every simulation loads them ([spice] osdi)
+model: build/model/doors_spdt.osdi build/model/doors_sp4t.osdi
 
-build/model/doors_spdt.osdi: model/doors_spdt.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
-	$(OPENVAF) model/doors_spdt.va -o $@
+	$(OPENVAF) $< -o $@
 
 # S-parameters of the whole switch at typical, with a table and a plot
 sparam: setup model extract
@@ -35,7 +35,7 @@ TRIM_PRODUCTS ?= doors doors_sp4t
 TRIM_TABLE_doors := trim/codes.csv
 TRIM_TABLE_doors_sp4t := trim/codes_sp4t.csv
 TRIM_SOURCE_doors := extracted core
-TRIM_SOURCE_doors_sp4t := schematic core with estimated wire loads
+TRIM_SOURCE_doors_sp4t := extracted core
 trim: model extract
 	mkdir -p build/trim
 	printf "%s\n" $(foreach config,$(TRIM_PRODUCTS),"$(config) tt tt" "$(config) ss slow_hot" "$(config) ff fast_hot") \
@@ -45,19 +45,25 @@ trim: model extract
 	    tt=build/trim/$(config)_tt.log ss=build/trim/$(config)_ss.log ff=build/trim/$(config)_ff.log &&) true
 	cat $(foreach config,$(TRIM_PRODUCTS),$(TRIM_TABLE_$(config)))
 
-# datasheet plots from the last signoff run of signoff/doors.toml, and the layout picture
+# datasheet plots from the last signoff runs of signoff/doors.toml and signoff/doors_sp4t.toml,
+# and the layout picture
 plots: setup layout
 	$(PYTHON) -m doors.datasheet_plots build/signoff/doors doc
+	$(PYTHON) -m doors.datasheet_plots build/signoff/doors_sp4t doc
 	$(PYTHON) -m layout.picture
 
-# what a chip team places the IP with, in build/views: Touchstone of each corner and state,
-# the core's GDS, the extracted switch netlist and the compiled model
+# what a chip team places the IP with, in build/views, for the SPDT and the SP4T: Touchstone of
+# each corner and state, the drawn cells' GDS and the cores' LEF, the extracted switch netlist
+# and the compiled model
+VIEW_CONFIGS := doors doors_sp4t
 VIEW_CORNERS := tt slow_cold slow_hot fast_hot
+VIEW_JOBS ?= 2
 views: setup model extract
 	mkdir -p build/views/runs
-	for corner in $(VIEW_CORNERS); do \
-	    $(SIGNOFF) sim signoff/doors.toml sparam --corner $$corner --samples 0 \
-	        --out build/views/runs/$$corner > build/views/runs/$$corner.log || exit 1; \
+	for config in $(VIEW_CONFIGS); do \
+	    $(SIGNOFF) sim signoff/$$config.toml sparam -j $(VIEW_JOBS) --corner $$(echo $(VIEW_CORNERS) | tr ' ' ,) \
+	        --samples 0 --out build/views/runs/$$config > build/views/runs/$$config.log \
+	        || { echo "views: signoff sim of $$config failed, see build/views/runs/$$config.log"; exit 1; }; \
 	done
 	$(PYTHON) -m doors.views build/views/runs build/views $(VIEW_CORNERS)
 
@@ -112,8 +118,8 @@ solver-check: model extract
 clean:
 	rm -rf build
 
-# drawn core and probes; the core's and the ESD probe's extractions with a well resistor per
-# diode finger
+# drawn cores, probes and SP4T driver; the cores' and the ESD probe's extractions with a well
+# resistor per diode finger
 .PHONY: layout extract
 # The kit's PCell library writes its preprocessed modules to the temp folder and deletes them,
 # so each KLayout run gets its own: fault builds run side by side.
@@ -123,5 +129,7 @@ layout:
 
 extract: layout
 	$(SIGNOFF) extract signoff/doors_core.toml doors_core doors_probe_esd -D own= -D own_esd=
+	$(SIGNOFF) extract signoff/doors_sp4t_core.toml doors_sp4t_core -D own=
 	$(PYTHON) -m layout.own_extraction
 	$(PYTHON) -m layout.own_extraction build/extracted/doors_probe_esd.spice build/extracted/doors_probe_esd_own.spice
+	$(PYTHON) -m layout.own_extraction build/extracted/doors_sp4t_core.spice build/extracted/doors_sp4t_core_own.spice

@@ -1,5 +1,5 @@
 .subckt doors_sp4t rfc rf1 rf2 rf3 rf4 sel1 sel0 en trim1 trim0 vdd vss
-+ lc=190p lj=0.33n la=45p lb=73p lo=75p lsh=0.5n lp=0.6n
++ lc=190p lj=0.28n la=45p lb=73p lo=75p lsh=0.47n lp=0.6n
 * lc and lo are the L-shaped end inductors; la and lb join the arm's inner nodes
 
 * CONTROL
@@ -25,17 +25,19 @@ xla4 a4n1l a4n2 doors_ind l={la}
 xlb4 a4n2 a4n3 doors_ind l={lb}
 xlo4 a4n3 rf4 doors_ind l={lo}
 
-* lsh cancels about 65 fF at 28 GHz and puts the trim search at code 2 at tt. lp is held at
-* 0.6 nH by the 1 kV pin-to-pin discharge, as in the SPDT.
+* lsh cancels about 69 fF at 28 GHz and puts the trim search at code 2 at tt on the drawn
+* core. lp is held at 0.6 nH by the 1 kV pin-to-pin discharge, as in the SPDT.
 xlsh rfc vss doors_ind l={lsh}
 xlp1 rf1 vss doors_ind l={lp}
 xlp2 rf2 vss doors_ind l={lp}
 xlp3 rf3 vss doors_ind l={lp}
 xlp4 rf4 vss doors_ind l={lp}
 
-* J holds the junctions of four series switches, and lj cancels about 98 fF of them at 28 GHz.
+* J holds the junctions of four series switches, and lj cancels about 115 fF of them at 28 GHz.
 * Without it (lc 200 to 270 pH, the SPDT's arm) the loss at tt was 4.9 to 5.2 dB with about
-* -7 dB of return loss, with the kit's default junctions. lj is also a DC path from J to vss.
+* -7 dB of return loss, with the kit's default junctions. The drawn landing and strips put
+* more on J than the schematic's estimate, which left every process at code 0 and -17 dB at
+* 0.33 nH. lj is also a DC path from J to vss.
 xlj j vss doors_ind l={lj}
 
 * N-WELL JUNCTIONS OF THE ESD STRINGS
@@ -56,14 +58,15 @@ xwf4 fmid4 vss doors_nwell w=19.96u l=5.62u
 xwr4 rmid4 vss doors_nwell w=13.93u l=5.12u
 xwp4 esd4 vss doors_nwell w=13.93u l=5.12u
 
-* WIRE RESISTANCE, ESTIMATED
-* The SPDT's drawn paths until this core is drawn. One arm conducts at a time, so the path from
-* the J landing to the selected arm's drains keeps one resistor in the lc branch.
-xrj jl j rparasitic r=0.71
-xrn1 a1n1 a1n1l rparasitic r=0.80
-xrn2 a2n1 a2n1l rparasitic r=0.80
-xrn3 a3n1 a3n1l rparasitic r=0.80
-xrn4 a4n1 a4n1l rparasitic r=0.80
+* WIRE RESISTANCE
+* Summed from the drawn core as in the SPDT (make layout prints each path piece by piece). The
+* J label sits at the centre of the landing that the four series switches share, so xrj runs
+* from there to the selected arm's drains; one arm conducts at a time.
+xrj jl j rparasitic r=0.92
+xrn1 a1n1 a1n1l rparasitic r=0.75
+xrn2 a2n1 a2n1l rparasitic r=0.75
+xrn3 a3n1 a3n1l rparasitic r=0.75
+xrn4 a4n1 a4n1l rparasitic r=0.75
 xrpc rfc esdc rparasitic r=0.21
 xrgc esdgc vss rparasitic r=0.47
 xrp1 rf1 esd1 rparasitic r=0.21
@@ -75,44 +78,4 @@ xrg3 esdg3 vss rparasitic r=0.47
 xrp4 rf4 esd4 rparasitic r=0.21
 xrg4 esdg4 vss rparasitic r=0.47
 
-* WIRE LOADS, ESTIMATED
-* Taken from the SPDT core's extraction, net by net. Its J landing held 1.4 fF to vss for two
-* arms, so the four-arm landing gets twice that and the lj strap. The drawn series switch
-* showed 21.3 fF across it when off against 16.1 fF for the schematic fingers at tt, so the
-* strip coupling is added across each series switch. Each ESD pad keeps its drawn coupling to
-* its inner wells and to vss, which brings the schematic cell to 86 fF at 28 GHz and tt against
-* 90 fF extracted.
-xcj j vss cparasitic c=3f
-xcs1 j a1n1 cparasitic c=5.2f
-xca1 a1n1 vss cparasitic c=6.9f
-xcb1 a1n2 vss cparasitic c=6.2f
-xcc1 a1n3 vss cparasitic c=6.2f
-xcs2 j a2n1 cparasitic c=5.2f
-xca2 a2n1 vss cparasitic c=6.9f
-xcb2 a2n2 vss cparasitic c=6.2f
-xcc2 a2n3 vss cparasitic c=6.2f
-xcs3 j a3n1 cparasitic c=5.2f
-xca3 a3n1 vss cparasitic c=6.9f
-xcb3 a3n2 vss cparasitic c=6.2f
-xcc3 a3n3 vss cparasitic c=6.2f
-xcs4 j a4n1 cparasitic c=5.2f
-xca4 a4n1 vss cparasitic c=6.9f
-xcb4 a4n2 vss cparasitic c=6.2f
-xcc4 a4n3 vss cparasitic c=6.2f
-xcrfc rfc vss cparasitic c=2.6f
-xcfc esdc fmidc cparasitic c=13.1f
-xcrc esdc rmidc cparasitic c=8.5f
-xcgc esdc vss cparasitic c=2.0f
-xcf1 esd1 fmid1 cparasitic c=13.1f
-xcr1 esd1 rmid1 cparasitic c=8.5f
-xcg1 esd1 vss cparasitic c=2.0f
-xcf2 esd2 fmid2 cparasitic c=13.1f
-xcr2 esd2 rmid2 cparasitic c=8.5f
-xcg2 esd2 vss cparasitic c=2.0f
-xcf3 esd3 fmid3 cparasitic c=13.1f
-xcr3 esd3 rmid3 cparasitic c=8.5f
-xcg3 esd3 vss cparasitic c=2.0f
-xcf4 esd4 fmid4 cparasitic c=13.1f
-xcr4 esd4 rmid4 cparasitic c=8.5f
-xcg4 esd4 vss cparasitic c=2.0f
 .ends doors_sp4t

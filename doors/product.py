@@ -9,6 +9,7 @@ TRIM_PINS = ("trim0", "trim1")
 ALL_OFF = "off"
 ROOT = Path(__file__).resolve().parents[1]
 KEYS = {"top", "pins", "ports", "driver_outputs", "trim_table", "states", "edges", "p1db_state"}
+MODEL_KEYS = {"first_shunt", "j_shunt"}         # [model], each optional
 
 
 class ProductError(ValueError):
@@ -26,6 +27,7 @@ class Product:
     states: dict
     edges: tuple
     p1db_state: str
+    model: dict
 
     @property
     def common(self):
@@ -75,13 +77,14 @@ def _subckt_ports(top, name):
 
 def load(path):
     """A product's description: its top, pins, ports, states with their pin levels, the route
-    edges and the trim table. The subcircuit is named as the file."""
+    edges, the trim table and the ladder model's own elements. The subcircuit is named as the
+    file."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise ProductError(f"{path}: cannot read the product description ({err})") from err
-    unknown = set(data) - KEYS
+    unknown = set(data) - KEYS - {"model"}
     missing = KEYS - set(data)
     if unknown or missing:
         raise ProductError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
@@ -119,8 +122,14 @@ def load(path):
             raise ProductError(f"{path}: edge {list(edge)} must join two different states")
     if data["p1db_state"] not in ports[1:]:
         raise ProductError(f"{path}: p1db_state {data['p1db_state']} is not a throw")
+
+    # LADDER MODEL
+    model = data.get("model", {})
+    if not isinstance(model, dict) or set(model) - MODEL_KEYS or not all(isinstance(value, str)
+                                                                            for value in model.values()):
+        raise ProductError(f"{path}: [model] may name only {sorted(MODEL_KEYS)}, each as a string")
     return Product(path.stem, top, pins, ports, tuple(data["driver_outputs"]), ROOT / data["trim_table"], states,
-                   edges, data["p1db_state"])
+                   edges, data["p1db_state"], model)
 
 
 def from_argv(argv=None):

@@ -97,13 +97,18 @@ def sha256(path):
         raise DensityError(f"cannot read {path}: {error.strerror}") from None
 
 
-def text(found, digest, diodes):
+def files(core):
+    """The drawn core's GDS and its density table."""
+    return f"build/gds/{core}.gds", f"build/gds/{core}_density.txt"
+
+
+def text(found, digest, diodes, gds=GDS):
     """The table; diodes gives the fingers and finger width of each string diode."""
     worst = max(found, key=lambda row: row.ratio)
     lines = [f"{HEADER}: largest current density of each layer on the ESD paths at the 1 kV HBM "
              f"peak, {PEAK:.3f} A through each path, in MA/cm2, against half the adiabatic melting "
              "density of the metal or of the metal above a cut",
-             f"gds {GDS} sha256 {digest}",
+             f"gds {gds} sha256 {digest}",
              "diodes " + " ".join(f"{name} {count} x {width:.2f}" for name, (count, width) in diodes.items()),
              COLUMNS]
     lines += [f"{row.path} {row.layer} {row.density:.3f} {row.limit:.3f} {row.ratio:.4f} {row.where}"
@@ -183,7 +188,7 @@ def read(table=None, gds=None):
     return found, drawn
 
 
-def extracted_diodes(netlist):
+def extracted_diodes(netlist, core="doors_core"):
     """Fingers and finger widths of each string diode in every ESD cell of an extracted core,
     whose diodes are single fingers with their bulk behind an Rwell resistor."""
     try:
@@ -191,9 +196,9 @@ def extracted_diodes(netlist):
             lines = [line.split() for line in stream.read().lower().splitlines()]
     except OSError as error:
         raise DensityError(f"cannot read the netlist {netlist}: {error.strerror}") from None
-    ports = next((fields[2:] for fields in lines if fields[:2] == [".subckt", "doors_core"]), None)
+    ports = next((fields[2:] for fields in lines if fields[:2] == [".subckt", core]), None)
     if ports is None:
-        raise DensityError(f"{netlist}: no doors_core subcircuit")
+        raise DensityError(f"{netlist}: no {core} subcircuit")
     wells = {fields[1]: fields[2] for fields in lines if len(fields) == 4 and fields[0].startswith("rwell")}
     fingers = Counter()
     for fields in lines:
@@ -205,7 +210,7 @@ def extracted_diodes(netlist):
             fingers[nodes[0], wells[nodes[3]], round(width * 1e6, 3)] += 1
     cells = [port[3:] for port in ports if port.startswith("esd") and not port.startswith("esdg")]
     if not cells:
-        raise DensityError(f"{netlist}: doors_core has no ESD pad port")
+        raise DensityError(f"{netlist}: {core} has no ESD pad port")
     found = {}
     for suffix in cells:
         for name, (anode, well) in STRINGS.items():
@@ -218,15 +223,15 @@ def extracted_diodes(netlist):
     return found
 
 
-def main():
+def main(core="doors_core"):
     """Bench: the table, refused unless its diodes are the extracted core's, since the shares
     of their strips follow their fingers."""
     try:
-        found, drawn = read()
+        found, drawn = read(*reversed(files(core)))
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise DensityError("no extracted netlist: $SIGNOFF_NETLIST is not set")
-        extracted = extracted_diodes(netlist)
+        extracted = extracted_diodes(netlist, core)
         for name, (count, width) in drawn.items():
             if extracted.get(name) != (count, round(width, 3)):
                 raise DensityError(f"the table counts {name} as {count} x {width:.2f} um, the extracted "
@@ -245,4 +250,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:2]))

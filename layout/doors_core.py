@@ -1,12 +1,13 @@
 import dataclasses
+import functools
 import os
 import sys
 from dataclasses import dataclass
 
 # klayout -r runs this file on its own, without the repository on the module path
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from doors.sizes import GATE_RESISTORS, RESISTOR_WIDTH  # noqa: E402
-from layout import current_density  # noqa: E402
+from doors.sizes import FIRST_SHUNT, GATE_RESISTORS, RESISTOR_WIDTH  # noqa: E402
+from layout import current_density, driver, lef  # noqa: E402
 from layout.wire_resistance import CUT, SHEET, Path, edge_shares, split  # noqa: E402
 
 # SIZES
@@ -81,6 +82,8 @@ ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}   # array
 PAD = {"Metal1": 0.3, "Metal2": 0.38, "Metal3": 0.38, "Metal4": 0.38, "Metal5": 0.38, "TopMetal1": 1.64}
 MAX_FINGERS = 40                        # the kit's rfnmos
 GAP = 1.0                               # between switch cells
+BUS_BOTTOM = -0.8                       # lower edge of the arms' ground bus
+STRING_GAP = 1.5                        # between an ESD cell and the arms or bus
 BUSES = ("esdg", "rmid", "pad", "fmid", "esdg")   # below, between and above the diodes
 HEAD = RESISTOR_WIDTH / 2 - 0.02        # half width of an rhigh head's Metal1
 GRID = 0.005                            # drawing grid of every feature
@@ -260,14 +263,20 @@ def device_strips(pcell):
 
 
 # ARM
-def arm(layout):
+# The SP4T's first shunt is wider, for isolation in the all-off mode.
+ARMS = {2: ((SHUNT[1],) * 3, (GATE_RESISTORS[1],) * 3),
+        4: ((FIRST_SHUNT[0], SHUNT[1], SHUNT[1]), (FIRST_SHUNT[1], GATE_RESISTORS[1], GATE_RESISTORS[1]))}
+
+
+def arm(layout, throws=2):
     """One arm with J at x = 0, drawn to the right; the switch bottoms are at y = 0."""
     cell = layout.create_cell("core_arm")
+    fingers, lengths = ARMS[throws]
     series = switch(cell, 0.6, 0, *SERIES, left=1, reach=SERIES_REACH)
     shunts = []
     x = series["right"] + GAP
-    for left, grounded, extra in ((1, ("right",), GAP), (0, ("left",), 2 * GAP), (1, ("right",), 0)):
-        shunts.append(switch(cell, x, 0, *SHUNT, left=left, grounded=grounded))
+    for count, (left, grounded, extra) in zip(fingers, ((1, ("right",), GAP), (0, ("left",), 2 * GAP), (1, ("right",), 0))):
+        shunts.append(switch(cell, x, 0, SHUNT[0], count, left=left, grounded=grounded))
         x = shunts[-1]["right"] + extra
     m3, m5, m7 = shunts
 
@@ -277,14 +286,14 @@ def arm(layout):
         box(cell, "Metal2", one["sides"]["right"][0], two["bottom"], two["sides"]["left"][1], two["top"])
     box(cell, "Metal2", m5["sides"]["right"][0], m5["bottom"], m5["right"] + 0.3, m5["top"])
     box(cell, "Metal2", m7["sides"]["left"][0] - 0.3, m7["bottom"], m7["sides"]["left"][1], m7["top"])
-    box(cell, "Metal1", 0, -0.8, m7["right"], 0.35)
+    box(cell, "Metal1", 0, BUS_BOTTOM, m7["right"], 0.35)
 
     # gate resistors and control buses
     base = series["height"] + 1.5
     on, off = base + max(GATE_RESISTORS) + 1.4, base + max(GATE_RESISTORS) + 2.6
     box(cell, "Metal3", 0.6, on - 0.25, series["centre"] + 0.5, on + 0.25)
     box(cell, "Metal3", 0.6, off - 0.25, m7["centre"] + 0.5, off + 0.25)
-    gates = [(series, on, GATE_RESISTORS[0])] + [(shunt, off, GATE_RESISTORS[1]) for shunt in shunts]
+    gates = [(series, on, GATE_RESISTORS[0])] + [(shunt, off, length) for shunt, length in zip(shunts, lengths)]
     for sw, bus, length in gates:
         low, high = resistor(cell, sw["centre"] - RESISTOR_WIDTH / 2, base, length)
         via(cell, *sw["gate"], "Metal1", "Metal2")
@@ -296,8 +305,7 @@ def arm(layout):
     nodes = {"j": (0.3, series["bottom"] + 0.2),
              "n1": ((series["right"] + m3["sides"]["left"][0]) / 2, m3["bottom"] + 0.2),
              "n2": (m5["right"], m5["bottom"] + 0.2), "n3": (m7["sides"]["left"][0] - 0.1, m7["bottom"] + 0.2)}
-    paths = series_paths(series, m3, nodes["j"][1], nodes["n1"])
-    return cell, {"on": on, "off": off, "nodes": nodes, "end": m7["right"], "paths": paths}
+    return cell, {"on": on, "off": off, "nodes": nodes, "end": m7["right"], "series": series, "shunt": m3}
 
 
 # GATED DIODE
@@ -537,55 +545,88 @@ def trim(layout):
 
 
 # CORE
-def core(layout):
-    top = layout.create_cell("doors_core")
-    arm_cell, arm_ports = arm(layout)
+def core(layout, throws=2):
+    """The SPDT's arms mirrored about J, or the SP4T's two such pairs mirrored about the ground
+    bus between them, around one J landing."""
+    if throws not in ARMS:
+        raise ValueError(f"no core with {throws} throws")
+    top = layout.create_cell("doors_core" if throws == 2 else "doors_sp4t_core")
+    arm_cell, arm_ports = arm(layout, throws)
     esd_cell, esd_ports = esd(layout)
     trim_cell, trim_ports = trim(layout)
-    mirror = db.DTrans(db.DTrans.M90)
-    top.insert(db.DCellInstArray(arm_cell.cell_index(), db.DTrans()))
-    top.insert(db.DCellInstArray(arm_cell.cell_index(), mirror))
+    series, nodes = arm_ports["series"], arm_ports["nodes"]
+    end = arm_ports["end"] + 4.0
+    size = esd_cell.dbbox()
+    if throws == 2:
+        arms = {"1": db.DTrans(), "2": db.DTrans(db.DTrans.M90)}
+        j = (0, nodes["j"][1])
 
-    # controls cross between the arms
-    on, off = arm_ports["on"], arm_ports["off"]
-    high = off + 1.2
-    via(top, 1.0, on, "Metal3", "Metal4")
-    via(top, -1.0, off, "Metal3", "Metal4")
-    wire(top, "Metal4", [(1.0, on), (1.0, high), (-1.0, high), (-1.0, off)], 0.3)
-    via(top, -2.0, on, "Metal3", "Metal5")
-    via(top, 2.0, off, "Metal3", "Metal5")
-    wire(top, "Metal5", [(-2.0, on), (-2.0, high + 1.0), (2.0, high + 1.0), (2.0, off)], 0.3)
-    label(top, "Metal4", 0, high, "ctl")
-    label(top, "Metal5", 0, high + 1.0, "ctl_b")
-    for name, (x, y) in arm_ports["nodes"].items():
-        if name == "j":
-            label(top, "Metal2", 0, y, "j")
-            continue
-        label(top, "Metal2", x, y, f"a1{name}")
-        label(top, "Metal2", -x, y, f"a2{name}")
+        # controls cross between the arms
+        on, off = arm_ports["on"], arm_ports["off"]
+        high = off + 1.2
+        via(top, 1.0, on, "Metal3", "Metal4")
+        via(top, -1.0, off, "Metal3", "Metal4")
+        wire(top, "Metal4", [(1.0, on), (1.0, high), (-1.0, high), (-1.0, off)], 0.3)
+        via(top, -2.0, on, "Metal3", "Metal5")
+        via(top, 2.0, off, "Metal3", "Metal5")
+        wire(top, "Metal5", [(-2.0, on), (-2.0, high + 1.0), (2.0, high + 1.0), (2.0, off)], 0.3)
+        label(top, "Metal4", 0, high, "ctl")
+        label(top, "Metal5", 0, high + 1.0, "ctl_b")
 
-    # trim bank below, flipped so that its ground bus meets the arms' bus
-    trim_at = db.DTrans(db.DTrans.M0, -6.0, -1.2)
+        # trim bank below, flipped so that its ground bus meets the arms' bus; ESD strings at
+        # the arm ends and one below the arms beside the trim bank
+        trim_at = db.DTrans(db.DTrans.M0, -6.0, -1.2)
+        common = -3.0 - size.top
+        if 16.0 + size.right + 2.0 > end + size.left:
+            common = -2.0 + size.bottom - 2.0 - size.top
+        strings = {"1": db.DTrans(end, -2.0), "2": db.DTrans(db.DTrans.M90, -end, -2.0),
+                   "c": db.DTrans(16.0, common)}
+    else:
+        # The lower pair is the upper one mirrored about the middle of the arms' ground bus, so
+        # the four series switches meet one J landing at its centre.
+        middle = BUS_BOTTOM
+        arms = {"1": db.DTrans(), "2": db.DTrans(db.DTrans.M90),
+                "3": db.DTrans(db.DTrans.M0, 0, 2 * middle), "4": db.DTrans(db.DTrans.R180, 0, 2 * middle)}
+        j = (0, middle)
+        bar = series["sides"]["left"][1]
+        box(top, "Metal2", -bar, 2 * middle - series["bottom"], bar, series["bottom"])
+
+        # ESD strings at the arm ends, clear of the bus between the pairs; the trim bank and the
+        # common port's string below the lower pair, the bank's ground bus strapped up to the
+        # arms' bus between arms 3 and 4
+        rise = middle + STRING_GAP - size.bottom
+        strings = {"1": db.DTrans(end, rise), "2": db.DTrans(db.DTrans.M90, -end, rise),
+                   "3": db.DTrans(db.DTrans.M0, end, 2 * middle - rise),
+                   "4": db.DTrans(db.DTrans.R180, -end, 2 * middle - rise)}
+        lowest = 2 * middle - arm_cell.dbbox().top
+        trim_at = db.DTrans(db.DTrans.M0, -6.0, lowest - STRING_GAP - trim_cell.dbbox().top)
+        strings["c"] = db.DTrans(16.0, lowest - STRING_GAP - size.top)
+        box(top, "Metal1", -0.2, (trim_at * db.DPoint(0, 0)).y, 0.2, 2 * middle)
+
+    drawn = {name: (arm_cell, arm_ports) for name in arms}
+    for name, place in arms.items():
+        cell, ports = drawn[name]
+        top.insert(db.DCellInstArray(cell.cell_index(), place))
+        for node, point in ports["nodes"].items():
+            if node != "j":
+                point = place * db.DPoint(*point)
+                label(top, "Metal2", point.x, point.y, f"a{name}{node}")
+        for bus in ("on", "off") if throws == 4 else ():
+            point = place * db.DPoint(1.0, ports[bus])
+            label(top, "Metal3", point.x, point.y, f"{bus}{name}")
+    label(top, "Metal2", *j, "j")
     top.insert(db.DCellInstArray(trim_cell.cell_index(), trim_at))
     for name, point in trim_ports.items():
         point = trim_at * db.DPoint(*point)
         layer_name = {"rf": "TopMetal1", "vss": "Metal1"}.get(name, "Metal2")
         label(top, layer_name, point.x, point.y, "rfc" if name == "rf" else name)
-
-    # ESD strings: one at each arm end, one below the arms beside the trim bank
-    end = arm_ports["end"] + 4.0
-    size = esd_cell.dbbox()
-    common = -3.0 - size.top
-    if 16.0 + size.right + 2.0 > end + size.left:
-        common = -2.0 + size.bottom - 2.0 - size.top
-    placements = {"1": db.DTrans(end, -2.0), "2": db.DTrans(db.DTrans.M90, -end, -2.0),
-                  "c": db.DTrans(16.0, common)}
-    for suffix, place in placements.items():
+    for suffix, place in strings.items():
         top.insert(db.DCellInstArray(esd_cell.cell_index(), place))
         for bus, (layer_name, *point) in esd_ports["buses"].items():
             point = place * db.DPoint(*point)
             label(top, layer_name, point.x, point.y, ("esd" if bus == "pad" else bus) + suffix)
-    return top, esd_ports["wells"], {**arm_ports["paths"], **esd_ports["paths"]}
+    paths = series_paths(series, arm_ports["shunt"], j[1], nodes["n1"])
+    return top, esd_ports["wells"], {**paths, **esd_ports["paths"]}
 
 
 # WIRE RESISTANCE
@@ -779,10 +820,10 @@ def probe(layout):
     return cell
 
 
-def shunt_probe(layout):
+def shunt_probe(layout, name="doors_probe_shunt", fingers=SHUNT[1]):
     """One shunt switch as the arm draws it, its source strips on the ring."""
-    cell = layout.create_cell("doors_probe_shunt")
-    sw = switch(cell, 0, 0, *SHUNT, left=1, grounded=("right",))
+    cell = layout.create_cell(name)
+    sw = switch(cell, 0, 0, SHUNT[0], fingers, left=1, grounded=("right",))
     via(cell, *sw["gate"], "Metal1", "Metal2")
     wire(cell, "Metal2", [sw["gate"], (sw["gate"][0], sw["height"] + 0.6)], 0.3)
     label(cell, "Metal2", sum(sw["sides"]["left"]) / 2, (sw["bottom"] + sw["top"]) / 2, "d")
@@ -818,51 +859,63 @@ def new_layout():
     return layout
 
 
-def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = new_layout()
-    top, wells, paths = core(layout)
-    layout.write(f"{OUT}/doors_core.gds")
+def report(name, top, wells, paths, throws):
+    """Well sizes, the path table with the values for the top, and the current density table."""
     size = top.dbbox()
-    for draw, name in ((probe, "doors_probe"), (shunt_probe, "doors_probe_shunt"),
-                       (esd_probe, "doors_probe_esd"), (trim_probe, "doors_probe_trim")):
-        layout = new_layout()
-        draw(layout)
-        layout.write(f"{OUT}/{name}.gds")
-
-    print(f"doors_core {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
+    print(f"{name} {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
     print(f"taps {TAP_SPACING:g} um from the anode strips")
-    for name, drawn in wells.items():
+    for diode, drawn in wells.items():
         well, ohms = drawn["well"], well_resistance(drawn["tapped"])
-        print(f"{name} n-well on {drawn['net']}: w={well.width():.2f}u l={well.height():.2f}u, "
+        print(f"{diode} n-well on {drawn['net']}: w={well.width():.2f}u l={well.height():.2f}u, "
               f"tapped edge {drawn['tapped']:.2f} um per finger, {ohms:.3g} ohm per finger, "
               f"{ohms / drawn['fingers']:.3g} ohm for {drawn['fingers']} fingers")
 
     # path table and the values for the top
     strap = ground_strap(wells["d3"]["bus"])
-    placed = {"xrj": paths["rf_j"].ohm, "xrn1 xrn2": paths["rf_n1"].ohm,
-              "xrpc xrp1 xrp2": max(paths["pad_forward"].ohm, paths["pad_reverse"].ohm),
-              "xrgc xrg1 xrg2": max(paths["ground_forward"].ohm, paths["ground_reverse"].ohm) + strap.ohm}
-    figures = ", ".join(f"{name} {value:g}" for name, value in {**SHEET, **CUT}.items())
+    pads = ["c", *map(str, range(1, throws + 1))]
+    placed = {"xrj": paths["rf_j"].ohm, " ".join(f"xrn{pad}" for pad in pads[1:]): paths["rf_n1"].ohm,
+              " ".join(f"xrp{pad}" for pad in pads): max(paths["pad_forward"].ohm, paths["pad_reverse"].ohm),
+              " ".join(f"xrg{pad}" for pad in pads): max(paths["ground_forward"].ohm, paths["ground_reverse"].ohm)
+              + strap.ohm}
+    figures = ", ".join(f"{key} {value:g}" for key, value in {**SHEET, **CUT}.items())
     lines = ["generated by layout/doors_core.py: series resistance of the drawn paths at 27 C, "
              f"in ohm per square or per cut {figures}"]
     for path in [*paths.values(), strap]:
         lines += path.table()
     lines += [f"top {names}: r={ohm:.2f}" for names, ohm in placed.items()]
-    with open(f"{OUT}/doors_core_wires.txt", "w") as table:
+    with open(f"{OUT}/{name}_wires.txt", "w") as table:
         table.write("\n".join(lines) + "\n")
     print("\n".join(lines[1:]))
 
-    # current density at the 1 kV peak, stamped with the GDS written above
+    # current density at the 1 kV peak, stamped with the GDS written before
     found = current_density.rows({**paths, "ground_strap": strap})
     for row in found:
         print(f"{row.path} {row.layer}: {row.density:.2f} MA/cm2, limit {row.limit:.2f}, "
               f"ratio {row.ratio:.3f}, in {row.where}")
     worst = max(found, key=lambda row: row.ratio)
     print(f"largest current density ratio {worst.ratio:.3f}, {worst.path} {worst.layer}")
-    with open(current_density.TABLE, "w") as table:
-        table.write(current_density.text(found, current_density.sha256(current_density.GDS),
-                                         {name: (spec.fingers, spec.width) for name, spec in DIODES.items()}))
+    gds, table_path = current_density.files(name)
+    with open(table_path, "w") as table:
+        table.write(current_density.text(found, current_density.sha256(gds),
+                                         {diode: (spec.fingers, spec.width) for diode, spec in DIODES.items()}, gds))
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    cores, layouts = {}, []
+    for throws, name in ((2, "doors_core"), (4, "doors_sp4t_core")):
+        layouts.append(new_layout())
+        cores[name] = (*core(layouts[-1], throws), throws)
+        layouts[-1].write(f"{OUT}/{name}.gds")
+        lef.write(layouts[-1], cores[name][0], f"{OUT}/{name}.lef")
+    first_shunt = functools.partial(shunt_probe, name="doors_probe_first_shunt", fingers=FIRST_SHUNT[0])
+    for draw, name in ((probe, "doors_probe"), (shunt_probe, "doors_probe_shunt"), (first_shunt, "doors_probe_first_shunt"),
+                       (esd_probe, "doors_probe_esd"), (trim_probe, "doors_probe_trim"), (driver.draw, "doors_sp4t_driver")):
+        layout = new_layout()
+        draw(layout)
+        layout.write(f"{OUT}/{name}.gds")
+    for name, drawn in cores.items():
+        report(name, *drawn)
 
 
 if __name__ == "__main__":

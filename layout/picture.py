@@ -25,3 +25,4 @@ def main(gds=ROOT / "build/gds/doors_core.gds", png=ROOT / "doc/doors_core.png")
 if __name__ == "__main__":
     main()
     main(ROOT / "build/gds/doors_probe.gds", ROOT / "doc/doors_probe.png")
+    main(ROOT / "build/gds/doors_sp4t_core.gds", ROOT / "doc/doors_sp4t_core.png")

@@ -88,8 +88,7 @@ def test_extracted_diodes_of_one_cell():
 
 
 def bench(monkeypatch, table, netlist):
-    monkeypatch.setattr(current_density, "TABLE", str(CASES / table))
-    monkeypatch.setattr(current_density, "GDS", str(DRAWING))
+    monkeypatch.setattr(current_density, "files", lambda core: (str(DRAWING), str(CASES / table)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / netlist))
     return current_density.main()
 
