@@ -13,12 +13,12 @@ CARD_NAMES = {"plain": "plain card", "rfcard": "RF card"}
 # reference keeps the default charge tolerance and a 0.2 ns step, tighter than the sign-off,
 # so that a peak both miss would show (make solver-check). A zap that still stops with
 # "timestep too small" is run again at the reference, then with each fallback in turn.
-SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11", 2000)
-REFERENCE = spice.Solver("reltol=1e-3", 200)
+SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11 klu", 2000)
+REFERENCE = spice.Solver("reltol=1e-3 klu", 200)
 FALLBACKS = tuple(spice.Solver(options, 1000) for options in (
     "reltol=1e-3 chgtol=1e-11 trtol=20", "reltol=1e-3 trtol=20", "reltol=1e-3 method=trap", "reltol=2e-3"))
-DROP_SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11", 10000)      # a 100 ns ramp, read at 190 ns
-DROP_REFERENCE = spice.Solver("reltol=1e-3 chgtol=1e-11", 2000)
+DROP_SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11 klu", 10000)  # a 100 ns ramp, read at 190 ns
+DROP_REFERENCE = spice.Solver("reltol=1e-3 chgtol=1e-11 klu", 2000)
 
 # On the RF card at slow_cold every setting above stops near 9 ns on a floating net of the
 # unpowered chip (a switch gate or a driver node). 1 Mohm from every node to ground gets it

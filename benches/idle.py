@@ -12,7 +12,7 @@ PIN_OHM = "1k"
 # A largest step over 0.1 ns stops with timestep too small just after a control or trim
 # edge: 0.5 ns at 601 ns on the SPDT's t1, 1 ns at 801 ns on the SP4T's J. The sign-off keeps
 # the reference's step.
-SOLVER = spice.Solver("method=gear reltol=1e-4", 100)
+SOLVER = spice.Solver("method=gear reltol=1e-4 klu", 100)
 REFERENCE = SOLVER
 
 

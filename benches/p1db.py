@@ -14,8 +14,8 @@ WORKERS = 4             # ngspice runs at once, one level each
 # Trap holds the tone at a fraction of gear's time points. At a 2 ps step it stopped with
 # timestep too small at +16 dBm; at 1 ps every level finishes. make solver-check compares it
 # with the reference at each level.
-SOLVER = spice.Solver("method=trap reltol=1e-3", 1)
-REFERENCE = spice.Solver("method=gear reltol=1e-4", 1)
+SOLVER = spice.Solver("method=trap reltol=1e-3 klu", 1)
+REFERENCE = spice.Solver("method=gear reltol=1e-4 klu", 1)
 
 
 def amplitude(dbm):

@@ -16,10 +16,13 @@ WORKERS = 2             # one ngspice run for each edge
 # damps the tone by about 0.03 dB. Trap at a looser tolerance keeps both figures for a third of
 # the time points; make solver-check compares it with the reference at every corner. The edge
 # into all-off reads a tone 20 dB down, whose fall time and depth moved by 0.016 ns and 0.04 dB
-# at a 2 ps step, so it runs at 1 ps.
-SOLVER = spice.Solver("method=trap reltol=1e-3", 2)
-FALL_SOLVER = spice.Solver("method=trap reltol=1e-3", 1)
-REFERENCE = spice.Solver("method=gear reltol=1e-4", 1)
+# at a 2 ps step, so it runs at 1 ps. Every transient bench solves with KLU, which takes the
+# same steps as ngspice's own solver at about half the CPU on the extracted SP4T; the AC decks
+# keep the own solver, because the SP4T's RF-card dissipation deck found no operating point
+# under KLU at tt and slow_cold.
+SOLVER = spice.Solver("method=trap reltol=1e-3 klu", 2)
+FALL_SOLVER = spice.Solver("method=trap reltol=1e-3 klu", 1)
+REFERENCE = spice.Solver("method=gear reltol=1e-4 klu", 1)
 
 
 def kind(edge):

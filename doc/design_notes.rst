@@ -2521,14 +2521,15 @@ inductor block and n-well junction, and adds three blocks.
    * - top
      - ``blocks/doors_sp4t.spice``
      - core, driver, lc, lj, la, lb, lo on each arm, lsh, lp on each throw, n-well
-       junctions, estimated path resistances and wire loads
+       junctions, the drawn core's path resistances
 
-Until the core is drawn, the top carries the SPDT's drawn path resistances per arm and per
-port and wire loads taken net by net from the SPDT core's extraction: J's landing doubled
-for four arms, 5.2 fF of strip coupling across each off series switch, and each pad's
-coupling to its inner wells. The arm carries the junction areas and perimeters that the
-SPDT's drawn fingers extract to. The SPDT done the same way reads within 0.1 dB of loss of
-its extraction (Schematic against extracted core).
+The core and the driver are drawn and every row runs on their extractions (Drawn SP4T
+core). Before they were drawn, the top carried the SPDT's drawn path resistances per arm and
+per port and wire loads taken net by net from the SPDT core's extraction: J's landing
+doubled for four arms, 5.2 fF of strip coupling across each off series switch, and each
+pad's coupling to its inner wells. The arm carries the junction areas and perimeters that
+the SPDT's drawn fingers extract to. The results of that schematic top are kept below (SP4T
+results) beside the drawn core's.
 
 SP4T driver
 ~~~~~~~~~~~
@@ -2815,6 +2816,94 @@ deck was run to show the split.
 The into-all-off row needs the all-off isolation to exceed the loss by 20 dB at 28 GHz,
 and slow_hot keeps 2.7 dB of that.
 
+Drawn SP4T core
+~~~~~~~~~~~~~~~
+
+``layout/doors_core.py`` draws ``doors_sp4t_core`` with the throw count as its one
+parameter. The upper pair of arms is the SPDT's pair, mirrored about J, and the lower pair
+is the upper one mirrored about the middle of the arms' ground bus, so the four series
+switches meet one Metal2 J landing 1.9 um wide and the J label sits at its centre. The
+four paths from the label to the series drains are therefore equal by symmetry. Each arm
+has its own on and off buses on Metal3, labelled on1 to on4 and off1 to off4, so no
+control crosses between arms. The ESD cells of the throws sit at the arm ends, 1.5 um
+clear of the bus, and the trim bank and the common port's cell sit below the lower pair.
+The bank's ground bus is strapped up to the arms' bus on a 0.4 um Metal1 strap between
+arms 3 and 4.
+
+.. image:: doors_sp4t_core.png
+   :width: 600
+
+The core is 163 by 117 um (19,132 um2). ``signoff run signoff/doors_sp4t_core.toml``
+holds it to zero DRC errors and an LVS match on the project's own extraction (150 well
+resistors), the pad-capacitance row and the current-density row. The ESD cell is the
+SPDT's, so its current-density table is the SPDT's with the SP4T's GDS stamp. The layout
+fault draws arm 3's series switch one finger short, which LVS fails.
+
+.. list-table:: Drawn paths of the SP4T core at 27 C (``make layout``)
+   :header-rows: 1
+
+   * - Path
+     - R (ohm)
+     - In the top
+   * - j label at the landing's centre to the series drains
+     - 0.92
+     - xrj, against 0.71 in the SPDT, for the 1.7 um of landing below the switch
+   * - series sources to the n1 label
+     - 0.75
+     - xrn1 to xrn4, against 0.80, since the 30 um first shunt gives the n1 strap more
+       width
+   * - pad and ground paths
+     - 0.21, 0.47
+     - the SPDT's ESD cell and ground strap
+
+The top drops the estimated wire loads, which the extraction now carries.
+
+Line retuned on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction put more capacitance on J than the schematic's estimate, and the trim
+search on it picked code 0 at every process with the line of the schematic (lj 0.33 nH,
+lsh 0.5 nH): -17.50 dB at tt, -16.98 at ss and -18.21 at ff, with the four codes within
+0.5 dB of each other, so the bank no longer steered the match. Side runs of the trim bench
+at tt on the drawn core moved lj and lsh:
+
+.. list-table:: Trim bench at tt, drawn core, worst in-band return loss by code (dB)
+   :header-rows: 1
+
+   * - lj, lsh (nH)
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+   * - 0.33, 0.50
+     - -17.50
+     - -17.48
+     - -17.33
+     - -17.04
+   * - 0.30, 0.50
+     - -19.73
+     - -19.59
+     - -19.22
+     - -18.66
+   * - 0.30, 0.45
+     - -19.03
+     - -19.24
+     - -19.24
+     - -18.99
+   * - 0.27, 0.45
+     - -16.48
+     - -17.49
+     - -18.67
+     - -19.87
+   * - 0.28, 0.47
+     - -18.43
+     - -19.68
+     - -21.17
+     - -20.58
+
+lj 0.28 nH and lsh 0.47 nH give the best match and put tt at code 2 with a step on each
+side. ``make trim`` then picks code 1 at ss and 3 at ff (-20.55 and -19.46 dB).
+
 Design failures
 ---------------
 
@@ -2987,3 +3076,29 @@ Design failures
        rf1 and rf2 zaps agree to a millivolt.
      - Only the worst zap's pair is compared, and a worst zap picked among twins that the
        reference puts within the zap tolerance of its own worst counts as the same pick.
+   * - The trim search on the first extraction of the SP4T core picked code 0 at every
+       process, and the four codes lay within 0.5 dB of each other at -17 to -18 dB.
+     - The drawn J landing and strip coupling put more capacitance on J than the
+       schematic's estimate, so lj at 0.33 nH left J under-cancelled and the band top set
+       the match whatever the bank did.
+     - lj 0.28 nH and lsh 0.47 nH (Line retuned on the drawn core): code 2 at tt, 1 at ss,
+       3 at ff, -19.5 to -21.2 dB.
+   * - The SP4T core's layout fault stopped in its build instead of in LVS.
+     - The short arm's control buses sit lower than the other arms', and the labels were
+       placed from the full arm's geometry, so the LEF writer refused a label on no metal.
+     - Each arm's labels come from that arm's own drawing.
+   * - The route bench on the extracted SP4T took 1,180 CPU s at tt against about 230 s on
+       its schematic core, about 40 ms a time point.
+     - The extracted core and driver hold about 1.7 times the SPDT's elements, and
+       ngspice's own sparse solver grew faster than that.
+     - KLU in every configuration's options: the same time points and waveforms to 3e-9 V
+       in paired decks, 627 CPU s for the same bench at tt.
+   * - The SP4T driver's on2 swung full rail at the change from arm 4 to arm 1 in its
+       first drawing, and its slowest edge read 0.67 ns at slow_cold.
+     - Each arm's NAND sat beside its own chains, so the true literals carried about
+       23 fF of wire, mostly coupling to the other literals, and nand2's dip reached on2.
+     - The four NANDs sit around the literal inverters: 10 to 15 fF a literal, a few mV
+       of swing on a holding output, 0.54 ns at the worst corner.
+   * - The driver's edge bench took about 4 CPU minutes a corner.
+     - No largest time step on a deck of 20 input changes.
+     - A 50 ps largest step, within 2 ps of the figure at 10 and 20 ps steps.

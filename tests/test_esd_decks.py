@@ -59,4 +59,4 @@ def test_zap_deck_carries_its_solver():
     assert f".option {esd.SOLVER.options}" in lines
     assert f"tran 0.2n 4e-07 0 {esd.SOLVER.step_ps:g}p" in lines
     reference = esd.zap_deck(SPDT, "header.spice", "cells.spice", "rf1", 500.0, ["vss"], esd.REFERENCE).splitlines()
-    assert ".option reltol=1e-3" in reference and "tran 0.2n 4e-07 0 200p" in reference
+    assert ".option reltol=1e-3 klu" in reference and "tran 0.2n 4e-07 0 200p" in reference

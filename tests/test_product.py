@@ -81,4 +81,4 @@ def test_route_edges():
     assert f".option {route.SOLVER.options}" in text.splitlines()
     assert f"tran {route.SOLVER.step_ps:g}p 11.0n 0 {route.SOLVER.step_ps:g}p" in text.splitlines()
     text = route.deck(switch, "header.spice", "cells.spice", 1, ("rf2", "rf1"), route.REFERENCE)
-    assert ".option method=gear reltol=1e-4" in text.splitlines() and "tran 1p 11.0n 0 1p" in text.splitlines()
+    assert ".option method=gear reltol=1e-4 klu" in text.splitlines() and "tran 1p 11.0n 0 1p" in text.splitlines()
