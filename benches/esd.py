@@ -11,8 +11,10 @@ CARD_NAMES = {"plain": "plain card", "rfcard": "RF card"}
 # tolerance of 1e-14 C holds the step near 1 ps for minutes, and reltol=1e-4 stalls it;
 # reltol=1e-3 with chgtol=1e-11 moves the peaks by under 0.1 % and runs in seconds. The
 # reference keeps the default charge tolerance and a 0.2 ns step, tighter than the sign-off,
-# so that a peak both miss would show (make solver-check). A zap that still stops with
-# "timestep too small" is run again at the reference, then with each fallback in turn.
+# so that a peak both miss would show (make solver-check). The sign-off's zap ends at 100 ns,
+# past every peak at about 18 ns, and the reference and every retry at 400 ns. A zap that
+# still stops with "timestep too small" is run again at the reference, then with each
+# fallback in turn.
 SOLVER = spice.Solver("reltol=1e-3 chgtol=1e-11 klu", 2000)
 REFERENCE = spice.Solver("reltol=1e-3 klu", 200)
 FALLBACKS = tuple(spice.Solver(options, 1000) for options in (
@@ -94,7 +96,7 @@ lhbm coil {port} {hbm.HBM_HENRY}
 .option {solver.options}
 .control
 save {vectors}
-tran 0.2n {hbm.STOP_S} 0 {solver.step_ps:g}p
+tran 0.2n {hbm.STOP_S if solver == SOLVER else hbm.REFERENCE_STOP_S} 0 {solver.step_ps:g}p
 wrdata zap.txt {vectors}
 .endc
 .end

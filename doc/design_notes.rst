@@ -917,9 +917,9 @@ Settings
      - gear, reltol 1e-4, 1 ps
      - gear, reltol 1e-4, 1 ps
    * - esd and esd_1kv, each zap
-     - reltol 1e-3, chgtol 1e-11, 2 ns
-     - reltol 1e-3, 0.2 ns
-     - reltol 1e-3, chgtol 1e-11, 1 ns
+     - reltol 1e-3, chgtol 1e-11, 2 ns, to 100 ns
+     - reltol 1e-3, 0.2 ns, to 400 ns
+     - reltol 1e-3, chgtol 1e-11, 1 ns, to 400 ns
    * - esd and esd_1kv, forward drops
      - reltol 1e-3, chgtol 1e-11, 10 ns
      - reltol 1e-3, chgtol 1e-11, 2 ns
@@ -933,9 +933,9 @@ Settings
      - one AC run a driven port
      - one AC run a driven port
 
-The windows are those of 6f27451 in both decks: route reads its tone 7 to 10 ns after the edge
-and runs 7 ns into all-off, and each zap runs 400 ns. The tripled-law zaps run at every
-corner. The zap reference keeps the default charge tolerance and a 0.2 ns step, so it is
+Route keeps the windows of 6f27451 in both decks: it reads its tone 7 to 10 ns after the
+edge and runs 7 ns into all-off. A sign-off zap ends at 100 ns and its reference at 400 ns
+(The drawn SP4T's cost). The tripled-law zaps run at every corner. The zap reference keeps the default charge tolerance and a 0.2 ns step, so it is
 tighter than any setting the sign-off has run, and a peak that both missed would show.
 
 A run that stops with "timestep too small" runs again at the reference settings, then at the
@@ -947,6 +947,36 @@ it once for every column, and gave the same S-matrix to 1e-11 in 2.3 times less 
 search at code 0). Sweeping only the 22 in-band points for the trim search, the untrimmed code
 and the samples saved a few percent more, within the noise of a loaded machine, so the sweep
 stays 20 to 34 GHz.
+
+Every transient deck, sign-off and reference alike, solves its matrix with KLU in place of
+ngspice's own sparse solver. On the extracted SP4T the route bench took 1,180 CPU s at tt with
+the own solver, five times its schematic core, at about 40 ms a time point. Paired decks gave:
+
+.. list-table:: Own solver against KLU, one deck each, tt, working tree of 142b5d2
+   :header-rows: 1
+
+   * - Deck
+     - Own solver (CPU s)
+     - KLU (CPU s)
+     - Difference
+   * - SP4T route edge to rf1, first 3 ns
+     - 71.5
+     - 35.6
+     - the same 1,880 time points, 3e-9 V
+   * - SPDT zap, rf1 positive, 500 V
+     - 3.8
+     - 3.1
+     - the same 235 time points, 3.5e-9 V
+   * - SPDT S-parameter deck, rf1
+     - 1.7
+     - 0.9
+     - 1e-11 in every S-parameter
+
+The whole SP4T route bench at tt then took 627 CPU s with the same figures. The S-parameter,
+trim and model decks keep the own solver: under KLU the operating point of the SP4T's RF-card
+dissipation deck failed at tt and slow_cold in the first release run on 4572ddd, and the own
+solver finds it at every corner. The esd bench's fallbacks keep the own solver too, so a zap
+that stops under KLU is run again without it.
 
 Refused
 ~~~~~~~
@@ -960,8 +990,9 @@ Refused
      - Verdict
    * - route, trap reltol 2e-3, 3e-3, 5e-3 at 2 ps
      - 13 to 19 % fewer points than 1e-3, the tone 0.0025 to 0.0065 dB lower
-     - 1e-3 kept; the looser ones were not run at the other corners, where 1e-3 already
-       reads 0.017 dB high (slow_hot)
+     - 1e-3 kept; 2e-3 was tried again for the drawn SP4T's cost, and an SPDT edge at
+       slow_cold stopped with timestep too small and retried at the reference (570 CPU s
+       for the bench against 186)
    * - route, trap at 2 ps on the edge into all-off
      - fall time 0.016 ns late at slow_cold, depth 0.027 to 0.042 dB high at every corner
        (``make solver-check`` on cb2e1fc)
@@ -989,7 +1020,8 @@ Refused
      - 2 ns
    * - zaps ending at 100 ns
      - the same peak (rf1 positive, tt), half the CPU
-     - not taken, the window stays
+     - not taken for the SPDT alone; taken with the drawn SP4T, the reference kept at
+       400 ns (The drawn SP4T's cost)
 
 The two earlier refusals stand: the tripled-law zaps at the hot corners only (they are worst
 cold) and route windows of about 8 ns (the tone read 0.15 dB low at slow_cold).
@@ -2612,6 +2644,48 @@ at 300 ps it reaches 465 mV, near the switch's threshold. The logic that drives 
 should hold their skew under 100 ps. The control current in the five states, with the
 trim pins at 0 and at vdd, is 0.016 to 0.025 uA at tt.
 
+Drawn SP4T driver
+~~~~~~~~~~~~~~~~~
+
+``layout/driver.py`` draws ``doors_sp4t_driver`` from the kit's nmos and pmos PCells, one
+NMOS row over a ptap1 and the vss rail and one PMOS row in an NWell under an ntap1 and the
+vdd rail, with five Metal1 tracks between the rows reached by Metal2 drops. The decoder's
+four NANDs sit around the literal inverters, with the trim buffers and the chains of arms 2
+and 1 to their left and those of arms 3 and 4 to their right. It is 90 by 10.6 um, with
+134 fF of extracted wiring, and ``layout/doors_core.py`` writes its GDS beside the cores.
+Magic extracts it finger by finger (84 devices), and every SP4T row runs on that netlist.
+
+``signoff/doors_sp4t_driver.toml`` holds it to DRC, LVS and one row on the driver alone.
+``benches/driver_load.sp`` drives sel1, sel0 and en through 1 kohm with 100 ps edges, as
+the route bench does, and loads each on_k with one arm's series gate resistor and switch
+and each off_k with its three shunt gate resistors and switches, as the arm has them. It
+steps through 20 input changes (every change between two arms and en falling and rising at
+every code), checks every output against the decoding, and times each of the 64 output
+edges from the first changed pin at half supply to 90 % or 10 % of vdd. The limit of
+1.0 ns is the series gate's own time constant at nominal (12 kohm into about 84 fF), so the
+gate and not the driver sets the switching time.
+
+.. list-table:: Slowest driver edge, release run of ``signoff/doors_sp4t_driver.toml`` on 03fb4bf
+   :header-rows: 1
+
+   * - Corner
+     - Edge (ns)
+   * - tt
+     - 0.347
+   * - slow_cold
+     - 0.543
+   * - slow_hot
+     - 0.543
+   * - fast_hot
+     - 0.254
+
+In the first drawing each arm's NAND sat beside its own chains, so the true literals
+carried about 23 fF of wire, mostly coupling to the other literals, and nand2's dip at the
+change from arm 4 to arm 1 reached on2 at full swing (1.27 V at tt); the slowest edge read
+0.67 ns at slow_cold. Around the literal inverters the literals carry 10 to 15 fF and a
+holding output moves a few mV. The deck runs at a 50 ps largest step, within 2 ps of its
+figure at 10 and 20 ps, in about 40 CPU s a corner.
+
 SP4T line
 ~~~~~~~~~
 
@@ -2680,9 +2754,10 @@ choice (side runs at slow_hot on 20ca11f's blocks, code 0):
 
 The 30 um first shunt buys 1.3 dB of all-off isolation for 0.02 dB of loss. lsh was then
 moved from 0.58 to 0.5 nH (3.39 dB, 30.9 dB and 26.2 dB), so that the trim search picks
-code 2 at tt. The line is
+code 2 at tt. The schematic's line was
 lc 190 pH, lj 0.33 nH, la 45 pH, lb 73 pH, lo 75 pH, lsh 0.5 nH, with lp 0.6 nH on every
-throw as the pin-to-pin discharge sets it. ``make trim`` on 2cfa84a picks code 2 at tt,
+throw as the pin-to-pin discharge sets it. The drawn core moved lj to 0.28 nH and lsh to
+0.47 nH (Line retuned on the drawn core). ``make trim`` on 2cfa84a picks code 2 at tt,
 0 at ss and 3 at ff (-21.8, -20.7 and -19.1 dB). The optimum moves about three steps between
 ss and ff, so only tt has room both ways, but every code stays below -17 dB at every
 process.
@@ -2904,6 +2979,126 @@ at tt on the drawn core moved lj and lsh:
 lj 0.28 nH and lsh 0.47 nH give the best match and put tt at code 2 with a step on each
 side. ``make trim`` then picks code 1 at ss and 3 at ff (-20.55 and -19.46 dB).
 
+Drawn SP4T results
+~~~~~~~~~~~~~~~~~~
+
+``signoff run --release signoff/doors_sp4t.toml`` on 03fb4bf ran every row on the
+project's extraction of the core and Magic's of the driver, and caught the decoder fault.
+Against the schematic core (SP4T results) the loss rose by 0.23 dB at slow_hot, the
+isolation fell by 0.3 dB and the all-off isolation by 0.15 dB. The switching times at
+slow_cold read 0.1 to 0.4 ns shorter, but the schematic run used the earlier solver
+settings (gear at reltol 1e-4) and the schematic driver, and no run separates the two.
+
+.. list-table:: SP4T rows by corner, release run on 03fb4bf, extracted core and driver
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - trim code
+     -
+     - 2
+     - 1
+     - 1
+     - 3
+   * - insertion loss (dB)
+     - at most 4.5
+     - 3.05
+     - 3.12
+     - 3.62
+     - 3.12
+   * - isolation (dB)
+     - at least 20
+     - 33.2
+     - 32.0
+     - 30.6
+     - 32.8
+   * - all-off isolation (dB)
+     - at least 20
+     - 28.5
+     - 27.3
+     - 26.1
+     - 28.1
+   * - return loss after trim (dB)
+     - at most -9
+     - -21.2
+     - -19.9
+     - -19.9
+     - -21.4
+   * - return loss at code 2, stretch (dB)
+     - at most -9
+     - -21.2
+     - -20.2
+     - -19.1
+     - -20.6
+   * - switching time, rf1 and rf4 (ns)
+     - at most 10
+     - 1.89
+     - 2.59
+     - 2.11
+     - 1.56
+   * - out of all-off (ns)
+     - at most 10
+     - 1.80
+     - 2.50
+     - 2.02
+     - 1.47
+   * - into all-off (ns)
+     - at most 10
+     - 1.78
+     - 3.24
+     - 2.76
+     - 1.38
+   * - depth reached into all-off (dB)
+     -
+     - -25.5
+     - -23.4
+     - -22.5
+     - -25.5
+   * - tone delivered (dB)
+     - at least -4.5
+     - -2.99
+     - -3.09
+     - -3.55
+     - -3.08
+   * - 500 V against vss, as drawn / law tripled (V)
+     - at most 4.0
+     - 1.95 / 1.99
+     - 1.99 / 2.02
+     - 1.86 / 1.92
+     - 1.86 / 1.92
+   * - 500 V pin to pin, as drawn / law tripled (V)
+     - at most 4.0
+     - 2.13 / 2.16
+     - 2.18 / 2.21
+     - 2.04 / 2.10
+     - 2.04 / 2.10
+   * - 1 kV against vss / pin to pin, stretch (V)
+     - at most 4.0
+     - 2.67 / 2.98
+     - 2.65 / 2.98
+     - 2.65 / 2.97
+     - 2.66 / 2.99
+   * - model agreement / band error (dB)
+     - at most 0.5
+     - 0.001 / 0.23
+     - 0.041 / 0.27
+     - 0.039 / 0.23
+     - 0.034 / 0.19
+   * - series path resistance (ohm)
+     - at most 15
+     - 10.20
+     - 11.25
+     - 13.35
+     - 10.56
+
+Mismatch over ten samples at tt gave a worst return loss of -21.1 dB. The control current
+is 0.024 uA at tt, and the input P1dB 12.0 dBm at tt.
+
+
 Design failures
 ---------------
 
@@ -3102,3 +3297,7 @@ Design failures
    * - The driver's edge bench took about 4 CPU minutes a corner.
      - No largest time step on a deck of 20 input changes.
      - A 50 ps largest step, within 2 ps of the figure at 10 and 20 ps steps.
+   * - Route at trap reltol 2e-3, tried to cut the drawn SP4T's CPU, stopped with timestep
+       too small on an SPDT edge at slow_cold and retried at the reference.
+     - Not traced; the same edge finishes at 1e-3 at every corner.
+     - Route keeps reltol 1e-3. The zaps' 100 ns window was taken instead.

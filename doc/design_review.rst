@@ -427,9 +427,9 @@ runs after the fix are in the design notes, Sign-off CPU.
    * - R35
      - The SP4T's select pins pass through a real intermediate code when they skew.
      - moderate
-     - The README states the 100 ps limit under the SP4T's truth table. The datasheet's
-       SP4T section is written with the drawn SP4T and states it there.
-     - README; datasheet, with the drawn SP4T
+     - The README states the 100 ps limit under the SP4T's truth table, and the
+       datasheet's SP4T section states it with the driver runs that show it.
+     - README; datasheet, SP4T section
    * - R36
      - The cheaper settings would be checked once, on today's netlists; a figure that
        drifts but stays inside its limit would pass.

@@ -15,7 +15,8 @@ POLARITIES = {"positive": 1, "negative": -1}
 HBM_FARAD = 100e-12
 HBM_OHM = 1500.0
 HBM_HENRY = 7.5e-6              # 2.2 L / R gives the 10 ns rise
-STOP_S = 400e-9
+STOP_S = 100e-9                 # every peak falls near 18 ns
+REFERENCE_STOP_S = 400e-9       # so a later peak would show in make solver-check
 
 # port counts of the kit's subcircuits, read from its ngspice model files
 KIT_CELLS = {

@@ -57,6 +57,6 @@ def test_bad_bench_arguments_are_refused(kwargs, message):
 def test_zap_deck_carries_its_solver():
     lines = deck("vss").splitlines()
     assert f".option {esd.SOLVER.options}" in lines
-    assert f"tran 0.2n 4e-07 0 {esd.SOLVER.step_ps:g}p" in lines
+    assert f"tran 0.2n 1e-07 0 {esd.SOLVER.step_ps:g}p" in lines
     reference = esd.zap_deck(SPDT, "header.spice", "cells.spice", "rf1", 500.0, ["vss"], esd.REFERENCE).splitlines()
     assert ".option reltol=1e-3 klu" in reference and "tran 0.2n 4e-07 0 200p" in reference

@@ -1,7 +1,9 @@
 # DOORS
 
-DOORS is a 24.25 to 29.5 GHz single-pole double-throw transmit/receive switch for the
-antenna port of a phased-array radio chip on IHP SG13G2. The common port (rfc) is joined
+DOORS is a 24.25 to 29.5 GHz transmit/receive switch for the antenna port of a
+phased-array radio chip on IHP SG13G2, in two products: a single-pole double-throw switch
+(SPDT) and a single-pole four-throw switch with an all-off mode (SP4T, below). This part
+describes the SPDT. The common port (rfc) is joined
 to rf1 or rf2 through a three-stage travelling-wave arm of sg13_lv NMOS switches. Each
 port carries two strings of gated diodes for ESD, and each string joins the line through
 an L-shaped series inductor, so its capacitance becomes the end cell of the artificial
@@ -37,7 +39,7 @@ while arm 2's series switch is off and its shunts are on. The RF line sits at 0 
 | trim bank | `blocks/doors_trim.spice` | rf t0 t1 vss |
 | drawn core: both arms, three ESD cells, trim bank | `blocks/doors_core.spice` | j a1n1 a1n2 a1n3 a2n1 a2n2 a2n3 rfc esdc esd1 esd2 fmidc rmidc fmid1 rmid1 fmid2 rmid2 esdgc esdg1 esdg2 ctl ctl_b t0 t1 vss |
 | n-well junction | `blocks/doors_nwell.spice` | nwell sub |
-| probes of the series switch, one shunt, the ESD cell and the trim bank | `layout/doors_probe.spice`, `layout/doors_probe_shunt.spice`, `layout/doors_probe_esd.spice`, `layout/doors_probe_trim.spice` | d g s b; d g b; pad fmid rmid esdg; rf t0 t1 vss |
+| probes of the series switch, one shunt, the SP4T's first shunt, the ESD cell and the trim bank | `layout/doors_probe.spice`, `layout/doors_probe_shunt.spice`, `layout/doors_probe_first_shunt.spice`, `layout/doors_probe_esd.spice`, `layout/doors_probe_trim.spice` | d g s b; d g b; d g b; pad fmid rmid esdg; rf t0 t1 vss |
 | top | `blocks/doors_spdt.spice` | rfc rf1 rf2 sel trim0 trim1 vdd vss |
 
 The kit has no inductor model, so the inductor is the one lumped model, a series L and
@@ -49,7 +51,8 @@ netlist (`layout/own_extraction.py`). The series switches take their drains and 
 out on opposite halves of their strips, so drain and source metal do not face each other
 above the PCell's own Metal1. The same script draws four probe cells beside the core from
 the same functions and sizes (the series switch, one shunt switch, the ESD cell and the
-trim bank), which the model bench simulates. The top holds the core, the inductors, the
+trim bank, and the SP4T's 30 um first shunt), which the model bench simulates. It also
+writes a LEF abstract of each core. The top holds the core, the inductors, the
 n-well junctions of the diode strings at their drawn size and the series resistance of
 the drawn RF, pad and ground paths (`layout/wire_resistance.py`), because the
 extraction carries capacitance only.
@@ -58,14 +61,21 @@ extraction carries capacitance only.
 
 ## Results
 
-Every row runs on the extracted core inside the top. The figures are from the
-`signoff run signoff/doors.toml` of `.ci/run` on a clean clone of commit 0fdf437, at the
-four corners (tt; slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V, 85 C; fast_hot: ff,
-1.32 V, 85 C), which gave SIGNOFF PASS with both circuit faults caught.
-`signoff/doors_core.toml` gave SIGNOFF PASS in the same run. Neither was a release run.
-The `.ci/run` on 8a81db3, after the benches were rewritten for both products, gave the same
-figures and verdicts.
-The worst corner is named.
+Every configuration had a release run, `signoff run --release`, on commit 03fb4bf, with
+nothing open in `signoff/pending`:
+
+| Configuration | Release verdict |
+|---|---|
+| `signoff/doors.toml` (SPDT rows) | SIGNOFF PASS |
+| `signoff/doors_core.toml` (SPDT core, probes) | SIGNOFF PASS |
+| `signoff/doors_sp4t.toml` (SP4T rows) | SIGNOFF PASS |
+| `signoff/doors_sp4t_core.toml` (SP4T core, first-shunt probe) | SIGNOFF PASS |
+| `signoff/doors_sp4t_driver.toml` (SP4T driver) | SIGNOFF PASS |
+
+Every row runs on the extracted core inside the top. The SPDT's figures are from its
+release run, at the four corners (tt; slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V,
+85 C; fast_hot: ff, 1.32 V, 85 C), with both circuit faults caught. The worst corner is
+named.
 `doc/design_notes.rst` compares the schematic with the extraction on an earlier design.
 
 | Row | Limit | Extracted | Status |
@@ -77,21 +87,21 @@ The worst corner is named.
 | same, 10 mismatch samples | at most -9 dB | -27.7 dB, tt | met |
 | switching time | at most 10 ns | 2.33 ns, slow_cold | met |
 | 28 GHz tone delivered, typical | at least -4.5 dB | -2.48 dB, tt | met |
-| 28 GHz tone delivered | at least -4.5 dB | -3.00 dB, slow_hot | met |
+| 28 GHz tone delivered | at least -4.5 dB | -2.98 dB, slow_hot | met |
 | largest terminal voltage, 500 V HBM against vss (estimate) | at most 4.0 V | 2.00 V, slow_cold | met |
 | same, every well resistance tripled (project row) | at most 4.0 V | 2.03 V, slow_cold | met |
 | same, 1 kV (stretch) | at most 4.0 V | 2.68 V, tt | met |
-| same, 1 kV, worst zap with every well resistance tripled (no row) | none | 3.03 V, slow_cold | printed |
+| same, 1 kV, worst zap with every well resistance tripled (no row) | none | 3.04 V, tt | printed |
 | 500 V HBM pin to pin, each RF port against the others (project row) | at most 4.0 V | 2.81 V, slow_cold | met |
 | same, every well resistance tripled (project row) | at most 4.0 V | 2.83 V, slow_cold | met |
 | same, 1 kV (project row, stretch) | at most 4.0 V | 3.70 V, slow_hot | met |
-| same, 1 kV, worst zap with every well resistance tripled (no row) | none | 3.97 V, slow_hot | printed |
+| same, 1 kV, worst zap with every well resistance tripled (no row) | none | 3.98 V, slow_hot | printed |
 | static control current | at most 2 uA | 0.0088 uA, tt | met |
 | model agreement, 28 GHz insertion loss (band error 0.21 dB beside it) | at most 0.5 dB | 0.034 dB, slow_cold | met |
 | series path resistance of the model, probe switch and paths (project row) | at most 15 ohm | 13.19 ohm, slow_hot | met |
 | input P1dB (stretch) | at least 3 dBm | 12.2 dBm, tt | met |
 
-The core's own rows, from `signoff run signoff/doors_core.toml` on the same commit:
+The core's own rows, from the release run of `signoff/doors_core.toml`:
 
 | Row | Limit | Extracted or drawn | Status |
 |---|---|---|---|
@@ -117,8 +127,7 @@ port shunts lp (0.6 nH) hold it under 4.0 V at 1 kV. The failure density of the 
 adiabatic computation for aluminium, and contacts and vias are held to the limit of the
 metal above them. The shunt inductors carry part of every zap, and the datasheet rates
 them at the full peak.
-`signoff/pending` lists what the SP4T still lacks (below). `doc/datasheet.rst` is the
-datasheet of the SPDT.
+`signoff/pending` is empty. `doc/datasheet.rst` is the datasheet of both products.
 
 ![S-parameters at tt, extracted core, make sparam on 0fdf437](doc/sparam_tt.png)
 
@@ -127,10 +136,13 @@ datasheet of the SPDT.
 The SP4T joins rfc to one of four throws (rf1 to rf4), or to none in its all-off mode. It
 is a second product beside the SPDT, from the same ESD cell, trim bank, inductor block
 and n-well junction. Its arm is the SPDT's with a 30 um first shunt. J carries four
-series switches, so a shunt inductor lj from J to vss cancels about 98 fF of their
-junctions at 28 GHz. Until its core and driver are drawn, it runs on their schematics,
-with the junction areas of the SPDT's drawn arm and the SPDT's drawn wire loads and path
-resistances estimated in its top.
+series switches, so a shunt inductor lj from J to vss cancels about 115 fF of their
+junctions at 28 GHz. Its core is drawn by the SPDT's layout script with the throw count as
+its one parameter: the four series switches meet one J landing between two mirrored pairs
+of arms, so their paths to J are equal. Its driver is drawn as a cell of its own. Every row
+runs on the project's own extraction of the core and Magic's of the driver.
+
+![doors_sp4t_core, 163 x 117 um](doc/doors_sp4t_core.png)
 
 ```
                   lc                 la..lo
@@ -170,46 +182,47 @@ part (design notes, SP4T driver).
 |---|---|---|
 | SP4T arm | `blocks/doors_sp4t_arm.spice` | j n1 n2 n3 on off vss |
 | SP4T core: four arms, five ESD cells, trim bank | `blocks/doors_sp4t_core.spice` | j, a1n1 to a4n3, rfc, esdc, esd1 to esd4, their fmid and rmid, esdgc, esdg1 to esdg4, on1 to on4, off1 to off4, t0 t1 vss |
-| SP4T driver | `blocks/doors_sp4t_driver.spice` | sel1 sel0 en trim0 trim1 on1 on2 on3 on4 off1 off2 off3 off4 t0 t1 vdd vss |
+| SP4T driver, drawn by `layout/driver.py` | `blocks/doors_sp4t_driver.spice` | sel1 sel0 en trim0 trim1 on1 on2 on3 on4 off1 off2 off3 off4 t0 t1 vdd vss |
 | SP4T top | `blocks/doors_sp4t.spice` | rfc rf1 rf2 rf3 rf4 sel1 sel0 en trim1 trim0 vdd vss |
 
-The figures are from the `signoff run signoff/doors_sp4t.toml` of `.ci/run` on a clean
-clone of commit 8a81db3, on the schematic core and driver with the estimated wire loads,
-at the same four corners as the SPDT. It gave SIGNOFF OPEN: every row is met except the
-model's agreement, which is pending because the SP4T's model is not built yet, and the
-decoder fault was caught. It was not a release run. The worst corner is named.
+The figures are from the SP4T's release run on 03fb4bf, on the extracted core and driver,
+at the same four corners as the SPDT, with the decoder fault caught. The worst corner is
+named.
 
-| Row | Limit | Schematic | Status |
+| Row | Limit | Extracted | Status |
 |---|---|---|---|
-| insertion loss, 24.25 to 29.5 GHz, each selected state, after trim | at most 4.5 dB | 3.39 dB, slow_hot | met |
-| isolation to every unselected throw | at least 20 dB | 30.9 dB, slow_hot | met |
-| isolation to every throw in all-off (project row) | at least 20 dB | 26.2 dB, slow_hot | met |
-| common-port return loss, after trim | at most -9 dB | -20.0 dB, slow_cold | met |
-| same, at the nominal trim code (stretch) | at most -9 dB | -18.7 dB, slow_hot | met |
-| same, 10 mismatch samples | at most -9 dB | -21.7 dB, tt | met |
-| switching time, rf1 to rf4 and back | at most 10 ns | 3.00 ns, slow_cold | met |
-| switching time out of all-off, en rising (project row) | at most 10 ns | 2.88 ns, slow_cold | met |
-| switching time into all-off, rf1 20 dB down (project row) | at most 10 ns | 3.37 ns, slow_cold | met |
-| 28 GHz tone delivered, typical | at least -4.5 dB | -2.84 dB, tt | met |
-| 28 GHz tone delivered | at least -4.5 dB | -3.35 dB, slow_hot | met |
-| largest terminal voltage, 500 V HBM against vss (estimate) | at most 4.0 V | 1.98 V, slow_cold | met |
-| same, every well resistance tripled (project row) | at most 4.0 V | 2.01 V, slow_cold | met |
-| same, 1 kV (stretch) | at most 4.0 V | 2.66 V, tt | met |
+| insertion loss, 24.25 to 29.5 GHz, each selected state, after trim | at most 4.5 dB | 3.62 dB, slow_hot | met |
+| isolation to every unselected throw | at least 20 dB | 30.6 dB, slow_hot | met |
+| isolation to every throw in all-off (project row) | at least 20 dB | 26.1 dB, slow_hot | met |
+| common-port return loss, after trim | at most -9 dB | -19.9 dB, slow_hot | met |
+| same, at the nominal trim code (stretch) | at most -9 dB | -19.1 dB, slow_hot | met |
+| same, 10 mismatch samples | at most -9 dB | -21.1 dB, tt | met |
+| switching time, rf1 to rf4 and back | at most 10 ns | 2.59 ns, slow_cold | met |
+| switching time out of all-off, en rising (project row) | at most 10 ns | 2.50 ns, slow_cold | met |
+| switching time into all-off, rf1 20 dB down (project row) | at most 10 ns | 3.24 ns, slow_cold | met |
+| 28 GHz tone delivered, typical | at least -4.5 dB | -2.99 dB, tt | met |
+| 28 GHz tone delivered | at least -4.5 dB | -3.55 dB, slow_hot | met |
+| largest terminal voltage, 500 V HBM against vss (estimate) | at most 4.0 V | 1.99 V, slow_cold | met |
+| same, every well resistance tripled (project row) | at most 4.0 V | 2.02 V, slow_cold | met |
+| same, 1 kV (stretch) | at most 4.0 V | 2.67 V, tt | met |
 | 500 V HBM pin to pin, each RF port against the other four (project row) | at most 4.0 V | 2.18 V, slow_cold | met |
-| same, every well resistance tripled (project row) | at most 4.0 V | 2.20 V, slow_cold | met |
-| same, 1 kV (project row, stretch) | at most 4.0 V | 3.00 V, fast_hot | met |
-| 1 kV, worst zap with every well resistance tripled, against vss / pin to pin (no row) | none | 3.01 V, tt / 3.30 V, fast_hot | printed |
-| static control current | at most 2 uA | 0.023 uA, tt | met |
-| input P1dB (stretch) | at least 3 dBm | 12.1 dBm, tt | met |
-| model agreement | at most 0.5 dB | not built | pending |
+| same, every well resistance tripled (project row) | at most 4.0 V | 2.21 V, slow_cold | met |
+| same, 1 kV (project row, stretch) | at most 4.0 V | 2.99 V, fast_hot | met |
+| static control current | at most 2 uA | 0.024 uA, tt | met |
+| model agreement, 28 GHz insertion loss (band error 0.27 dB beside it) | at most 0.5 dB | 0.041 dB, slow_cold | met |
+| series path resistance of the model (project row) | at most 15 ohm | 13.35 ohm, slow_hot | met |
+| input P1dB (stretch) | at least 3 dBm | 12.0 dBm, tt | met |
 
-All-off isolation at the compression sweep's levels at tt rises with drive, from 29.1 dB at
--6 dBm to 32.6 dB at +16 dBm, so it does not compress within the sweep. The trim search
-picks code 2 at tt, 0 at ss and 3 at ff.
+The drawn cells' own rows, from the release runs of `signoff/doors_sp4t_core.toml` and
+`signoff/doors_sp4t_driver.toml`:
 
-`signoff/pending` lists what the SP4T still lacks: its Verilog-A model (and so the
-model's agreement row), its drawn and extracted core, its drawn driver, and the layout
-fault of its core.
+| Row | Limit | Extracted or drawn | Status |
+|---|---|---|---|
+| capacitance of an ESD pad port at 28 GHz, wells excluded | at most 56 fF | 55.4 fF, slow_cold | met |
+| largest current density on an ESD path at the 1 kV peak | at most 1 | 0.985, Metal1 | met |
+| driver's slowest output edge into one arm's gates (project row) | at most 1.0 ns | 0.543 ns, slow_hot | met |
+
+The trim search on the extracted core picks code 2 at tt, 1 at ss and 3 at ff.
 
 ## Commands
 
@@ -228,8 +241,9 @@ The benches are written once for both products. Each reads its product's descrip
 `benches/products/NAME.toml`, which its configuration names in `[vars]`.
 
 The transient benches run at cheaper solver settings than their reference decks: trap
-integration for the route edges and the compression levels, and a 2 ns largest step for the
-zaps. Each run prints the solver that made its figure, and a run that stops with "timestep
+integration for the route edges and the compression levels, and a 2 ns largest step and a
+100 ns window for the zaps, whose references run to 400 ns. Every transient solves with
+KLU. Each run prints the solver that made its figure, and a run that stops with "timestep
 too small" runs again at the reference settings and says so. Every command bench prints the
 CPU seconds of its ngspice runs as `cpu_s`, a figure with no row. `make solver-check` holds
 the settings to the reference decks (design notes, Sign-off CPU).
@@ -246,9 +260,9 @@ Netgen. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make trim` | repeats the trim search at 27 C and 1.2 V for each process of each product and rewrites `trim/codes.csv` (extracted core) and `trim/codes_sp4t.csv` (schematic core); `TRIM_PRODUCTS=doors` or `doors_sp4t` runs one |
-| `make views` | writes the integrator's views to `build/views/`: Touchstone files of each corner and state, the core's GDS, the extracted switch netlist and the compiled model |
-| `make plots` | redraws the datasheet's plots from the last `signoff run signoff/doors.toml` |
+| `make trim` | repeats the trim search at 27 C and 1.2 V for each process of each product and rewrites `trim/codes.csv` and `trim/codes_sp4t.csv`, both on the extracted cores; `TRIM_PRODUCTS=doors` or `doors_sp4t` runs one |
+| `make views` | writes the integrator's views of both products to `build/views/`: Touchstone files of each corner and state (the SP4T's all-off included), the drawn cells' GDS, the cores' LEF, the extracted switch netlists and the compiled models |
+| `make plots` | redraws the datasheet's plots from the last `signoff run signoff/doors.toml` and `signoff run signoff/doors_sp4t.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings beyond the signed-off corners (`crossings/doors_crossings.toml`), outside CI |
 | `make esd-bounds` | runs the RF-card bound of the worst 500 V zap at the four corners, outside CI |
 | `make solver-check` | runs route, esd, esd_1kv and sparam at the four corners and p1db at tt, for both products, at the sign-off's solver settings beside their reference decks (sparam beside one AC run a driven port), and prints each figure's difference against its tolerance; run it again whenever a netlist, a window or a corner list changes. `SOLVER_BENCHES`, `SOLVER_BENCHES_TT` and `SOLVER_OUT` run a part of it into a folder of its own |
@@ -261,9 +275,11 @@ Netgen. Other targets:
 | rows of the specification | `signoff run signoff/doors.toml` | every row at the four corners (and ten mismatch samples where the row asks) on the extracted core, with the model's agreement |
 | project rows | same | the 500 V figure with every well resistance tripled; the 500 V pin-to-pin figure, as drawn and with every well resistance tripled; the 1 kV pin-to-pin figure (stretch); and the model's series path resistance, at every corner |
 | circuit faults | same | the top's ctl_b pin tied to ctl must fail isolation; the series switch at a third of its width, in the core and its probe, must fail the model's series path resistance |
-| SP4T rows | `signoff run signoff/doors_sp4t.toml` | every locked row at the four corners (and ten mismatch samples where the row asks) on the schematic core and driver with estimated wire loads; the all-off isolation, the edges into and out of all-off, and the SPDT's three pin-to-pin rows and tripled-law row on five ports, as project rows |
-| SP4T circuit fault | same | the decoder's on3 and on4 outputs swapped must fail the insertion loss |
-| drawn core and probes | `signoff run signoff/doors_core.toml` | DRC, LVS of the core and the four probes, the core's pad capacitance and the current density of its ESD wiring at the 1 kV peak; d1 drawn one finger short must fail LVS, and d1's taps drawn back at 0.16 um of Metal1 must fail the current density |
+| SP4T rows | `signoff run signoff/doors_sp4t.toml` | every locked row at the four corners (and ten mismatch samples where the row asks) on the extracted core and driver, the model's agreement included; the all-off isolation, the edges into and out of all-off, the SPDT's three pin-to-pin rows and tripled-law row on five ports, and the model's series path resistance, as project rows |
+| SP4T circuit fault | same | the decoder's on3 and on4 outputs swapped, in its schematic and its drawing, must fail the insertion loss |
+| drawn core and probes | `signoff run signoff/doors_core.toml` | DRC, LVS of the core and the four probes, the core's LEF abstract, its pad capacitance and the current density of its ESD wiring at the 1 kV peak; d1 drawn one finger short must fail LVS, and d1's taps drawn back at 0.16 um of Metal1 must fail the current density |
+| drawn SP4T core | `signoff run signoff/doors_sp4t_core.toml` | DRC, LVS and LEF of the SP4T core, DRC and LVS of the first-shunt probe, its pad capacitance and current density; arm 3's series switch drawn one finger short must fail LVS |
+| drawn SP4T driver | `signoff run signoff/doors_sp4t_driver.toml` | DRC, LVS and the driver's slowest output edge into one arm's gate resistors and switches, at the four corners |
 
 DOORS has no synthesised logic: the trim code is a pin and the drivers are transistor
 inverters. There is therefore no OpenROAD flow and no logic fault.
