@@ -10,15 +10,17 @@ import numpy as np
 from doors import figures, product, sparam, touchstone
 
 
-def load(folder):
-    """The trimmed networks of the SPDT's selected states in a sparam run's folder."""
-    switch = product.load(product.SPDT)
+def load(folder, switch=None, states=None):
+    """The trimmed networks of a product's states (the SPDT's selected ones unless told) in a
+    sparam run's folder."""
+    switch = switch or product.load(product.SPDT)
     folder = Path(folder) / "trimmed"
+    rank = len(switch.ports)
     networks = {}
-    for state in switch.selected_states:
-        found = sorted(folder.glob(f"{state}_code*.s3p"))
+    for state in switch.selected_states if states is None else states:
+        found = sorted(folder.glob(f"{state}_code*.s{rank}p"))
         if len(found) != 1:
-            raise touchstone.TouchstoneError(f"{folder}: expected one {state}_code*.s3p, found {len(found)}")
+            raise touchstone.TouchstoneError(f"{folder}: expected one {state}_code*.s{rank}p, found {len(found)}")
         networks[state] = touchstone.read(found[0], switch.ports, sparam.sweep())
     return networks
 

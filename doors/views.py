@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from doors import product, sparam, touchstone
+from doors import plot, product, sparam, touchstone
 
 
 @dataclass(frozen=True)
@@ -45,15 +45,7 @@ def inputs(view):
 
 def load(folder, switch):
     """The trimmed networks of every state, all-off included, in one sparam run's folder."""
-    folder = Path(folder) / "trimmed"
-    rank = len(switch.ports)
-    networks = {}
-    for state in switch.states:
-        found = sorted(folder.glob(f"{state}_code*.s{rank}p"))
-        if len(found) != 1:
-            raise touchstone.TouchstoneError(f"{folder}: expected one {state}_code*.s{rank}p, found {len(found)}")
-        networks[state] = touchstone.read(found[0], switch.ports, sparam.sweep())
-    return networks
+    return plot.load(folder, switch, list(switch.states))
 
 
 def touchstones(view, runs, out, corners):
