@@ -81,16 +81,26 @@ def main():
 
     networks = trim.measure(switch, folder / "trimmed", header, netlist, code, reference=reference)
     trimmed = figures.band_worst(networks, ports=switch.ports)
-    untrimmed = figures.band_worst(trim.measure(switch, folder / "untrimmed", header, netlist,
-                                                trim.NOMINAL_CODE, reference=reference), ports=switch.ports)
     print(f"il_db = {trimmed['il_db']:.3f}")
     print(f"iso_db = {trimmed['iso_db']:.3f}")
     print(f"rl_db = {trimmed['rl_db']:.3f}")
-    print(f"rl_untrimmed_db = {untrimmed['rl_db']:.3f}")
     print(f"trim_code = {code}")
     print(f"il_at_ghz = {trimmed['il_at_ghz']:.2f}")
     print(f"iso_at_ghz = {trimmed['iso_at_ghz']:.2f}")
     print(f"rl_at_ghz = {trimmed['rl_at_ghz']:.2f}")
+
+    # A mismatch sample is held only to the return loss, so it stops here.
+    if mismatch:
+        spice.print_cpu()
+        return
+
+    # untrimmed, at the nominal code; the trimmed networks where the code is the nominal one
+    if code != trim.NOMINAL_CODE:
+        networks_nominal = trim.measure(switch, folder / "untrimmed", header, netlist, trim.NOMINAL_CODE,
+                                        reference=reference)
+    else:
+        networks_nominal = networks
+    print(f"rl_untrimmed_db = {figures.band_worst(networks_nominal, ports=switch.ports)['rl_db']:.3f}")
 
     # all-off, at the trimmed code
     if switch.has_all_off:

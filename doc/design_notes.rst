@@ -1004,6 +1004,11 @@ Refused
      - stopped with timestep too small at +16 dBm, on a1n3 (1e-3) and on rfc's ESD ground
        (2e-3)
      - 1 ps
+   * - p1db, trap reltol 1e-3 at 2 ps up to +14 dBm and 1 ps at +16 dBm, on a5a7567's
+       working tree
+     - every SPDT level within 0.034 dB of the reference, but +14 dBm stopped with timestep
+       too small and retried at the reference, so the bench took 341 CPU s against 253
+     - 1 ps at every level
    * - p1db, gear reltol 1e-3 at 2 ps
      - -0.17 dB at -6 dBm, 0.01 dB at +16 dBm, so the compression moves
      - refused
