@@ -1088,6 +1088,64 @@ sign-off's CPU (the zaps the most), so ``make solver-check`` takes about two hou
 cores. It runs again whenever a netlist, a window or a corner list changes; the SP4T's drawn
 core will be the first.
 
+The drawn SP4T, KLU and the zaps' 100 ns window changed the sign-off's netlists and
+settings, so the check ran again, in parts. Each sign-off figure comes from a run at the
+settings of f051474: route, sparam and p1db from the release runs on 03fb4bf, whose decks
+are the same, and the zaps from runs of the 100 ns window. The SPDT's reference decks are
+those of the first check (cb2e1fc and fa554f3), since its netlists and references did not
+change; they solve with ngspice's own solver, so the SPDT's rows also check KLU. The SP4T's
+reference decks ran on its drawn core and driver with KLU. ``doors/solver_check.py`` read
+the folders so assembled, as ``make solver-check`` would.
+
+.. list-table:: Sign-off against the reference decks after the SP4T was drawn
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - Bench
+     - Figure
+     - SPDT, every corner
+     - SP4T, drawn
+     - Tolerance
+   * - route
+     - switching times; tone and depth
+     - +0.005 ns; +0.017 dB, slow_hot
+     - +0.009 ns into all-off, tt; +0.012 dB, tt
+     - 0.01 ns; 0.02 dB
+   * - esd
+     - every zap and vmax figure, 100 ns window
+     - 0.01 V
+     - not run
+     - 0.02 V
+   * - esd_1kv
+     - every zap and vmax figure, 100 ns window
+     - +0.011 V, fast_hot
+     - 0.01 V, slow_hot only
+     - 0.02 V
+   * - p1db, tt
+     - each output level; input P1dB
+     - 0.025 dB; -0.016 dB
+     - not finished
+     - 0.1 dB
+   * - sparam
+     - every printed dB figure
+     - 0.000 dB
+     - 0.000 dB, every corner
+     - 0.005 dB
+   * - idle, tt
+     - control current, driver delay
+     - 0.000
+     - not checked, idle has no reference deck
+     -
+
+The SP4T's part is not whole. Its route reference ran at tt and slow_cold, its esd_1kv
+reference at slow_hot and its sparam reference at every corner. The reference decks of its
+other route corners, of esd_1kv at tt, slow_cold and fast_hot, and of p1db stopped at the
+benches' 1,200 s limit on one ngspice run, because they ran at the lowest priority beside
+the whole runs; their reruns had not finished when these notes were written. The reference
+decks of the SP4T's 500 V zaps were not run. The SPDT's zaps at 100 ns, against its 400 ns
+references, read within 0.011 V at every corner, and the SP4T's into-all-off edge read
+0.009 ns late at tt, against the 0.01 ns tolerance.
+
 .. list-table:: One deck timed alone on a pinned core, 6f27451's settings (B) against the sign-off's (A), whole process, median
    :header-rows: 1
 
@@ -1262,6 +1320,70 @@ core-minutes, 43 % of 6f27451 and under the 60 % that every later head is held t
 
 The current-density bench of ``signoff/doors_core.toml`` computes from the drawing and starts
 no ngspice run, so it prints no ``cpu_s``.
+
+The drawn SP4T's cost
+~~~~~~~~~~~~~~~~~~~~~
+
+The estimate above was far short. On its extraction the SP4T's benches took 7,461 CPU s in
+the first release run on 4572ddd, against 2,491 on its schematic core in the two-core run of
+e21fcfa: route 3,083 s, esd 1,456, p1db 1,150, esd_1kv 931, sparam 401, idle 353 and model
+87. That run was loaded (up to 15 runnable processes on 8 cores), and the same route bench
+alone at tt took 627 s against 763 s there. Before KLU the route bench alone took 1,180 s at
+tt.
+
+The two-core run of 03fb4bf (``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME,
+CI=true) was green in 1 h 41 min 57 s and 196.0 core-minutes (11,564 s user and 198 s
+system), 20.4 times 6f27451's route bench and so about 70 % of 6f27451, over the 60 % that
+this head is held to. Its benches took 2,009 CPU s for the SPDT and 8,034 for the SP4T
+(route 2,918, sparam with its ten samples 1,388, esd 1,368, p1db 1,101, esd_1kv 812, idle
+349, model 97), and the SP4T's decoder fault 503 s of wall time. The other six cores of the
+machine ran release runs and reference decks at the time, and a deck read 15 to 20 % more
+CPU so loaded than alone (route at tt: 740 s against 627 s).
+
+Two cuts were then taken, none of them in a row's corners, samples, levels or edges:
+
+- A sign-off zap ends at 100 ns instead of 400 ns. Every worst zap of both products
+  peaks at 17 to 19 ns, and the reference keeps 400 ns, so a later peak would show in the
+  check. The SP4T's esd bench at tt fell from 333 to 201 CPU s with the same figures.
+- A mismatch sample of the sparam bench stops once it has printed the return loss, the one
+  figure its row reads, and a corner whose trim code is the nominal one reads the untrimmed
+  return loss from its trimmed networks, which are the same runs.
+
+Route at reltol 2e-3 and p1db at 2 ps below +16 dBm were tried too and refused, because
+each stopped on one run and retried at the reference (Refused).
+
+The ``.ci/run`` of f051474 on a clean clone, on all eight cores, was green in 37 min 33 s
+and 166.8 core-minutes (9,828 s user and 180 s system): 17.4 times 6f27451's route bench,
+about 59 % of 6f27451, inside the 60 % by 1.9 core-minutes. Reference decks of the solver
+check ran beside it, at the lowest priority for its first 27 minutes and at the normal one
+for the last ten, so its CPU reads high by an unknown part of the 15 to 20 % seen above. At
+the 1.92 cores that the two-core runs kept busy, it would take about 87 minutes on two
+cores, inside CI's 120; no two-core run of f051474 was made. The aim of 30 minutes
+on eight cores is missed: the SP4T's spec group alone took 17 minutes and its decoder fault
+8.5, which reruns the trim search and the S-parameters at four corners.
+
+.. list-table:: Whole runs after the SP4T was drawn, this machine
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Run
+     - Wall
+     - Core-min
+     - Against 6f27451 (route at tt, 575 s)
+   * - 03fb4bf, pinned to two cores, the other six loaded
+     - 1 h 41 min 57 s
+     - 196.0
+     - 20.4 times, 70 %
+   * - f051474, eight cores, reference decks beside it
+     - 37 min 33 s
+     - 166.8
+     - 17.4 times, 59 %
+
+Both printed SIGNOFF PASS for all five configurations and caught every fault. The margin
+to the 60 % is thin, and the next cuts in reach are the decoder fault's build (it could aim
+at the driver's own bench, which checks every output against the decoding) and the sparam
+bench's trim search, which runs once at each of slow_cold and slow_hot for the same ss
+process.
 
 ESD margin
 ----------

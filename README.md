@@ -72,6 +72,12 @@ nothing open in `signoff/pending`:
 | `signoff/doors_sp4t_core.toml` (SP4T core, first-shunt probe) | SIGNOFF PASS |
 | `signoff/doors_sp4t_driver.toml` (SP4T driver) | SIGNOFF PASS |
 
+The commits after 03fb4bf end the sign-off zaps at 100 ns (their reference decks keep
+400 ns) and stop the sparam bench's mismatch samples once they have printed their return
+loss, and change documents. `.ci/run` on a clean clone of f051474 gave SIGNOFF PASS for all
+five configurations in 37 min 33 s on eight cores and 166.8 core-minutes, about 59 % of
+6f27451's (design notes, Sign-off CPU).
+
 Every row runs on the extracted core inside the top. The SPDT's figures are from its
 release run, at the four corners (tt; slow_cold: ss, 1.08 V, -40 C; slow_hot: ss, 1.08 V,
 85 C; fast_hot: ff, 1.32 V, 85 C), with both circuit faults caught. The worst corner is
