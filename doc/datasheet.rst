@@ -326,13 +326,13 @@ their wiring counted in the value.
      - n3 to its throw
      - 75
 
-lsh, lp and the SP4T's lj are DC paths from the RF pins to ground, and lc sits between rfc and the core
-during a zap on rfc. In the model each keeps its 28 GHz series resistance at DC (6.5 ohm
-for lsh, 7.0 ohm for lp), so it takes only part of a zap, and the voltage figures rest on
-that, which is the conservative side for the clamp. A drawn spiral has several times less DC
-resistance and takes nearly the whole discharge. Each of these inductors, with its
-connection to vss and the chip's ground pad, must therefore carry the full HBM peak
-without damage:
+lsh and lp are DC paths from the RF pins to ground, the SP4T's lj is one from J, and lc
+sits between rfc and the core during a zap on rfc. In the model each keeps its 28 GHz
+series resistance at DC (in the SPDT 6.5 ohm for lsh and 7.0 ohm for lp), so it takes only
+part of a zap, and the voltage figures rest on that, which is the conservative side for
+the clamp. A drawn spiral has several times less DC resistance and takes nearly the whole
+discharge. Each of these inductors, with its connection to vss and the chip's ground pad,
+must therefore carry the full HBM peak without damage:
 
 .. list-table:: Discharge rating of the inductors that carry a zap, both products
    :header-rows: 1
@@ -945,6 +945,8 @@ pin it is rf1 positive across arm 1's off series switch (J to n1), about 0.6 V u
 SPDT's (design notes, SP4T results). The 1 kV zaps
 with every well resistance tripled, printed with no row, read at most 3.02 V against vss and
 3.30 V pin to pin.
+
+.. image:: datasheet_sp4t_esd.png
 
 What the SP4T shares with the SPDT, and what it changes:
 
