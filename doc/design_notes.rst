@@ -1119,12 +1119,12 @@ the folders so assembled, as ``make solver-check`` would.
    * - esd_1kv
      - every zap and vmax figure, 100 ns window
      - +0.011 V, fast_hot
-     - 0.01 V, slow_hot only
+     - 0.011 V, tt, slow_cold and slow_hot
      - 0.02 V
    * - p1db, tt
      - each output level; input P1dB
      - 0.025 dB; -0.016 dB
-     - not finished
+     - 0.018 dB on the all-off leak's 1 dB point; -0.031 dB
      - 0.1 dB
    * - sparam
      - every printed dB figure
@@ -1137,12 +1137,12 @@ the folders so assembled, as ``make solver-check`` would.
      - not checked, idle has no reference deck
      -
 
-The SP4T's part is not whole. Its route reference ran at tt and slow_cold, its esd_1kv
-reference at slow_hot and its sparam reference at every corner. The reference decks of its
-other route corners, of esd_1kv at tt, slow_cold and fast_hot, and of p1db stopped at the
-benches' 1,200 s limit on one ngspice run, because they ran at the lowest priority beside
-the whole runs; their reruns had not finished when these notes were written. The reference
-decks of the SP4T's 500 V zaps were not run. The SPDT's zaps at 100 ns, against its 400 ns
+The SP4T's part is not whole. Its route reference ran at tt, slow_cold and fast_hot, its
+esd_1kv reference at tt, slow_cold and slow_hot, its p1db reference at tt and its sparam
+reference at every corner, and no run retried. Route at slow_hot and esd_1kv at fast_hot
+first stopped at the benches' 1,200 s limit on one ngspice run, because they ran at the
+lowest priority beside the whole runs, and their reruns had not finished when this table
+was made. The reference decks of the SP4T's 500 V zaps were not run. The SPDT's zaps at 100 ns, against its 400 ns
 references, read within 0.011 V at every corner, and the SP4T's into-all-off edge read
 0.009 ns late at tt, against the 0.01 ns tolerance.
 
